@@ -1,0 +1,23 @@
+*----------------------------------------------------------------------
+* clocks.spice  bench phases through kit buffers
+*----------------------------------------------------------------------
+* T = 2 us: ph1 0-970 ns, ph1e falls at 960 ns, ph2 1000-1970 ns, 2 ns edges;
+* the SAR model tracks in ph2 and is reset in ph1
+.subckt clocks ph1 ph1e ph2 trk trkb rst rstb vdd vss
+
+*----------------------------------------------------------------------
+* ideal pulses
+*----------------------------------------------------------------------
+VP1    s1    vss   pulse(0 {vdd} 0     2n 2n 966n 2u)
+VP1E   s1e   vss   pulse(0 {vdd} 0     2n 2n 956n 2u)
+VP2    s2    vss   pulse(0 {vdd} 1000n 2n 2n 966n 2u)
+
+*----------------------------------------------------------------------
+* kit buffers
+*----------------------------------------------------------------------
+XD1    s1    ph1   vdd   vss   drv
+XD1E   s1e   ph1e  vdd   vss   drv
+XD2    s2    ph2   vdd   vss   drv
+XDT    s2    trk   trkb  vdd   vss   drv_pair
+XDR    s1    rst   rstb  vdd   vss   drv_pair
+.ends clocks

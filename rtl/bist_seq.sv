@@ -1,0 +1,101 @@
+//----------------------------------------------------------------------
+// bist_seq.sv  self-test sequencer, two threshold checks
+//----------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module bist_seq (
+    input  logic clk,      // ph2, hold phase: high 1000 to 1970 ns
+    input  logic rst_n,
+    input  logic start,
+    input  logic cmp_q,    // comparator: 1 when test output above threshold
+    output logic tst_en,
+    output logic thr_sel,  // 0 low threshold, 1 high threshold
+    output logic smp,      // comparator samples the threshold
+    output logic cmp_clk,  // comparator evaluates while high
+    output logic done,
+    output logic pass
+);
+
+    //------------------------------------------------------------------
+    // States
+    //------------------------------------------------------------------
+    typedef enum logic [2:0] {
+        S_WAIT = 3'd0,  // settle after reset, wait for start
+        S_ARM  = 3'd1,  // tst_en rose: this ph2 and the next ph1 unjudged
+        S_LOW  = 3'd2,  // injection judged against the low threshold
+        S_REARM = 3'd3, // high threshold sampled, injection unjudged
+        S_HIGH = 3'd4,  // injection judged against the high threshold
+        S_DONE = 3'd5
+    } state_t;
+
+    localparam int unsigned WAIT_PERIODS = 8;
+
+    state_t     state;
+    logic [3:0] count;     // periods since reset, saturates
+    logic       above_low; // first verdict
+    logic       cmp_en;
+
+    //------------------------------------------------------------------
+    // Sequence, on the rising edge of ph2
+    //------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= S_WAIT;
+            count     <= '0;
+            above_low <= 1'b0;
+            tst_en    <= 1'b0;
+            thr_sel   <= 1'b0;
+            smp       <= 1'b1;
+            cmp_en    <= 1'b0;
+            done      <= 1'b0;
+            pass      <= 1'b0;
+        end else begin
+            case (state)
+                S_WAIT: begin
+                    if (count != 4'(WAIT_PERIODS))
+                        count <= count + 4'd1;
+                    else if (start) begin
+                        state   <= S_ARM;
+                        tst_en  <= 1'b1;
+                        thr_sel <= 1'b0;
+                        smp     <= 1'b1;
+                    end
+                end
+                S_ARM: begin
+                    state  <= S_LOW;
+                    smp    <= 1'b0;
+                    cmp_en <= 1'b1;
+                end
+                S_LOW: begin
+                    state     <= S_REARM;
+                    above_low <= cmp_q;
+                    thr_sel   <= 1'b1;
+                    smp       <= 1'b1;
+                    cmp_en    <= 1'b0;
+                end
+                S_REARM: begin
+                    state  <= S_HIGH;
+                    smp    <= 1'b0;
+                    cmp_en <= 1'b1;
+                end
+                S_HIGH: begin
+                    state  <= S_DONE;
+                    tst_en <= 1'b0;
+                    smp    <= 1'b1;
+                    cmp_en <= 1'b0;
+                    done   <= 1'b1;
+                    pass   <= above_low & ~cmp_q;
+                end
+                default: begin
+                    state <= S_DONE;
+                end
+            endcase
+        end
+    end
+
+    //------------------------------------------------------------------
+    // Comparator clock: from the fall of ph2 to the next rise
+    //------------------------------------------------------------------
+    assign cmp_clk = cmp_en & ~clk;
+
+endmodule
