@@ -51,14 +51,14 @@ XCFP   sump  voutp cap_cmim w=18.2u l=18.2u              ; Cf 0.5 pF unit
 XCTP   sump  btp   cap_cmim w=12.87u l=12.87u            ; Ct 0.25 pF
 XCZP   czp   vss   cap_cmim w=36.5u l=36.5u              ; Cz 2 pF, ph1 only
 
-XS1P   vinp  bsp   sin   sinb  vdd vss tgate w_n=2u w_p=4u l=0.13u ; 1 pF, 1.5 kOhm
-XS2P   vcm   bsp   scm   scmb  vdd vss tgate w_n=2u w_p=4u l=0.13u
-XS3P   sump  voutp p1e   p1eb  vdd vss tgate w_n=2u w_p=4u l=0.13u ; reset, pole far above ph1 loop
-XS4P   voutp czp   p1    p1b   vdd vss tgate w_n=4u w_p=8u l=0.13u ; 2 pF, 0.8 kOhm
+XS1P   vinp  bsp   sin   sinb  vdd vss tgate w_n=4u w_p=8u l=0.13u ; 1 pF: 6 kOhm at slow near vcm
+XS2P   vcm   bsp   scm   scmb  vdd vss tgate w_n=4u w_p=8u l=0.13u ; 12 kOhm at vcm at slow
+XS3P   sump  voutp p1e   p1eb  vdd vss tgate w_n=8u w_p=16u l=0.13u ; reset: 6 kOhm at slow, pole above the ph1 loop
+XS4P   voutp czp   p1    p1b   vdd vss tgate w_n=8u w_p=16u l=0.13u ; 2 pF: 6 kOhm at slow
 XS5P   vcm   czp   p2    p2b   vdd vss tgate w_n=2u w_p=4u l=0.13u
-XT1P   tstp  btp   t1    t1b   vdd vss tgate w_n=1u w_p=2u l=0.13u
-XT2P   tstn  btp   t2    t2b   vdd vss tgate w_n=1u w_p=2u l=0.13u
-XT0P   vcm   btp   tstb  tst_en vdd vss tgate w_n=1u w_p=2u l=0.13u
+XT1P   tstp  btp   t1    t1b   vdd vss tgate w_n=2u w_p=4u l=0.13u
+XT2P   tstn  btp   t2    t2b   vdd vss tgate w_n=2u w_p=4u l=0.13u
+XT0P   vcm   btp   tstb  tst_en vdd vss tgate w_n=2u w_p=4u l=0.13u
 
 *==============================================================================
 * Side n: output voutn, samples vinn
@@ -69,25 +69,25 @@ XCFN   sumn  voutn cap_cmim w=18.2u l=18.2u
 XCTN   sumn  btn   cap_cmim w=12.87u l=12.87u
 XCZN   czn   vss   cap_cmim w=36.5u l=36.5u
 
-XS1N   vinn  bsn   sin   sinb  vdd vss tgate w_n=2u w_p=4u l=0.13u
-XS2N   vcm   bsn   scm   scmb  vdd vss tgate w_n=2u w_p=4u l=0.13u
-XS3N   sumn  voutn p1e   p1eb  vdd vss tgate w_n=2u w_p=4u l=0.13u
-XS4N   voutn czn   p1    p1b   vdd vss tgate w_n=4u w_p=8u l=0.13u
+XS1N   vinn  bsn   sin   sinb  vdd vss tgate w_n=4u w_p=8u l=0.13u
+XS2N   vcm   bsn   scm   scmb  vdd vss tgate w_n=4u w_p=8u l=0.13u
+XS3N   sumn  voutn p1e   p1eb  vdd vss tgate w_n=8u w_p=16u l=0.13u
+XS4N   voutn czn   p1    p1b   vdd vss tgate w_n=8u w_p=16u l=0.13u
 XS5N   vcm   czn   p2    p2b   vdd vss tgate w_n=2u w_p=4u l=0.13u
-XT1N   tstn  btn   t1    t1b   vdd vss tgate w_n=1u w_p=2u l=0.13u
-XT2N   tstp  btn   t2    t2b   vdd vss tgate w_n=1u w_p=2u l=0.13u
-XT0N   vcm   btn   tstb  tst_en vdd vss tgate w_n=1u w_p=2u l=0.13u
+XT1N   tstn  btn   t1    t1b   vdd vss tgate w_n=2u w_p=4u l=0.13u
+XT2N   tstp  btn   t2    t2b   vdd vss tgate w_n=2u w_p=4u l=0.13u
+XT0N   vcm   btn   tstb  tst_en vdd vss tgate w_n=2u w_p=4u l=0.13u
 
 *==============================================================================
 * Self-test comparator
 *==============================================================================
 XCMP   cop   con   thp   thn   vcm smp cmp_clk cmp_q vdd vss comparator
-XK1P   voutp cop   tst_en tstb vdd vss tgate w_n=1u w_p=2u l=0.13u
-XK1N   voutn con   tst_en tstb vdd vss tgate w_n=1u w_p=2u l=0.13u
-XKLP   thlp  thp   thrb  thr_sel vdd vss tgate w_n=1u w_p=2u l=0.13u
-XKLN   thln  thn   thrb  thr_sel vdd vss tgate w_n=1u w_p=2u l=0.13u
-XKHP   thhp  thp   thr_sel thrb vdd vss tgate w_n=1u w_p=2u l=0.13u
-XKHN   thhn  thn   thr_sel thrb vdd vss tgate w_n=1u w_p=2u l=0.13u
+XK1P   voutp cop   tst_en tstb vdd vss tgate w_n=2u w_p=4u l=0.13u
+XK1N   voutn con   tst_en tstb vdd vss tgate w_n=2u w_p=4u l=0.13u
+XKLP   thlp  thp   thrb  thr_sel vdd vss tgate w_n=2u w_p=4u l=0.13u
+XKLN   thln  thn   thrb  thr_sel vdd vss tgate w_n=2u w_p=4u l=0.13u
+XKHP   thhp  thp   thr_sel thrb vdd vss tgate w_n=2u w_p=4u l=0.13u
+XKHN   thhn  thn   thr_sel thrb vdd vss tgate w_n=2u w_p=4u l=0.13u
 
 *==============================================================================
 * Plate and wire load estimates
