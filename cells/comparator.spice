@@ -60,13 +60,13 @@ XCWGN gn    vss   cparasitic c=3f
 * clk high: evaluate; clk low: xa xb oa ob reset to vss
 XMN16 clkb  clk   vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; drives tail and 4 resets
 XMP16 clkb  clk   vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-XMP17 tail  clkb  vdd   vdd   sg13_lv_pmos w=2u    l=0.5u  ng=1 ; tail switch, about 20 uA peak
-XMP18 xa    gp    tail  vdd   sg13_lv_pmos w=4u    l=1u    ng=2 ; pair: PMOS Avt 2.2 mV um, sigma 1.6 mV
-XMP19 xb    gn    tail  vdd   sg13_lv_pmos w=4u    l=1u    ng=2
-XMP20 oa    ob    xa    vdd   sg13_lv_pmos w=2u    l=0.5u  ng=1 ; cross pair, 1 um2
-XMP21 ob    oa    xb    vdd   sg13_lv_pmos w=2u    l=0.5u  ng=1
-XMN22 oa    ob    vss   vss   sg13_lv_nmos w=2u    l=0.5u  ng=1 ; cross pair, engages last
-XMN23 ob    oa    vss   vss   sg13_lv_nmos w=2u    l=0.5u  ng=1
+XMP17 tail  clkb  vdd   vdd   sg13_lv_pmos w=1u    l=0.5u  ng=1 ; tail switch: low current, pair at high gm/ID
+XMP18 xa    gp    tail  vdd   sg13_lv_pmos w=8u    l=0.5u  ng=4 ; pair 4 um2: sigma dVt 1.6 mV; wide for gm/ID
+XMP19 xb    gn    tail  vdd   sg13_lv_pmos w=8u    l=0.5u  ng=4
+XMP20 oa    ob    xa    vdd   sg13_lv_pmos w=4u    l=1u    ng=2 ; cross pair 4 um2: 1.6 mV over the pair gain
+XMP21 ob    oa    xb    vdd   sg13_lv_pmos w=4u    l=1u    ng=2
+XMN22 oa    ob    vss   vss   sg13_lv_nmos w=4u    l=1u    ng=2 ; cross pair 4 um2: 2.8 mV, engages last
+XMN23 ob    oa    vss   vss   sg13_lv_nmos w=4u    l=1u    ng=2
 XMN24 xa    clkb  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; resets: no memory
 XMN25 xb    clkb  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMN26 oa    clkb  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
@@ -78,10 +78,10 @@ XMN27 ob    clkb  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * ob high (gp above gn: residue positive) sets q; th high clears q,
 * so q starts at 0 (no metastable operating point) and is read before
 * smp rises again
-XMN28 oai   oa    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; equal loads on oa, ob
-XMP28 oai   oa    vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
-XMN29 obi   ob    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMP29 obi   ob    vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
+XMN28 oai   oa    vss   vss   sg13_lv_nmos w=1u    l=0.5u  ng=1 ; equal loads on oa, ob; long: matched
+XMP28 oai   oa    vdd   vdd   sg13_lv_pmos w=2u    l=0.5u  ng=1
+XMN29 obi   ob    vss   vss   sg13_lv_nmos w=1u    l=0.5u  ng=1
+XMP29 obi   ob    vdd   vdd   sg13_lv_pmos w=2u    l=0.5u  ng=1
 XMN30 q     obi   nq    vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; q = nand(obi, qb), series pair
 XMN31 nq    qb    vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 XMP30 q     obi   vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1

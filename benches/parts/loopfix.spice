@@ -1,0 +1,81 @@
+*----------------------------------------------------------------------
+* loopfix.spice  Clocked stage and opened-loop fixtures for AC
+*----------------------------------------------------------------------
+* Shared by the loop, cmloop, noise and ota_ac decks. The clocked stage
+* (Xs) gives the QFG charge; fixtures Xh (hold phase) and Xp (sampling
+* phase) carry the injections.
+.include cells/jamsa.spice
+.include benches/parts/drivers.spice
+.include benches/parts/clocks.spice
+.include benches/parts/sarload.spice
+.include benches/parts/stagebench.spice
+.include benches/parts/holdfix.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+*----------------------------------------------------------------------
+* clocked stage: supplies the QFG charge
+*----------------------------------------------------------------------
+VSUP   vsrc  0     pwl(0 0 100n {vdd})
+RSUP   vsrc  vdd   1
+VREF   vref  0     {vcm}
+XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0
+XCREF  vcm   0     cap_cmim w=80u l=80u
+VPOR   spor  0     pwl(0 0 1n {vdd} 2.5u {vdd} 2.502u 0)
+VINP   sinp  0     {vcm+0.1}
+VINN   sinn  0     {vcm-0.1}
+Xs     vdd vcm sinp sinn spor voutp voutn stagebench
+
+*----------------------------------------------------------------------
+* hold phase (h) and sampling phase (s) with the loop opened
+*----------------------------------------------------------------------
+VDDF   vddf  0     0
+Xh     ha hb hsp hsn hop hon hci hco vcm 0 vddf 0 vddf vddf 0 vddf 0 holdfix
+Xp     sa sb ssp ssn sop son sci sco vcm vddf 0 vddf 0 0 vddf vddf 0 holdfix
+
+* voltage injection at the OTA inputs (differential) and at its cmfb pin;
+* the two loops are orthogonal in the symmetric stage
+VIHA   ha    hsn   dc 0 ac 0.5
+VIHB   hb    hsp   dc 0 ac 0.5 180
+VISA   sa    ssn   dc 0 ac 0.5
+VISB   sb    ssp   dc 0 ac 0.5 180
+VHC    hci   hco   dc 0 ac 1
+VSC    sci   sco   dc 0 ac 1
+
+*----------------------------------------------------------------------
+* DC operating point only (open above 1 Hz)
+*----------------------------------------------------------------------
+* The fixtures stay unpowered during the transient (uic: the large
+* inductors would stall its initial operating point) and are powered for AC.
+* summing nodes at vcm plus the differential output, as the auto-zero
+* leaves them (a common-mode path here would admit a dead state); common mode
+* held as the SC CMFB holds it; QFG gates held at the charge the clocked
+* stage reached
+EDHP   dhp   0     vol='v(vcm) + (v(hop)-v(hon))/2'
+EDHN   dhn   0     vol='v(vcm) - (v(hop)-v(hon))/2'
+LDHP   dhp   hsp   1e12
+LDHN   dhn   hsn   1e12
+EDSP   dsp   0     vol='v(vcm) + (v(sop)-v(son))/2'
+EDSN   dsn   0     vol='v(vcm) - (v(sop)-v(son))/2'
+LDSP   dsp   ssp   1e12
+LDSN   dsn   ssn   1e12
+ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcm)'
+LCMH   cmh   hco   1e12
+ECMS   cms   0     vol='v(xp.vbcm) + (v(sop)+v(son))/2 - v(vcm)'
+LCMS   cms   sco   1e12
+VDQP   dqp   0     -0.5
+VDQN   dqn   0     -0.5
+EQHP   qhp   0     vol='v(xh.xota.x) + v(dqp)'
+EQHN   qhn   0     vol='v(xh.xota.y) + v(dqn)'
+LQHP   qhp   xh.xota.qp 1e12
+LQHN   qhn   xh.xota.qn 1e12
+EQSP   qsp   0     vol='v(xp.xota.x) + v(dqp)'
+EQSN   qsn   0     vol='v(xp.xota.y) + v(dqn)'
+LQSP   qsp   xp.xota.qp 1e12
+LQSN   qsn   xp.xota.qn 1e12
+.nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
+.nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
+.nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
+.nodeset v(sop)={vcm} v(son)={vcm} v(ssp)={vcm} v(ssn)={vcm} v(sa)={vcm} v(sb)={vcm}
+.nodeset v(xp.xota.sa)={vcm/2} v(xp.xota.sb)={vcm/2} v(xp.xota.x)={vdd-0.45} v(xp.xota.y)={vdd-0.45}
+.nodeset v(xp.xota.z)={vdd-0.45} v(sco)=0.3 v(sci)=0.3
+
