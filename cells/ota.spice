@@ -42,8 +42,8 @@ XM2    y     inn   sb    vss   sg13_lv_nmos w=20u  l=2u
 *==============================================================================
 XM6    x     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ; 10 uA load, ro 1.5 MOhm
 XM7    y     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u
-XR1    x     z     vss   rppd  w=0.5u l=192u b=0     ; 100 kOhm: X pole above 30 MHz
-XR2    y     z     vss   rppd  w=0.5u l=192u b=0
+XR1    x     z     vss   rppd  w=0.5u l=384u b=0     ; 200 kOhm: sets the gain at x, X pole near 16 MHz
+XR2    y     z     vss   rppd  w=0.5u l=384u b=0
 
 *==============================================================================
 * Output stage

@@ -2,15 +2,24 @@
 * clocks.spice  bench phases through kit buffers
 *----------------------------------------------------------------------
 * T = 2 us: ph1 0-970 ns, ph1e falls at 960 ns, ph2 1000-1970 ns, 2 ns edges;
-* the SAR model tracks in ph2 and is reset in ph1
-.subckt clocks ph1 ph1e ph2 trk trkb rst rstb vdd vss
+* the SAR model tracks in ph2 and is reset in ph1; from thold on the
+* phases stay in the hold state (reference for settling)
+.subckt clocks ph1 ph1e ph2 trk trkb rst rstb vdd vss thold=1
 
 *----------------------------------------------------------------------
 * ideal pulses
 *----------------------------------------------------------------------
-VP1    s1    vss   pulse(0 {vdd} 0     2n 2n 966n 2u)
-VP1E   s1e   vss   pulse(0 {vdd} 0     2n 2n 956n 2u)
-VP2    s2    vss   pulse(0 {vdd} 1000n 2n 2n 966n 2u)
+VP1    r1    vss   pulse(0 {vdd} 0     2n 2n 966n 2u)
+VP1E   r1e   vss   pulse(0 {vdd} 0     2n 2n 956n 2u)
+VP2    r2    vss   pulse(0 {vdd} 1000n 2n 2n 966n 2u)
+
+*----------------------------------------------------------------------
+* hold from thold on
+*----------------------------------------------------------------------
+* thold must fall inside a ph2, so the switch-over makes no edge
+B1     s1    vss   v = time < {thold} ? v(r1)  : 0
+B1E    s1e   vss   v = time < {thold} ? v(r1e) : 0
+B2     s2    vss   v = time < {thold} ? v(r2)  : {vdd}
 
 *----------------------------------------------------------------------
 * kit buffers

@@ -1,9 +1,12 @@
 *----------------------------------------------------------------------
 * seq.spice  self-test sequencer RTL in d_cosim, kit buffers
 *----------------------------------------------------------------------
-* The deck includes the kit's sg13g2_stdcell.spice, builds
-* build/rtl/bist_seq.vvp beforehand and runs `cd $ROOT` before the analysis:
-* the path below is taken from the project root when the analysis starts.
+* The deck includes the kit's sg13g2_stdcell.spice; `make rtl` builds
+* build/rtl/bist_seq.vvp before any run (mk/rtl.mk). signoff writes the
+* project root for $ROOT, checks that the file exists (a missing vvp voids
+* the run) and links it into the run folder, since ngspice lowers the
+* case of sim_args. No `cd` in the deck: the link is relative to the run.
+* One Icarus engine per ngspice process: one instance, one transient.
 .subckt seq_cosim clk rst_n start cmp_q tst_en thr_sel smp cmp_clk done pass vdd vss
 
 *----------------------------------------------------------------------
@@ -21,7 +24,7 @@ AIN   [clk_a rst_n_a start_a cmp_q_a] [clk_d rst_n_d start_d cmp_q_d] seq_in
 *----------------------------------------------------------------------
 ASEQ  [clk_d rst_n_d start_d cmp_q_d]
 +     [tst_en_d thr_sel_d smp_d cmp_clk_d done_d pass_d] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["build/rtl/bist_seq.vvp"]
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bist_seq.vvp"]
 
 *----------------------------------------------------------------------
 * Outputs: bridges, then kit buffers

@@ -1,0 +1,35 @@
+*----------------------------------------------------------------------
+* testbench.spice  Stage in self-test with the sequencer, SAR load
+*----------------------------------------------------------------------
+* Inputs sit at vcm through 2 kOhm. Test levels (stp, stn) and thresholds
+* (sthlp .. sthhn) come from ideal bench sources through 2 kOhm rppd;
+* spor, srst, sstart from ideal sources through kit buffers (the sequencer
+* wrapper buffers its own inputs). The sequencer is clocked by ph2.
+* The deck includes drivers, clocks, sarload, seq and the kit stdcells.
+.subckt testbench vdd vcm spor srst sstart stp stn sthlp sthln sthhp sthhn
++ voutp voutn tst_en done pass
+
+Xclk   ph1 ph1e ph2 trk trkb rst rstb vdd 0 clocks
+XRINP  vcm   vinp  0     rppd w=1u l=7.7u b=0              ; 2 kOhm source, input at vcm
+XRINN  vcm   vinn  0     rppd w=1u l=7.7u b=0
+XDPOR  spor  por   vdd   0     drv
+
+*----------------------------------------------------------------------
+* test levels and thresholds
+*----------------------------------------------------------------------
+XRT1   stp   tstp  0     rppd w=1u l=7.7u b=0              ; 2 kOhm source
+XRT2   stn   tstn  0     rppd w=1u l=7.7u b=0
+XRT3   sthlp thlp  0     rppd w=1u l=7.7u b=0
+XRT4   sthln thln  0     rppd w=1u l=7.7u b=0
+XRT5   sthhp thhp  0     rppd w=1u l=7.7u b=0
+XRT6   sthhn thhn  0     rppd w=1u l=7.7u b=0
+
+*----------------------------------------------------------------------
+* sequencer, stage, SAR load
+*----------------------------------------------------------------------
+Xseq   ph2 srst sstart cmp_q tst_en thr_sel smp cmp_clk done pass vdd 0
++      seq_cosim
+Xdut   vinp vinn voutp voutn vcm ph1 ph1e ph2 por tst_en thr_sel smp
++      cmp_clk cmp_q tstp tstn thlp thln thhp thhn vdd 0 jamsa
+Xsar   voutp voutn vcm trk trkb rst rstb vdd 0 sarload
+.ends testbench
