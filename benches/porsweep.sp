@@ -17,6 +17,7 @@ Jamsa porsweep: QFG state against the time por falls in the period
 .param tpor=2.5u
 VSUP   vsrc  0     pwl(0 0 100n {vdd})
 RSUP   vsrc  vdd   1
+CDEC   vdd   0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VREF   vref  0     {vcm}
 XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0             ; 500 Ohm filtered reference
 XCREF  vcm   0     cap_cmim w=80u l=80u                    ; 10 pF
@@ -133,5 +134,10 @@ let sp = $pmax - $pmin
 let sn = $nmax - $nmin
 echo "qfg_spread_p_mv = $&sp"
 echo "qfg_spread_n_mv = $&sn"
+let sw = sp
+if sn > sp
+  let sw = sn
+end
+echo "qfg_spread_mv = $&sw"
 .endc
 .end

@@ -16,6 +16,7 @@ Jamsa power: mean supply power, clocks running, zero input
 * sit on the same supply ahead of it
 VSUP   vsrc  0     pwl(0 0 100n {vdd})
 RSUP   vsrc  vdd   1
+CDEC   vdd   0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VAM    vdd   vdut  0
 VREF   vref  0     {vcm}
 XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0

@@ -21,6 +21,7 @@ Jamsa selftest: sequencer, comparator and stage judge three test levels
 *----------------------------------------------------------------------
 VSUP   vsrc  0     pwl(0 0 100n {vdd})
 RSUP   vsrc  vdd   1
+CDEC   vdd   0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VREF   vref  0     {vcm}
 XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0            ; 500 Ohm filtered reference
 XCREF  vcm   0     cap_cmim w=80u l=80u                   ; 10 pF

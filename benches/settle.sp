@@ -18,6 +18,7 @@ Jamsa settle: settling error 800 ns into the hold phase with supply ripple
 VSUP   vsrc  0     pwl(0 0 100n {vdd})
 VRIP   vrip  vsrc  sin(0 10m 1.1meg)
 RSUP   vrip  vdd   1
+CDEC   vdd   0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VREF   vref  0     {vcm}
 XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0
 XCREF  vcm   0     cap_cmim w=80u l=80u
@@ -33,6 +34,7 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 *----------------------------------------------------------------------
 VSUPR  vsrcr 0     pwl(0 0 100n {vdd})
 RSUPR  vsrcr vddr  1
+CDECR  vddr  0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VREFR  vrefr 0     {vcm}
 XRREFR vrefr vcmr  0     rppd w=2u l=3.8u b=0
 XCREFR vcmr  0     cap_cmim w=80u l=80u

@@ -25,9 +25,10 @@ XAT2   t2    p2    tst_en vdd vss sg13g2_and2_1
 XIT2   t2b   t2    vdd vss sg13g2_inv_1
 
 * Preset release retimed to the fall of ph1e, after one whole ph1, so the QFG
-* and CMFB capacitors are never released while the OTA slews
+* and CMFB capacitors are never released while the OTA slews. D is tied high:
+* only the reset moves when por falls (Q = pors, Q_N = porq).
 XIPR   porb  por   vdd vss sg13g2_inv_1
-XFPR   pors  porq  p1eb  porb  porb  vdd vss sg13g2_dfrbp_1
+XFPR   pors  porq  p1eb  vdd   porb  vdd vss sg13g2_dfrbp_1
 
 * Outputs held at vcm during the preset, so the CMFB sense capacitors store
 * (vcm - vbcm) and each QFG capacitor the quiescent load-node voltage; the

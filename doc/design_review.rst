@@ -105,19 +105,20 @@ corner where that could show it.
        both start-up rows, which read only the bias current, still pass.
      - serious
      - The start-up bench of the whole stage reads the QFG gates and the output-branch
-       current after both ramps, beside the bias current.
-     - ``startup``
+       current after both ramps, beside the bias current; the bias reaches 95 % before the
+       preset releases at every corner.
+     - ``startup``, own row ``qfg_ramp``
    * - S2
      - ``por`` can fall while the OTA slews; the QFG capacitors then store a displaced
        load-node voltage and the output-branch current is wrong for thousands of periods.
      - serious
      - Preset release retimed inside the stage to the fall of ph1e after a whole ph1, with
        the outputs clamped to vcm during the preset.
-     - ``porsweep``
+     - ``porsweep``, own row ``qfg_por_timing``
    * - S3
      - A drift bound of 0.1 mV per period accepts a QFG gate that is still far from where it
        will settle hot, so rows read at the preset voltage.
      - serious
-     - Open. The drift itself exceeds the bound today (0.6 to 0.8 mV per period at slow and
-       typical, several mV at fast), so the QFG gates are not settled by the transients.
+     - Open. The drift itself exceeds the bound today at typical and fast (0.8 and 7.4 mV
+       per period in ``main``), so the QFG gates are not settled by the transients.
      - ``qfg-drift`` (not built)

@@ -2,11 +2,9 @@
 * seq.spice  self-test sequencer RTL in d_cosim, kit buffers
 *----------------------------------------------------------------------
 * The deck includes the kit's sg13g2_stdcell.spice; `make rtl` builds
-* build/rtl/bist_seq.vvp before any run (mk/rtl.mk). signoff writes the
-* project root for $ROOT, checks that the file exists (a missing vvp voids
-* the run) and links it into the run folder, since ngspice lowers the
-* case of sim_args. No `cd` in the deck: the link is relative to the run.
-* One Icarus engine per ngspice process: one instance, one transient.
+* build/rtl/bist_seq.vvp before any run. signoff puts the project root
+* in place of $ROOT. One Icarus engine per ngspice process: one
+* instance, one transient.
 .subckt seq_cosim clk rst_n start cmp_q tst_en thr_sel smp cmp_clk done pass vdd vss
 
 *----------------------------------------------------------------------

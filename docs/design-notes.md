@@ -57,8 +57,59 @@ moving away from its preset: gate tunnelling of the 4 um sink and the leakage of
 switches and pseudo-resistors charge 300 fF. Not fixed. It stays open with the `qfg-drift`
 target, which is not built yet.
 
-## 9. OTA gain under 60 dB (row ota_gain)
+## 9. OTA gain under 60 dB at fast (row ota_gain)
 
-The input pair (20/2 um, lv NMOS) has an output resistance of only 190 kOhm at 9 uA, below the
-100 kOhm LCMFB resistors' parallel partner; the output node is loaded by two NMOS sinks with
-Early voltages under 3 V even at 4 um.
+Cause: the input pair (20/2 um, lv NMOS) has an output resistance of only 190 kOhm at 9 uA
+(gds 5.3 uS), and the output node is loaded by two lv NMOS sinks (the QFG sink 0.18 uS, the
+common-mode sink 0.14 uS) with Early voltages under 3 V even at 4 um. The gain at the load node
+is set by the LCMFB resistors in parallel with the pair's output resistance. Hot, the QFG gate
+loses its coupling below about 100 Hz, so the 10 Hz figure falls below the 1 kHz plateau.
+Attempts, `ota_ac` (gain at 10 Hz, plateau at 1 kHz in brackets) and `loop` at typical,
+schematic:
+
+1. LCMFB resistors 100 kOhm: 57.2 dB (59.6 dB), hold PM 98.5 deg, ph1 PM 64.3 deg.
+2. 150 kOhm: 59.2 dB (61.6 dB), hold PM 92.2 deg, ph1 PM 53.1 deg.
+3. 200 kOhm (l = 384 um): 60.5 dB (62.9 dB) at typical, hold PM 87.0 deg at 8.0 MHz, ph1 PM
+   46.0 deg: adopted. At fast 55.6 dB (63.0 dB at 1 kHz): the row is still missed there.
+
+Tried and dropped: 200 kOhm with a larger QFG sink (4.8/8 um) and 600 fF QFG capacitor gave
+62.3 dB but left the ph1 loop at 21.8 deg; a 4 um input pair stalled the transient. Next: a
+longer-channel sink pair cascoded at the output, or a larger QFG capacitor with the pseudo-
+resistor's leakage bounded, so the hot coupling corner falls below 10 Hz.
+
+## 10. Runs stopped at the `por` release
+
+Transients stopped with "timestep too small, trouble with node vdd" within a nanosecond of the
+`por` fall: the startup run after the 10 ns ramp at typical, one of the ten psr mismatch samples,
+the noise deck's transient at 85 C and `porsweep` at slow. The release flip-flop (XFPR) had both
+its D and its reset on porb, so two of its inputs switched at once on unloaded kit-cell nodes.
+A 100 pF supply decoupling capacitor in each bench (as the chip has; 1 Ohm x 100 pF = 0.1 ns, so
+the 1.1 MHz ripple reaches the stage whole) let the startup case through, but `porsweep` at slow
+still stopped at 2.5006 us. Fix: D tied high, so only the reset moves when `por` falls; the
+preset still releases at the first ph1e fall after it (porsweep at slow, first case, now 2.96 us).
+`settle` at slow then stopped at 2.5007 us inside the bench's `por` buffer (a kit buf_2, whose
+internal node has no capacitance in the kit netlist); more iterations per step did not help.
+Fix: cshunt = 0.1 fF on every node in the sign-off options, far below any real node's
+capacitance; the 3.5 us start of that run then went through.
+
+## 11. Input-referred noise 372 uVrms at 85 C (row noise)
+
+`noise` at typical, 85 C, schematic: kT/C of Cs 99.9, Ct 50.0 and the SAR sample 35.2 uV, as
+budgeted; the auto-zero sample 324 uV and the hold-phase OTA noise 140 uV, against 75 and 60 uV
+times the square root of the excess factor in the budget. The measured beta is 0.197, not 0.26:
+the OTA's input capacitance is 757 fF (the 20/2 um input pair and the FVF devices on the
+summing node), which raises both OTA terms by 1/beta. The excess factor implied by the sampled
+summing-node noise is far above the budget's 1.7. Not fixed: the input pair's area and the
+noise of the FVF and LCMFB devices into the output are the next things to size.
+
+## 12. QFG drift and common-mode error at fast
+
+`main` at fast: the QFG gate less its load node rises about 7.4 mV per period, and the output
+common mode sits 105 mV below vcm at the read; the gain row still holds (1.984). Cause, from a
+12 us run of the `main` deck at fast with the QFG nodes saved: during the +-0.4 V steps the gate
+qp swings from -0.38 V to +0.55 V (qn to -0.34 V). With its source at -0.38 V, the off preset
+switch XMSP1 (gate at vss) sees VGS = 0.38 V and conducts; the node between the two series
+switches falls to -0.24 V, so XMSP2 conducts too, and the pair charges the gate from ib (0.215 V)
+by 10.7 mV in one period. The two long series switches of note 4 are not enough hot. Not fixed:
+a preset switch that stays off 0.4 V below vss, or a smaller QFG swing (a capacitor from the
+gate to vss), is the next step. It stays open with the `qfg-drift` target, not built yet.
