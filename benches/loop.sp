@@ -9,6 +9,7 @@ Jamsa loop: phase margin of the differential loop in the hold phase
 * measures
 *----------------------------------------------------------------------
 .control
+set num_threads=1
 save v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y) v(vdd)
 tran 1n 10u 0 2n uic
 let dp = v(xs.xdut.xota.qp) - v(xs.xdut.xota.x)

@@ -48,6 +48,7 @@ BTEMP  tdeg  0     v=temper
 * 1 GHz; below 1 kHz the OTA's flicker noise is drift that the
 * auto-zero largely removes.
 .control
+set num_threads=1
 let band_lo_hz = 1e3
 let band_hi_hz = 1e9
 save v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y) v(vdd)

@@ -17,6 +17,7 @@
 *----------------------------------------------------------------------
 VSUP   vsrc  0     pwl(0 0 100n {vdd})
 RSUP   vsrc  vdd   1
+CDEC   vdd   0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VREF   vref  0     {vcm}
 XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0
 XCREF  vcm   0     cap_cmim w=80u l=80u
@@ -28,9 +29,12 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 *----------------------------------------------------------------------
 * hold phase (h) and sampling phase (s) with the loop opened
 *----------------------------------------------------------------------
+* The fixtures have a reference of their own: unpowered during the
+* transient, their junctions would otherwise load the stage's vcm.
 VDDF   vddf  0     0
-Xh     ha hb hsp hsn hop hon hci hco vcm 0 vddf 0 vddf vddf 0 vddf 0 holdfix
-Xp     sa sb ssp ssn sop son sci sco vcm vddf 0 vddf 0 0 vddf vddf 0 holdfix
+VCMF   vcmf  0     {vcm}
+Xh     ha hb hsp hsn hop hon hci hco vcmf 0 vddf 0 vddf vddf 0 vddf 0 holdfix
+Xp     sa sb ssp ssn sop son sci sco vcmf vddf 0 vddf 0 0 vddf vddf 0 holdfix
 
 * voltage injection at the OTA inputs (differential) and at its cmfb pin;
 * the two loops are orthogonal in the symmetric stage
@@ -50,17 +54,17 @@ VSC    sci   sco   dc 0 ac 1
 * leaves them (a common-mode path here would admit a dead state); common mode
 * held as the SC CMFB holds it; QFG gates held at the charge the clocked
 * stage reached
-EDHP   dhp   0     vol='v(vcm) + (v(hop)-v(hon))/2'
-EDHN   dhn   0     vol='v(vcm) - (v(hop)-v(hon))/2'
+EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
+EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
 LDHP   dhp   hsp   1e12
 LDHN   dhn   hsn   1e12
-EDSP   dsp   0     vol='v(vcm) + (v(sop)-v(son))/2'
-EDSN   dsn   0     vol='v(vcm) - (v(sop)-v(son))/2'
+EDSP   dsp   0     vol='v(vcmf) + (v(sop)-v(son))/2'
+EDSN   dsn   0     vol='v(vcmf) - (v(sop)-v(son))/2'
 LDSP   dsp   ssp   1e12
 LDSN   dsn   ssn   1e12
-ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcm)'
+ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
 LCMH   cmh   hco   1e12
-ECMS   cms   0     vol='v(xp.vbcm) + (v(sop)+v(son))/2 - v(vcm)'
+ECMS   cms   0     vol='v(xp.vbcm) + (v(sop)+v(son))/2 - v(vcmf)'
 LCMS   cms   sco   1e12
 VDQP   dqp   0     -0.5
 VDQN   dqn   0     -0.5
@@ -72,6 +76,21 @@ EQSP   qsp   0     vol='v(xp.xota.x) + v(dqp)'
 EQSN   qsn   0     vol='v(xp.xota.y) + v(dqn)'
 LQSP   qsp   xp.xota.qp 1e12
 LQSN   qsn   xp.xota.qn 1e12
+* midpoints of the QFG pseudo-resistors held half-way between the gate and
+* ib, where the two equal VSG = 0 devices balance when junction leakage is
+* negligible. Left free, the node has only femtoamps and about 40 fS at slow
+* (ss, -20 C): the model's current noise moves it 0.5 mV per Newton step, so
+* the DC operating point never converges. Open in AC like the holds above.
+* Against the free node: a0_db -0.003 dB at tt, +0.15 dB at fast (junction
+* leakage lifts the free node there), loop and cmloop figures unchanged.
+EMHP   mhp   0     vol='(v(xh.xota.qp) + v(xh.ib))/2'
+EMHN   mhn   0     vol='(v(xh.xota.qn) + v(xh.ib))/2'
+LMHP   mhp   xh.xota.mp 1e12
+LMHN   mhn   xh.xota.mn 1e12
+EMSP   msp   0     vol='(v(xp.xota.qp) + v(xp.ib))/2'
+EMSN   msn   0     vol='(v(xp.xota.qn) + v(xp.ib))/2'
+LMSP   msp   xp.xota.mp 1e12
+LMSN   msn   xp.xota.mn 1e12
 .nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
 .nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
 .nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
@@ -79,3 +98,9 @@ LQSN   qsn   xp.xota.qn 1e12
 .nodeset v(xp.xota.sa)={vcm/2} v(xp.xota.sb)={vcm/2} v(xp.xota.x)={vdd-0.45} v(xp.xota.y)={vdd-0.45}
 .nodeset v(xp.xota.z)={vdd-0.45} v(sco)=0.3 v(sci)=0.3
 
+* the fixtures' constant-gm cores at their intended state, not the
+* zero-current one
+.nodeset v(xh.xbias.vn)=0.35 v(xh.xbias.vc)=0.7 v(xh.xbias.vp)={vdd-0.55}
+.nodeset v(xh.xbias.sense)={vdd} v(xh.xbias.start)=0 v(xh.ib)=0.35 v(xh.vbcm)=0.35
+.nodeset v(xp.xbias.vn)=0.35 v(xp.xbias.vc)=0.7 v(xp.xbias.vp)={vdd-0.55}
+.nodeset v(xp.xbias.sense)={vdd} v(xp.xbias.start)=0 v(xp.ib)=0.35 v(xp.vbcm)=0.35
