@@ -106,4 +106,8 @@ XWSP   sump  vss   cparasitic c=15f
 XWSN   sumn  vss   cparasitic c=15f
 XWOP   voutp vss   cparasitic c=30f
 XWON   voutn vss   cparasitic c=30f
+
+* por comes across the chip from its power-on reset
+XWPR   por   vss   cparasitic c=20f
+XWPB   porb  vss   cparasitic c=5f
 .ends jamsa

@@ -91,6 +91,11 @@ preset still releases at the first ph1e fall after it (porsweep at slow, first c
 internal node has no capacitance in the kit netlist); more iterations per step did not help.
 Fix: cshunt = 0.1 fF on every node in the sign-off options, far below any real node's
 capacitance; the 3.5 us start of that run then went through.
+Mismatch sample 1 of `psr` at typical still stopped, 0.5 ns into the `por` fall, like every
+earlier case: the bench's `por` buffer drove a net with nothing on it but one inverter's gate, so
+its output edge took picoseconds. Fix: the stage's `por` net carries a 20 fF wire load (it
+crosses the chip from the power-on reset) and porb 5 fF; the first 3 us of that sample then ran
+through.
 
 ## 11. Input-referred noise 372 uVrms at 85 C (row noise)
 
