@@ -51,11 +51,14 @@ sampling, reset and Cz gates were widened until their time constants fit the pha
 
 ## 8. QFG drift per period above the bound
 
-`main` at typical shows the QFG gate less its load node drifting by 770 uV per period, `settle`
-at slow by 0.61 to 0.66 mV per period, against a bound of 0.1 mV per period. The gate is still
-moving away from its preset: gate tunnelling of the 4 um sink and the leakage of the preset
-switches and pseudo-resistors charge 300 fF. Not fixed. It stays open with the `qfg-drift`
-target, which is not built yet.
+The transients print the QFG gate less its load node, per period, against a bound of 0.1 mV per
+period: `main` gives 818 uV at typical, 1.2 uV at slow and 7386 uV at fast; `settle` gives 0.56 mV
+at slow and 2.2 mV at typical, where the 0.4 V step has just been applied. The gate is still moving
+away from its preset. One likely cause at typical and slow: the pseudo-resistors' middle node
+starts near vdd after the ramp (1.05 V at tt and 0.96 V at slow at the end of ph1 at 9 us,
+against about 0.27 V at the DC operating point), so both devices carry subthreshold current from
+it into the gate and ib for a long time. At fast the preset switch conducts (note 12). Not
+fixed. It stays open with the `qfg-drift` target, which is not built yet.
 
 ## 9. OTA gain under 60 dB at fast (row ota_gain)
 
@@ -73,9 +76,13 @@ schematic:
    46.0 deg: adopted. At fast 55.6 dB (63.0 dB at 1 kHz): the row is still missed there.
 
 Tried and dropped: 200 kOhm with a larger QFG sink (4.8/8 um) and 600 fF QFG capacitor gave
-62.3 dB but left the ph1 loop at 21.8 deg; a 4 um input pair stalled the transient. Next: a
-longer-channel sink pair cascoded at the output, or a larger QFG capacitor with the pseudo-
-resistor's leakage bounded, so the hot coupling corner falls below 10 Hz.
+62.3 dB but left the ph1 loop at 21.8 deg; a 4 um input pair stalled the transient.
+
+The miss at fast is the QFG high-pass corner, not the plateau: at fast the gain is 54.7 dB at
+1 Hz, 55.3 dB at 10 Hz, 60.7 dB at 100 Hz and 63.0 dB at 1 kHz (`ota_ac` fixture, fast, with the
+frequency list extended). Hot, the pseudo-resistors leak enough to lift the corner to tens of Hz.
+Next: raise their hot resistance about fifty times (longer devices or more in series) without
+slowing the preset's recovery.
 
 ## 10. Runs stopped at the `por` release
 
@@ -100,11 +107,12 @@ through.
 ## 11. Input-referred noise 372 uVrms at 85 C (row noise)
 
 `noise` at typical, 85 C, schematic: kT/C of Cs 99.9, Ct 50.0 and the SAR sample 35.2 uV, as
-budgeted; the auto-zero sample 324 uV and the hold-phase OTA noise 140 uV, against 75 and 60 uV
+budgeted; the auto-zero sample 325 uV and the hold-phase OTA noise 140 uV, against 75 and 60 uV
 times the square root of the excess factor in the budget. The measured beta is 0.197, not 0.26:
 the OTA's input capacitance is 757 fF (the 20/2 um input pair and the FVF devices on the
 summing node), which raises both OTA terms by 1/beta. The excess factor implied by the sampled
-summing-node noise is far above the budget's 1.7. Not fixed: the input pair's area and the
+summing-node noise is far above the budget's 1.7. The total is 369 uVrms at slow and 411 uVrms
+at fast, both at 85 C. Not fixed: the input pair's area and the
 noise of the FVF and LCMFB devices into the output are the next things to size.
 
 ## 12. QFG drift and common-mode error at fast
@@ -118,3 +126,17 @@ switches falls to -0.24 V, so XMSP2 conducts too, and the pair charges the gate 
 by 10.7 mV in one period. The two long series switches of note 4 are not enough hot. Not fixed:
 a preset switch that stays off 0.4 V below vss, or a smaller QFG swing (a capacitor from the
 gate to vss), is the next step. It stays open with the `qfg-drift` target, not built yet.
+
+## 13. AC fixtures did not find their operating point at slow
+
+`ota_ac`, `loop` and `cmloop` at slow printed no figure: the fixtures' DC operating point failed
+(gmin and source stepping), and the transient fallback, which ignores the 1e12 H holds, left them
+in a dead state (outputs near 0 V). Two causes. The unpowered fixtures shared the stage's vcm
+during the clocked transient, so their junctions loaded it (77 uA, vcm 40 mV low at typical).
+And the middle node of each QFG pseudo-resistor pair carries only femtoamps (about 40 fS at
+slow), so the model's current noise moved it 0.5 mV per Newton step and Newton never converged.
+Fix: the fixtures have their own vcm source, and each middle node is held half-way between the
+gate and ib through an E source and a 1e12 H inductor (DC only, open in AC), where the two equal
+devices balance. Against the free node where it converges: a0 -0.003 dB at tt, +0.15 dB at fast;
+loop and cmloop unchanged to four digits. The held QFG values now equal the transient's at every
+corner.
