@@ -118,7 +118,7 @@ Two commands serve.
 `$PDK_ROOT`, and `signoff`, the machine's sign-off command, which this project needs and does not
 contain. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything failing is on the pending list, which `make test` prints after the verdict.
-A whole run takes about half an hour on 8 cores.
+A whole run takes about 40 minutes on 8 cores.
 
 ## 5. Documents
 
