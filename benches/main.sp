@@ -7,7 +7,6 @@ Jamsa main: differential gain from +0.4 V and -0.4 V inputs
 .include benches/parts/clocks.spice
 .include benches/parts/sarload.spice
 .include benches/parts/stagebench.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 
 *----------------------------------------------------------------------
@@ -35,6 +34,7 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * reads 5 ns before the end of the hold phases of periods 5 and 7; QFG
 * charge (gate less load node) compared at the ends of ph1 in periods 5 and 7
 .control
+set num_threads=1
 save v(voutp) v(voutn) v(vcm) v(xs.xdut.xota.qp) v(xs.xdut.xota.x)
 tran 1n 16u 0 2n
 let vod = v(voutp) - v(voutn)

@@ -6,7 +6,6 @@ Jamsa power: mean supply power, clocks running, zero input
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
 .include benches/parts/sarload.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 
 *----------------------------------------------------------------------

@@ -7,7 +7,6 @@ Jamsa psr: 1.1 MHz supply ripple seen as the sampled 100 kHz alias
 .include benches/parts/clocks.spice
 .include benches/parts/sarload.spice
 .include benches/parts/stagebench.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 
 *----------------------------------------------------------------------
@@ -39,6 +38,7 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * the post script takes the 100 kHz tone of the table psr_samples.txt
 * (time, vod, vid, vdd), written in the run's folder
 .control
+set num_threads=1
 save v(voutp) v(voutn) v(sinp) v(sinn) v(vdd)
 save v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y)
 tran 1n 50u 0 2n

@@ -12,7 +12,6 @@ Jamsa selftest: sequencer, comparator and stage judge three test levels
 .include benches/parts/sarload.spice
 .include benches/parts/seq.spice
 .include benches/parts/testbench.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 .csparam half={vdd/2}                                     ; logic threshold for done, pass
 

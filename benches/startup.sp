@@ -7,7 +7,6 @@ Jamsa startup: whole stage after 10 ns and 10 us supply ramps
 .include benches/parts/clocks.spice
 .include benches/parts/sarload.spice
 .include benches/parts/stagebench.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 
 *----------------------------------------------------------------------

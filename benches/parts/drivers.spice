@@ -1,7 +1,7 @@
 *----------------------------------------------------------------------
 * drivers.spice  kit buffers giving bench pulses real edges
 *----------------------------------------------------------------------
-* deck includes the kit's sg13g2_stdcell.spice
+* the configuration includes the kit's sg13g2_stdcell.spice
 
 *----------------------------------------------------------------------
 * one signal

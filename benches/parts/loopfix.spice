@@ -10,7 +10,6 @@
 .include benches/parts/sarload.spice
 .include benches/parts/stagebench.spice
 .include benches/parts/holdfix.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 *----------------------------------------------------------------------
 * clocked stage: supplies the QFG charge

@@ -1,7 +1,7 @@
 *----------------------------------------------------------------------
 * seq.spice  self-test sequencer RTL in d_cosim, kit buffers
 *----------------------------------------------------------------------
-* The deck includes the kit's sg13g2_stdcell.spice; `make rtl` builds
+* The configuration includes the kit's sg13g2_stdcell.spice; `make rtl` builds
 * build/rtl/bist_seq.vvp before any run. signoff puts the project root
 * in place of $ROOT. One Icarus engine per ngspice process: one
 * instance, one transient.

@@ -5,7 +5,7 @@
 * (sthlp .. sthhn) come from ideal bench sources through 2 kOhm rppd;
 * spor, srst, sstart from ideal sources through kit buffers (the sequencer
 * wrapper buffers its own inputs). The sequencer is clocked by ph2.
-* The deck includes drivers, clocks, sarload, seq and the kit stdcells.
+* The deck includes drivers, clocks, sarload and seq; the kit stdcells come from the configuration.
 .subckt testbench vdd vcm spor srst sstart stp stn sthlp sthln sthhp sthhn
 + voutp voutn tst_en done pass
 
