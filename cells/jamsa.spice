@@ -40,7 +40,7 @@ XPON   voutn vcm   porq  pors  vdd vss tgate w_n=2u w_p=4u l=0.13u
 * Bias, OTA, CMFB
 *==============================================================================
 Xbias  ib    vbcm  vdd   vss   bias
-Xota   sumn  sump  voutp voutn cmfb ib porq vdd vss ota
+Xota   sumn  sump  voutp voutn cmfb ib porq p1 p1b vdd vss ota
 Xcmfb  voutp voutn cmfb vcm vbcm p1 p1b p2 p2b porq vdd vss cmfb
 
 *==============================================================================

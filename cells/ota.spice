@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * ota.spice  Super class-AB QFG OTA, fully differential
 *------------------------------------------------------------------------------
-.subckt ota inp inn outp outn cmfb ib por vdd vss
+.subckt ota inp inn outp outn cmfb ib por sh shb vdd vss
 
 *==============================================================================
 * Bias references
@@ -44,6 +44,11 @@ XM6    x     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ; 10 uA load, ro 1.5 MO
 XM7    y     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u
 XR1    x     z     vss   rppd  w=0.5u l=384u b=0     ; 200 kOhm: sets the gain at x, X pole near 16 MHz
 XR2    y     z     vss   rppd  w=0.5u l=384u b=0
+
+* In ph1 the OTA runs open loop with both inputs at vcm: shorting the load
+* nodes keeps them at balance instead of at the gain times the offset.
+XMSHN  x     sh    y     vss   sg13_lv_nmos w=1u   l=0.13u ; 5 kOhm against 200 kOhm at x
+XMSHP  x     shb   y     vdd   sg13_lv_pmos w=2u   l=0.13u
 
 *==============================================================================
 * Output stage

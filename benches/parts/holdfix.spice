@@ -10,7 +10,7 @@
 + p1 p1b p1e p1eb p2 p2b vdd vss
 
 Xbias  ib    vbcm  vdd   vss   bias
-Xota   ina   inb   voutp voutn cmfbi ib vss vdd vss ota
+Xota   ina   inb   voutp voutn cmfbi ib vss p1 p1b vdd vss ota
 Xcmfb  voutp voutn cmfbo vcm vbcm p1 p1b p2 p2b vss vdd vss cmfb
 
 * side p
