@@ -122,8 +122,8 @@ A whole run takes about 40 minutes on 8 cores.
 
 ## 5. Documents
 
-- `docs/design-notes.md` holds each design failure met, with its cause and fix, and the attempts
+- `doc/design-notes.md` holds each design failure met, with its cause and fix, and the attempts
   on each row still missed.
-- `docs/review.md` is the review table: each finding with the bench that shows it, its figure
+- `doc/review.md` is the review table: each finding with the bench that shows it, its figure
   and run.
 - `doc/design_review.rst` holds the review's findings and the second review's cases.
