@@ -5,10 +5,13 @@ SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 CONFIG  := signoff/jamsa.toml
 VVP     := build/rtl/bist_seq.vvp
+PYTHON  ?= $(PYTHON_EXE)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout/ota.gds
 
-.PHONY: all rtl sim unit signoff pending test clean
+.PHONY: all rtl layout layout-rules layout-plot sim unit signoff pending test clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for the d_cosim co-simulation
 rtl: $(VVP)
@@ -16,6 +19,24 @@ rtl: $(VVP)
 $(VVP): rtl/bist_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# OTA core from the kit's device generators; Magic's resistors get their
+# EXTBlock marker afterwards
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ota.tcl layout/resmark.py
+	mkdir -p $(dir $@)
+	cd $(dir $@) && OTA_GDS=$(notdir $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/ota.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/resmark.py $@
+
+# own measures of LU.b and the wide-metal space rules on the drawn core
+layout-rules: $(LAYOUT)
+	$(PYTHON) layout/rules/measure.py $(LAYOUT) ota
+
+# the datasheet's picture of the core
+layout-plot: $(LAYOUT)
+	$(PYTHON) layout/plot.py $(LAYOUT) doc/ota_layout.png
 
 # stage at typical: gain and settling error
 sim: rtl

@@ -1,0 +1,577 @@
+#------------------------------------------------------------------------------
+# ota.tcl  OTA core layout from the kit's device generators
+#------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#       layout/ota.tcl            (writes build/layout/ota.gds, or $OTA_GDS)
+#
+# Devices stand in rows. Every source, drain and gate is brought up or down
+# in Metal2 to a Metal3 track of its net in the channel between two rows;
+# nets that reach more than one channel, and the ports, run on Metal4 spines
+# at the right. The capacitors sit right of the spines and join them in
+# Metal5. NMOS rows sit in rings of substrate ties, PMOS rows in one N-well
+# each with a ring of well ties.
+
+set out [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/layout/ota.gds"}]
+file mkdir [file dirname $out]
+
+drc off
+snap internal
+load ota -force
+cellname rename ota ota
+
+#==============================================================================
+# Rules used by the drawing
+#==============================================================================
+set pitch     0.60     ;# Metal3 track pitch
+set spine_dx  0.80     ;# Metal4 spine pitch
+set dev_gap   1.00     ;# between devices in a row
+set hv_gap    1.50     ;# between thick-oxide devices
+set ring_w    0.50     ;# tie ring width
+set ring_gap  1.00     ;# ring to devices
+set chan_gap  0.70     ;# ring to first track
+
+#==============================================================================
+# Drawing primitives
+#==============================================================================
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc cut {type x y {half 0.10}} {
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# label position of a generated device's terminal
+proc terminal {inst label} {
+    select clear
+    box -7um -7um -7um -7um
+    findlabel $inst/$label
+    lassign [box values] x y
+    if {$x == -7 && $y == -7} { error "no terminal $label on $inst" }
+    list $x $y
+}
+
+proc bbox {inst} {
+    select cell $inst
+    box values
+}
+
+#==============================================================================
+# Rows
+#==============================================================================
+# A device line: instance type w l nf drain gate source [gate side]. w is per
+# finger; strips alternate drain (even) and source (odd). Resistors: instance
+# type w l top bottom. Every pin is recorded as {net x y up|down}.
+set pins {}
+set rhigh_boxes {}
+
+proc add_pin {net x y dir kind} {
+    global pins
+    lappend pins [list $net $x $y $dir $kind]
+}
+
+proc place_mos {inst type w l nf drain gate source x y {side top}} {
+    set topc [expr {$side eq "top"}]
+    set args [list w $w l $l nf $nf topc $topc botc [expr {!$topc}] \
+                  conn_gates 1 viagate 0 guard 0]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $inst {*}$args
+    set first [terminal $inst [expr {$nf == 1 ? "D" : "D0"}]]
+    set step [expr {$l + 0.38}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {[lindex $first 0] + $k * $step}]
+        set sy [lindex $first 1]
+        add_pin [expr {$k % 2 ? $source : $drain}] $sx $sy up strip
+        if {$w < 0.6} {
+            # a narrow strip is under Metal1's least area: lengthen it away from the gate
+            set ext [expr {$topc ? -0.45 : 0.45}]
+            rect metal1 [expr {$sx - 0.08}] [expr {min($sy, $sy + $ext)}] \
+                        [expr {$sx + 0.08}] [expr {max($sy, $sy + $ext)}]
+        }
+    }
+    lassign [terminal $inst G] gx gy
+    if {!$topc} {
+        # a short gate leaves no room for the via beside the strips: move it down
+        rect metal1 [expr {$gx - 0.16}] [expr {$gy - 0.61}] [expr {$gx + 0.16}] $gy
+        set gy [expr {$gy - 0.45}]
+    }
+    add_pin $gate $gx $gy [expr {$topc ? "up" : "down"}] pad
+    lindex [bbox $inst] 2
+}
+
+proc place_res {inst type w l top bottom x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $inst w $w l $l bar 0 guard 0 vias 0
+    if {$type eq "rhigh"} {
+        global rhigh_boxes
+        lappend rhigh_boxes [bbox $inst]
+    }
+    set t [terminal $inst R1]
+    set b [terminal $inst R2]
+    add_pin $top {*}$t up pad
+    add_pin $bottom {*}$b down pad
+    lindex [bbox $inst] 2
+}
+
+#==============================================================================
+# Channel bookkeeping
+#==============================================================================
+# Channel k lies below row k; a pin going up from row k lands in channel k+1.
+proc row_nets {lines} {
+    set up {}
+    set down {}
+    foreach line $lines {
+        lassign $line kind
+        switch $kind {
+            mos {
+                lassign $line - inst type w l nf drain gate source side
+                if {$side eq ""} { set side top }
+                lappend up $drain $source
+                lappend [expr {$side eq "top" ? "up" : "down"}] $gate
+            }
+            res {
+                lassign $line - inst type w l top bottom
+                lappend up $top
+                lappend down $bottom
+            }
+        }
+    }
+    list [lsort -unique $up] [lsort -unique $down]
+}
+
+#==============================================================================
+# Placement
+#==============================================================================
+# A row: {kind name lines}, kind nmos, nmos_hv, pmos, pmos_hv or res. Rows
+# are drawn bottom up; channel k below row k, channel N above the last.
+proc tie_net {kind} {
+    expr {[string match nmos* $kind] ? "vss" : ([string match pmos* $kind] ? "vdd" : "")}
+}
+
+proc draw_rows {rows} {
+    global pins pitch dev_gap hv_gap ring_w ring_gap chan_gap track chan_y row_of
+    set count [llength $rows]
+
+    # nets of every channel: the lower tracks take the row below, the upper
+    # tracks the row above, so no two stubs overlap in a channel
+    for {set c 0} {$c <= $count} {incr c} {
+        set lo($c) {}
+        set hi($c) {}
+    }
+    set r 0
+    foreach row $rows {
+        lassign $row kind name lines
+        lassign [row_nets $lines] up down
+        set tie [tie_net $kind]
+        if {$tie ne ""} { lappend up $tie }
+        set lo([expr {$r + 1}]) [lsort -unique $up]
+        set hi($r) [lsort -unique $down]
+        incr r
+    }
+
+    set y 0.0
+    set width 0.0
+    for {set c 0} {$c <= $count} {incr c} {
+        # channel c
+        set base [expr {$y + $chan_gap}]
+        set i 0
+        foreach side {lo hi} {
+            foreach net [set ${side}($c)] {
+                set track($c,$net,$side) [expr {$base + $i * $pitch}]
+                incr i
+            }
+        }
+        set chan_y($c) [list $y [expr {$base + max(0, $i - 1) * $pitch + $chan_gap}]]
+        set y [lindex $chan_y($c) 1]
+        if {$c == $count} { break }
+
+        # row c
+        lassign [lindex $rows $c] kind name lines
+        set tie [tie_net $kind]
+        set gap [expr {[string match *_hv $kind] ? $hv_gap : $dev_gap}]
+        set inset [expr {$tie eq "" ? 0.5 : $ring_w + $ring_gap}]
+        set x0 [expr {$inset + 1.0}]
+        set yd [expr {$y + $inset}]
+        set x $x0
+        set top $yd
+        set first [llength $pins]
+        foreach line $lines {
+            switch [lindex $line 0] {
+                mos {
+                    lassign $line - inst type w l nf drain gate source side
+                    if {$side eq ""} { set side top }
+                    set right [place_mos $inst $type $w $l $nf $drain $gate $source $x $yd $side]
+                }
+                res {
+                    lassign $line - inst type w l rtop rbottom
+                    set right [place_res $inst $type $w $l $rtop $rbottom $x $yd]
+                }
+            }
+            set top [expr {max($top, [lindex [bbox $inst] 3])}]
+            set x [expr {$right + $gap}]
+        }
+        for {set p $first} {$p < [llength $pins]} {incr p} { set row_of($p) $c }
+        set right [expr {$x - $gap}]
+        set ytop [expr {$top + $inset}]
+
+        # ties around the row
+        if {$tie ne ""} {
+            draw_ring $kind [expr {$x0 - $inset}] $y [expr {$right + $inset}] $ytop
+            set p [llength $pins]
+            add_pin $tie [expr {$x0 - $inset + $ring_w / 2}] [expr {$ytop - $ring_w / 2}] up pad
+            set row_of($p) $c
+        }
+        set width [expr {max($width, $right + $inset)}]
+        set y $ytop
+    }
+    return $width
+}
+
+# substrate ties (NMOS) or well ties in an N-well (PMOS), one ring
+proc draw_ring {kind x0 y0 x1 y1} {
+    global ring_w
+    if {[string match pmos* $kind]} {
+        rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+        set diff nsd
+        set tie nsc
+    } else {
+        set diff psd
+        set tie psc
+    }
+    set w $ring_w
+    foreach {layer d} [list $diff 0.0 $tie 0.08 metal1 0.0] {
+        set a [expr {$x0 + $d}]
+        set b [expr {$y0 + $d}]
+        set c [expr {$x1 - $d}]
+        set e [expr {$y1 - $d}]
+        set v [expr {$w - 2 * $d}]
+        rect $layer $a $b $c [expr {$b + $v}]
+        rect $layer $a [expr {$e - $v}] $c $e
+        rect $layer $a $b [expr {$a + $v}] $e
+        rect $layer [expr {$c - $v}] $b $c $e
+    }
+}
+
+#==============================================================================
+# Wiring
+#==============================================================================
+# Each pin goes in Metal2 to its net's track; tracks run to the net's spine.
+proc draw_wiring {spine_x0 spine_nets} {
+    global pins track row_of spine_dx spine spine_y
+    set p 0
+    foreach pin $pins {
+        lassign $pin net x y dir kind
+        if {$dir eq "up"} {
+            set key [expr {$row_of($p) + 1}],$net,lo
+        } else {
+            set key $row_of($p),$net,hi
+        }
+        incr p
+        set ty $track($key)
+        if {$kind eq "pad"} {
+            # narrow across, long along: the pad sits 0.44 um from the strips of an l = 0.5 um gate
+            rect metal1 [expr {$x - 0.105}] [expr {$y - 0.18}] [expr {$x + 0.105}] [expr {$y + 0.18}]
+            rect metal2 [expr {$x - 0.105}] [expr {$y - 0.16}] [expr {$x + 0.105}] [expr {$y + 0.16}]
+            cut via1 $x $y
+        }
+        set ya [expr {min($y, $ty) - 0.15}]
+        set yb [expr {max($y, $ty) + 0.15}]
+        if {$dir eq "up"} { set ya [expr {$y - 0.10}] } else { set yb [expr {$y + 0.10}] }
+        rect metal2 [expr {$x - 0.10}] $ya [expr {$x + 0.10}] $yb
+        cut via2 $x $ty
+        lappend xs($key) $x
+    }
+
+    # spines
+    set j 0
+    foreach net $spine_nets {
+        set spine($net) [expr {$spine_x0 + $j * $spine_dx}]
+        incr j
+    }
+    foreach key [array names xs] {
+        lassign [split $key ,] c net side
+        set ty $track($key)
+        set xa [tcl::mathfunc::min {*}$xs($key)]
+        set xb [tcl::mathfunc::max {*}$xs($key)]
+        if {[info exists spine($net)]} {
+            set xb $spine($net)
+            cut via3 $xb $ty
+            lappend spine_y($net) $ty
+        }
+        rect metal3 [expr {$xa - 0.17}] [expr {$ty - 0.12}] [expr {$xb + 0.17}] [expr {$ty + 0.12}]
+    }
+}
+
+# MIM capacitors side by side right of the spines, above their Metal5 bands.
+# A capacitor further right takes lower bands, so no band crosses a drop.
+proc draw_caps {caps x0 yband} {
+    global spine spine_y
+    set band 1.5
+    set nb [expr {2 * [llength $caps]}]
+    set ycap [expr {$yband + $nb * $band + 2.0}]
+    set x $x0
+    set k 0
+    foreach cap $caps {
+        lassign $cap inst w l top bottom
+        box ${x}um ${ycap}um ${x}um ${ycap}um
+        magic::gencell sg13g2::cap_cmim $inst w $w l $l
+        lassign [bbox $inst] cx0 cy0 cx1 cy1
+        set yt [expr {$yband + ($nb - 1 - 2 * $k) * $band}]
+        set yb [expr {$yt - $band}]
+
+        # top plate: TopMetal1 down past the capacitor, TopVia1 to the band
+        lassign [terminal $inst C1] tx ty
+        rect metal6 [expr {$tx - 0.9}] [expr {$yt - 0.9}] [expr {$tx + 0.9}] $ty
+        cut via5 $tx $yt 0.32
+        rect metal5 [expr {$tx - 0.45}] [expr {$yt - 0.45}] [expr {$tx + 0.45}] [expr {$yt + 0.45}]
+        band_line $top $tx $yt
+
+        # bottom plate: its tab down in Metal5 to the band
+        lassign [terminal $inst C2] bx by
+        rect metal5 [expr {$bx - 0.3}] [expr {$yb - 0.3}] [expr {$bx + 0.3}] $by
+        band_line $bottom $bx $yb
+
+        set x [expr {$cx1 + 4.0}]
+        incr k
+    }
+    return $x
+}
+
+proc band_line {net x y} {
+    global spine spine_y
+    set xs $spine($net)
+    rect metal5 [expr {$xs - 0.3}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+    cut via4 $xs $y
+    lappend spine_y($net) $y
+}
+
+# Metal4 spines; ports labelled on them
+proc draw_spines {ports} {
+    global spine spine_y
+    foreach net [array names spine] {
+        if {![info exists spine_y($net)]} { error "spine $net reaches nothing" }
+        set xs $spine($net)
+        set ya [tcl::mathfunc::min {*}$spine_y($net)]
+        set yb [tcl::mathfunc::max {*}$spine_y($net)]
+        rect metal4 [expr {$xs - 0.15}] [expr {$ya - 0.25}] [expr {$xs + 0.15}] [expr {$yb + 0.25}]
+    }
+    set i 1
+    foreach net $ports {
+        set xs $spine($net)
+        set yb [tcl::mathfunc::max {*}$spine_y($net)]
+        box [expr {$xs - 0.15}]um [expr {$yb}]um [expr {$xs + 0.15}]um [expr {$yb + 0.25}]um
+        label $net FreeSans 0.2 0 0 0 c metal4
+        select area label
+        port make $i
+        incr i
+    }
+}
+
+# segments of a resistor in series, joined alternately at the bottom and the
+# top; returns one line per segment
+proc series {name type w l count from to} {
+    set lines {}
+    set a $from
+    for {set k 1} {$k <= $count} {incr k} {
+        set b [expr {$k == $count ? $to : "${name}_j$k"}]
+        if {$k % 2} {
+            lappend lines [list res ${name}_$k $type $w $l $a $b]
+        } else {
+            lappend lines [list res ${name}_$k $type $w $l $b $a]
+        }
+        set a $b
+    }
+    return $lines
+}
+
+# two series resistors, segments interleaved
+proc interleave {first second} {
+    set lines {}
+    foreach a $first b $second {
+        if {$a ne ""} { lappend lines $a }
+        if {$b ne ""} { lappend lines $b }
+    }
+    return $lines
+}
+
+#==============================================================================
+# The core
+#==============================================================================
+# Input pair (M1, M2) and FVF followers (M1A, M1B) share one common-centroid
+# row, two units each, dummies at both ends.
+set pair_row {
+    {mos dum1 sg13_lv_nmos 5 2 2 vss vss vss}
+    {mos m1b1 sg13_lv_nmos 5 2 2 db  inp sb}
+    {mos m2_1 sg13_lv_nmos 5 2 2 y   inn sb}
+    {mos m1_1 sg13_lv_nmos 5 2 2 x   inp sa}
+    {mos m1a1 sg13_lv_nmos 5 2 2 da  inn sa}
+    {mos m1a2 sg13_lv_nmos 5 2 2 da  inn sa}
+    {mos m1_2 sg13_lv_nmos 5 2 2 x   inp sa}
+    {mos m2_2 sg13_lv_nmos 5 2 2 y   inn sb}
+    {mos m1b2 sg13_lv_nmos 5 2 2 db  inp sb}
+    {mos dum2 sg13_lv_nmos 5 2 2 vss vss vss}
+}
+
+# mirrors, FVF shunts, common-mode amplifier load and sinks, switches
+set nmos_row {
+    {mos mref sg13_lv_nmos 4   4    2 ib   ib  vss}
+    {mos mnb  sg13_lv_nmos 4   4    4 vbp  ib  vss}
+    {mos mla  sg13_lv_nmos 4   4    4 ga   ib  vss}
+    {mos mlb  sg13_lv_nmos 4   4    4 gb   ib  vss}
+    {mos m2a  sg13_lv_nmos 5   0.5  2 sa   ga  vss}
+    {mos m2b  sg13_lv_nmos 5   0.5  2 sb   gb  vss}
+    {mos mel1 sg13_lv_nmos 5.3 4    1 ed   ed  vss}
+    {mos mel2 sg13_lv_nmos 5.3 4    1 ncm  ed  vss}
+    {mos mcp  sg13_lv_nmos 1.6 4    1 outp ncm vss}
+    {mos mcn  sg13_lv_nmos 1.6 4    1 outn ncm vss}
+    {mos mshn sg13_lv_nmos 1   0.13 1 x    sh  y   bot}
+    {mos msnp sg13_lv_nmos 0.3 0.5  1 qp   sh  hp}
+    {mos msnn sg13_lv_nmos 0.3 0.5  1 qn   sh  hn}
+}
+
+# thick-oxide NMOS: QFG sinks and their restoring transconductors
+set nmos_hv_row {
+    {mos mqp  sg13_hv_nmos 0.8 1    1 outp qp   vss}
+    {mos mqn  sg13_hv_nmos 0.8 1    1 outn qn   vss}
+    {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
+    {mos mgap sg13_hv_nmos 4   1    1 lap  href tp}
+    {mos mgbp sg13_hv_nmos 4   1    1 lbp  hp   tp}
+    {mos mgan sg13_hv_nmos 4   1    1 lan  href tn}
+    {mos mgbn sg13_hv_nmos 4   1    1 lbn  hn   tn}
+    {mos mndp sg13_hv_nmos 2   2    1 ndp  ndp  vss}
+    {mos mplp sg13_hv_nmos 2   2    1 qp   ndp  vss}
+    {mos mndn sg13_hv_nmos 2   2    1 ndn  ndn  vss}
+    {mos mpln sg13_hv_nmos 2   2    1 qn   ndn  vss}
+    {mos mtp  sg13_hv_nmos 0.3 12   1 tp   t2   vss}
+    {mos mtn  sg13_hv_nmos 0.3 12   1 tn   t2   vss}
+    {mos mt1  sg13_hv_nmos 0.3 10   1 t1   href vss}
+    {mos mt4  sg13_hv_nmos 0.3 1    1 t2   t2   vss}
+    {mos mbp1 sg13_hv_nmos 0.6 1    1 tp   href bp}
+    {mos mbp2 sg13_hv_nmos 0.6 0.5  1 bp   por  vss}
+    {mos mbn1 sg13_hv_nmos 0.6 1    1 tn   href bn}
+    {mos mbn2 sg13_hv_nmos 0.6 0.5  1 bn   por  vss}
+}
+
+# PMOS: reference, FVF sources, loads, output devices, amplifier
+set pmos_row {
+    {mos mpref sg13_lv_pmos 4   1    2 vbp  vbp  vdd}
+    {mos mpa   sg13_lv_pmos 4   1    4 da   vbp  vdd}
+    {mos mpb   sg13_lv_pmos 4   1    4 db   vbp  vdd}
+    {mos m6    sg13_lv_pmos 5   1    4 x    z    vdd}
+    {mos m7    sg13_lv_pmos 5   1    4 y    z    vdd}
+    {mos m5    sg13_lv_pmos 1.2 1    1 outp x    vdd}
+    {mos m8    sg13_lv_pmos 1.2 1    1 outn y    vdd}
+    {mos mhp   sg13_lv_pmos 1.6 1    1 href vbp  vdd}
+    {mos met   sg13_lv_pmos 3.2 1    1 et   vbp  vdd}
+    {mos me1   sg13_lv_pmos 4   1    1 ed   cmfb et}
+    {mos me2   sg13_lv_pmos 4   1    1 ncm  ib   et}
+    {mos mshp  sg13_lv_pmos 2   0.13 1 x    shb  y    bot}
+    {mos mswp  sg13_lv_pmos 0.3 0.5  1 qp   shb  hp}
+    {mos mswn  sg13_lv_pmos 0.3 0.5  1 qn   shb  hn}
+}
+
+# thick-oxide PMOS: transconductor loads and outputs, tail current mirror
+set pmos_hv_row {
+    {mos mlap sg13_hv_pmos 2   2    1 lap  lap  vdd}
+    {mos mlbp sg13_hv_pmos 2   2    1 lbp  lbp  vdd}
+    {mos mpup sg13_hv_pmos 2   2    1 qp   lap  vdd}
+    {mos mmbp sg13_hv_pmos 2   2    1 ndp  lbp  vdd}
+    {mos mlan sg13_hv_pmos 2   2    1 lan  lan  vdd}
+    {mos mlbn sg13_hv_pmos 2   2    1 lbn  lbn  vdd}
+    {mos mpun sg13_hv_pmos 2   2    1 qn   lan  vdd}
+    {mos mmbn sg13_hv_pmos 2   2    1 ndn  lbn  vdd}
+    {mos mt2  sg13_hv_pmos 0.3 1    1 t1   t1   vdd}
+    {mos mt3  sg13_hv_pmos 0.3 25   1 t2   t1   vdd}
+}
+
+# LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
+set res_row [concat \
+    [interleave [series r1 rppd 0.5 48 8 x z] [series r2 rppd 0.5 48 8 y z]] \
+    [interleave [series rla rppd 0.5 45 3 da ga] [series rlb rppd 0.5 45 3 db gb]] \
+    [series rz rhigh 0.5 38.5 2 ncm cz]]
+
+set rows [list \
+    [list nmos    pair   $pair_row] \
+    [list nmos    mirror $nmos_row] \
+    [list nmos_hv qfg    $nmos_hv_row] \
+    [list pmos    load   $pmos_row] \
+    [list pmos_hv qfgp   $pmos_hv_row] \
+    [list res     res    $res_row]]
+
+# QFG capacitors side by side, then the rest
+set caps {
+    {cqp 14.1 14.1 x  qp}
+    {cqn 14.1 14.1 y  qn}
+    {cap 12.5 12.5 qp vss}
+    {can 12.5 12.5 qn vss}
+    {chp 11.5 11.5 hp vss}
+    {chn 11.5 11.5 hn vss}
+    {cla 8.2  8.2  da ga}
+    {clb 8.2  8.2  db gb}
+    {ci  25.8 25.8 cz vss}
+}
+
+set ports {inp inn outp outn cmfb ib por sh shb vdd vss}
+
+#==============================================================================
+# Drawing
+#==============================================================================
+proc main {} {
+    global rows caps ports pins row_of spine_dx out
+    set width [draw_rows $rows]
+
+    # a spine for each port, capacitor net and net of more than one track
+    set p 0
+    foreach pin $pins {
+        lassign $pin net x y dir
+        if {$dir eq "up"} {
+            lappend tracks($net) [expr {$row_of($p) + 1}]lo
+        } else {
+            lappend tracks($net) $row_of($p)hi
+        }
+        incr p
+    }
+    set spine_nets {}
+    foreach net [lsort [array names tracks]] {
+        if {[llength [lsort -unique $tracks($net)]] > 1 || $net in $ports} {
+            lappend spine_nets $net
+        }
+    }
+    foreach cap $caps {
+        foreach net [lrange $cap 3 4] {
+            if {$net ni $spine_nets} { lappend spine_nets $net }
+        }
+    }
+    foreach net $ports {
+        if {$net ni $spine_nets} { error "port $net has no device" }
+    }
+
+    set spine_x0 [expr {$width + 2.0}]
+    draw_wiring $spine_x0 $spine_nets
+    draw_caps $caps [expr {$spine_x0 + [llength $spine_nets] * $spine_dx + 3.0}] 2.0
+    draw_spines $ports
+
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    foreach {why boxes} [drc listall why] {
+        puts "ota.tcl: Magic DRC $why: [llength $boxes] at [lindex $boxes 0]"
+    }
+    gds write $out
+
+    # rhigh areas for the marker script: Magic writes no nSD over them
+    global rhigh_boxes
+    set file [open $out.rhigh w]
+    foreach b $rhigh_boxes { puts $file $b }
+    close $file
+    puts "ota.tcl: wrote $out, Magic DRC count $errors"
+}
+
+if {[catch main message]} {
+    puts "ota.tcl: $message"
+    exit 1
+}
+quit -noprompt
