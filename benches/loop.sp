@@ -1,7 +1,11 @@
-Jamsa loop: phase margin of the differential loop in the hold phase
+Jamsa loop: phase margin of the differential loop in the hold phase and the gap
 *----------------------------------------------------------------------
-* loop.sp  Hold-phase differential loop gain, QFG held from a transient
+* loop.sp  Hold-phase and gap differential loop gain, QFG held from a transient
 *----------------------------------------------------------------------
+* hold: Cs on vcm, SAR tracking (beta about 0.26). Gap between ph1 and
+* ph2: Cs floating, SAR off, so only Ct, the OTA input and the wiring
+* load the summing node (beta about 0.53) and the loop crosses far
+* higher; the OTA is closed-loop there for 30 ns at every period.
 .include benches/parts/loopfix.spice
 .options method=gear reltol=1e-4
 
@@ -32,23 +36,33 @@ echo "qfg_held_p_mv = $&qfg_held_p_mv"
 echo "qfg_held_n_mv = $&qfg_held_n_mv"
 ac dec 20 1k 1g
 let th = -(v(hsn) - v(hsp))/(v(ha) - v(hb))
-let ts = -(v(ssn) - v(ssp))/(v(sa) - v(sb))
+let tg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
 let thdb = db(th)
-let tsdb = db(ts)
+let tgdb = db(tg)
 let thph = 180/pi*cph(th)
-let tsph = 180/pi*cph(ts)
+let tgph = 180/pi*cph(tg)
 meas ac t0_db find thdb at=1k
 meas ac ugf_hz when thdb=0
 meas ac ph_u find thph when thdb=0
-meas ac ugf_ph1_hz when tsdb=0
-meas ac ph_ph1 find tsph when tsdb=0
+meas ac ugf_gap_hz when tgdb=0
+meas ac ph_gap find tgph when tgdb=0
+* feedback factor of each loop: loop gain over the OTA's own gain, at 10 kHz
+let aota = (v(hop) - v(hon))/(v(hb) - v(ha))
+let agap = (v(gop) - v(gon))/(v(gb) - v(ga))
+let bh = abs(th/aota)
+let bg = abs(tg/agap)
+meas ac beta_hold find bh at=10k
+meas ac beta_gap find bg at=10k
 let pm_deg = 180 + ph_u
-let pm_ph1_deg = 180 + ph_ph1
+let pm_gap_deg = 180 + ph_gap
 let ugf_mhz = ugf_hz/1e6
-let ugf_ph1_mhz = ugf_ph1_hz/1e6
+let ugf_gap_mhz = ugf_gap_hz/1e6
+echo "t0_db = $&t0_db"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
-echo "pm_ph1_deg = $&pm_ph1_deg"
-echo "ugf_ph1_mhz = $&ugf_ph1_mhz"
+echo "beta_hold = $&beta_hold"
+echo "pm_gap_deg = $&pm_gap_deg"
+echo "ugf_gap_mhz = $&ugf_gap_mhz"
+echo "beta_gap = $&beta_gap"
 .endc
 .end

@@ -2,8 +2,9 @@
 * loopfix.spice  Clocked stage and opened-loop fixtures for AC
 *----------------------------------------------------------------------
 * Shared by the loop, cmloop, noise and ota_ac decks. The clocked stage
-* (Xs) gives the QFG charge; fixtures Xh (hold phase) and Xp (sampling
-* phase) carry the injections.
+* (Xs) gives the QFG charge; fixtures Xh (hold phase), Xp (sampling
+* phase) and Xg (non-overlap gap: Cs floating, SAR off) carry the
+* injections. All three hold the stage's own network cell.
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -26,14 +27,29 @@ VINN   sinn  0     {vcm-0.1}
 Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 
 *----------------------------------------------------------------------
-* hold phase (h) and sampling phase (s) with the loop opened
+* hold phase (h), sampling phase (s), gap (g) with the loop opened
 *----------------------------------------------------------------------
 * The fixtures have a reference of their own: unpowered during the
 * transient, their junctions would otherwise load the stage's vcm.
 VDDF   vddf  0     0
 VCMF   vcmf  0     {vcm}
-Xh     ha hb hsp hsn hop hon hci hco vcmf 0 vddf 0 vddf vddf 0 vddf 0 holdfix
-Xp     sa sb ssp ssn sop son sci sco vcmf vddf 0 vddf 0 0 vddf vddf 0 holdfix
+Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
++      0 vddf 0 vddf vddf 0 vddf 0 holdfix
+Xp     sa sb ssp ssn sop son sci sco vcmf prp prn
++      vddf 0 vddf 0 0 vddf vddf 0 holdfix
+Xg     ga gb gsp gsn gop gon gci gco vcmf vcmf vcmf
++      0 vddf 0 vddf 0 vddf vddf 0 holdfix
+
+* island charge of the sampling phase: the current from vcm through each
+* summing-node reset, integrated on 0.5 pF (noise bench)
+VRSP   vcmf  prp   0
+VRSN   vcmf  prn   0
+FQP    0     qop   VRSP  1
+FQN    0     qon   VRSN  1
+CQP    qop   0     0.5p
+CQN    qon   0     0.5p
+RQP    qop   0     1e15  noisy=0      ; integrator corner 0.3 mHz, below the band
+RQN    qon   0     1e15  noisy=0
 
 * voltage injection at the OTA inputs (differential) and at its cmfb pin;
 * the two loops are orthogonal in the symmetric stage
@@ -41,30 +57,37 @@ VIHA   ha    hsn   dc 0 ac 0.5
 VIHB   hb    hsp   dc 0 ac 0.5 180
 VISA   sa    ssn   dc 0 ac 0.5
 VISB   sb    ssp   dc 0 ac 0.5 180
+VIGA   ga    gsn   dc 0 ac 0.5
+VIGB   gb    gsp   dc 0 ac 0.5 180
 VHC    hci   hco   dc 0 ac 1
 VSC    sci   sco   dc 0 ac 1
+VGC    gci   gco   dc 0 ac 1
 
 *----------------------------------------------------------------------
 * DC operating point only (open above 1 Hz)
 *----------------------------------------------------------------------
 * The fixtures stay unpowered during the transient (uic: the large
 * inductors would stall its initial operating point) and are powered for AC.
-* summing nodes at vcm plus the differential output, as the auto-zero
-* leaves them (a common-mode path here would admit a dead state); common mode
-* held as the SC CMFB holds it; QFG gates held at the charge the clocked
-* stage reached
+* floating summing nodes (hold phase, gap) at vcm less the differential
+* output: the stage's loop settles them within the OTA's offset of the
+* vcm that the reset left (a common-mode path here would admit a dead
+* state); in the sampling phase the resets hold them. Common mode held as
+* the SC CMFB holds it; QFG gates held at the charge the clocked stage
+* reached
 EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
 EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
 LDHP   dhp   hsp   1e12
 LDHN   dhn   hsn   1e12
-EDSP   dsp   0     vol='v(vcmf) + (v(sop)-v(son))/2'
-EDSN   dsn   0     vol='v(vcmf) - (v(sop)-v(son))/2'
-LDSP   dsp   ssp   1e12
-LDSN   dsn   ssn   1e12
+EDGP   dgp   0     vol='v(vcmf) + (v(gop)-v(gon))/2'
+EDGN   dgn   0     vol='v(vcmf) - (v(gop)-v(gon))/2'
+LDGP   dgp   gsp   1e12
+LDGN   dgn   gsn   1e12
 ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
 LCMH   cmh   hco   1e12
 ECMS   cms   0     vol='v(xp.vbcm) + (v(sop)+v(son))/2 - v(vcmf)'
 LCMS   cms   sco   1e12
+ECMG   cmg   0     vol='v(xg.vbcm) + (v(gop)+v(gon))/2 - v(vcmf)'
+LCMG   cmg   gco   1e12
 VDQP   dqp   0     -0.5
 VDQN   dqn   0     -0.5
 EQHP   qhp   0     vol='v(xh.xota.x) + v(dqp)'
@@ -75,6 +98,10 @@ EQSP   qsp   0     vol='v(xp.xota.x) + v(dqp)'
 EQSN   qsn   0     vol='v(xp.xota.y) + v(dqn)'
 LQSP   qsp   xp.xota.qp 1e12
 LQSN   qsn   xp.xota.qn 1e12
+EQGP   qgp   0     vol='v(xg.xota.x) + v(dqp)'
+EQGN   qgn   0     vol='v(xg.xota.y) + v(dqn)'
+LQGP   qgp   xg.xota.qp 1e12
+LQGN   qgn   xg.xota.qn 1e12
 * midpoints of the QFG pseudo-resistors held half-way between the gate and
 * ib, where the two equal VSG = 0 devices balance when junction leakage is
 * negligible. Left free, the node has only femtoamps and about 40 fS at slow
@@ -90,12 +117,19 @@ EMSP   msp   0     vol='(v(xp.xota.qp) + v(xp.ib))/2'
 EMSN   msn   0     vol='(v(xp.xota.qn) + v(xp.ib))/2'
 LMSP   msp   xp.xota.mp 1e12
 LMSN   msn   xp.xota.mn 1e12
+EMGP   mgp   0     vol='(v(xg.xota.qp) + v(xg.ib))/2'
+EMGN   mgn   0     vol='(v(xg.xota.qn) + v(xg.ib))/2'
+LMGP   mgp   xg.xota.mp 1e12
+LMGN   mgn   xg.xota.mn 1e12
 .nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
 .nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
 .nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
 .nodeset v(sop)={vcm} v(son)={vcm} v(ssp)={vcm} v(ssn)={vcm} v(sa)={vcm} v(sb)={vcm}
 .nodeset v(xp.xota.sa)={vcm/2} v(xp.xota.sb)={vcm/2} v(xp.xota.x)={vdd-0.45} v(xp.xota.y)={vdd-0.45}
 .nodeset v(xp.xota.z)={vdd-0.45} v(sco)=0.3 v(sci)=0.3
+.nodeset v(gop)={vcm} v(gon)={vcm} v(gsp)={vcm} v(gsn)={vcm} v(ga)={vcm} v(gb)={vcm}
+.nodeset v(xg.xota.sa)={vcm/2} v(xg.xota.sb)={vcm/2} v(xg.xota.x)={vdd-0.45} v(xg.xota.y)={vdd-0.45}
+.nodeset v(xg.xota.z)={vdd-0.45} v(gco)=0.3 v(gci)=0.3
 
 * the fixtures' constant-gm cores at their intended state, not the
 * zero-current one
@@ -103,3 +137,5 @@ LMSN   msn   xp.xota.mn 1e12
 .nodeset v(xh.xbias.sense)={vdd} v(xh.xbias.start)=0 v(xh.ib)=0.35 v(xh.vbcm)=0.35
 .nodeset v(xp.xbias.vn)=0.35 v(xp.xbias.vc)=0.7 v(xp.xbias.vp)={vdd-0.55}
 .nodeset v(xp.xbias.sense)={vdd} v(xp.xbias.start)=0 v(xp.ib)=0.35 v(xp.vbcm)=0.35
+.nodeset v(xg.xbias.vn)=0.35 v(xg.xbias.vc)=0.7 v(xg.xbias.vp)={vdd-0.55}
+.nodeset v(xg.xbias.sense)={vdd} v(xg.xbias.start)=0 v(xg.ib)=0.35 v(xg.vbcm)=0.35
