@@ -21,13 +21,16 @@ let dn = v(xs.xdut.xota.qn) - v(xs.xdut.xota.y)
 meas tran qfg_tran_p find dp at=8.95u
 meas tran qfg_tran_n find dn at=8.95u
 meas tran vdd_run find v(vdd) at=8.95u
+set vdd_set = "$&vdd_run"
 let qfg_tran_p_mv = 1000*qfg_tran_p
 let qfg_tran_n_mv = 1000*qfg_tran_n
 echo "qfg_tran_p_mv = $&qfg_tran_p_mv"
 echo "qfg_tran_n_mv = $&qfg_tran_n_mv"
 alter vdqp dc = $&qfg_tran_p
 alter vdqn dc = $&qfg_tran_n
-alter vddf dc = $&vdd_run
+
+* hold phase
+alter vddf dc = $vdd_set
 save all
 op
 let qfg_held_p_mv = 1000*(v(xh.xota.qp) - v(xh.xota.x))
@@ -36,31 +39,41 @@ echo "qfg_held_p_mv = $&qfg_held_p_mv"
 echo "qfg_held_n_mv = $&qfg_held_n_mv"
 ac dec 20 1k 1g
 let th = -(v(hsn) - v(hsp))/(v(ha) - v(hb))
-let tg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
 let thdb = db(th)
-let tgdb = db(tg)
 let thph = 180/pi*cph(th)
-let tgph = 180/pi*cph(tg)
 meas ac t0_db find thdb at=1k
 meas ac ugf_hz when thdb=0
 meas ac ph_u find thph when thdb=0
-meas ac ugf_gap_hz when tgdb=0
-meas ac ph_gap find tgph when tgdb=0
-* feedback factor of each loop: loop gain over the OTA's own gain, at 10 kHz
+* feedback factor: loop gain over the OTA's own gain, at 10 kHz
 let aota = (v(hop) - v(hon))/(v(hb) - v(ha))
-let agap = (v(gop) - v(gon))/(v(gb) - v(ga))
 let bh = abs(th/aota)
-let bg = abs(tg/agap)
 meas ac beta_hold find bh at=10k
-meas ac beta_gap find bg at=10k
 let pm_deg = 180 + ph_u
-let pm_gap_deg = 180 + ph_gap
 let ugf_mhz = ugf_hz/1e6
-let ugf_gap_mhz = ugf_gap_hz/1e6
 echo "t0_db = $&t0_db"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "beta_hold = $&beta_hold"
+
+* gap: its fixture alone, the hold and sampling fixtures unpowered
+alter vddf dc = 0
+alter vddg dc = $vdd_set
+op
+let qfg_gap_p_mv = 1000*(v(xg.xota.qp) - v(xg.xota.x))
+let qfg_gap_n_mv = 1000*(v(xg.xota.qn) - v(xg.xota.y))
+echo "qfg_gap_p_mv = $&qfg_gap_p_mv"
+echo "qfg_gap_n_mv = $&qfg_gap_n_mv"
+ac dec 20 1k 1g
+let tg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
+let tgdb = db(tg)
+let tgph = 180/pi*cph(tg)
+meas ac ugf_gap_hz when tgdb=0
+meas ac ph_gap find tgph when tgdb=0
+let agap = (v(gop) - v(gon))/(v(gb) - v(ga))
+let bg = abs(tg/agap)
+meas ac beta_gap find bg at=10k
+let pm_gap_deg = 180 + ph_gap
+let ugf_gap_mhz = ugf_gap_hz/1e6
 echo "pm_gap_deg = $&pm_gap_deg"
 echo "ugf_gap_mhz = $&ugf_gap_mhz"
 echo "beta_gap = $&beta_gap"

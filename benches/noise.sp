@@ -1,7 +1,24 @@
-Jamsa noise: input-referred noise estimate, .noise plus kT/C
+Jamsa noise: input-referred noise estimate, summing-node island, hold phase, SAR kT/C
 *----------------------------------------------------------------------
 * noise.sp  Input-referred noise estimate, QFG held from a transient
 *----------------------------------------------------------------------
+* An estimate, from .noise of the opened-loop fixtures at the corner's
+* operating point. Three parts, each counted once:
+*  (a) island: the charge frozen on each summing node when ph1e opens
+*      its reset. The current from vcm through the reset switch is
+*      integrated in the sampling-phase fixture, so the kT/C of Cs, Cf,
+*      Ct, the OTA input and wiring, the input and clamp switches and the
+*      OTA's ph1 noise arrive together with their correlations. In ph2
+*      the charge moves onto Cf: out = Q/Cf.
+*  (b) hold: the noise on the SAR sample capacitors in the hold-phase
+*      loop (OTA, bottom-plate switches, bias, CMFB), less the SAR track
+*      switches' own, which (c) counts. The OTA's own share and its
+*      excess factor n come from the per-device summary (post script).
+*  (c) SAR: kT/C of the sample capacitors.
+* Every term is differential and referred to the input by the gain of
+* the clocked stage at this corner. Band: 0.05 Hz (the ECG band's lower
+* edge, flicker included) to 1 GHz (a switch opens over its gate edge,
+* which averages noise above it).
 .include benches/parts/loopfix.spice
 .options method=gear reltol=1e-4
 * KLU gives wrong .noise results: keep the sparse solver
@@ -36,20 +53,9 @@ BTEMP  tdeg  0     v=temper
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* terms, each differential and input-referred by the measured gain:
-*   kT/C of Cs, Ct (through Ct/Cf) and the SAR sample capacitor
-*   auto-zero sample: summing-node noise of the sampling-phase loop,
-*   stored at the end of ph1 and carried out by (Cs+Ct+Cp)/Cf = 1/beta-1
-*   hold phase: noise on the SAR sample capacitors in the hold-phase
-*   loop; it holds the track switch's kT/C as well, so the SAR term is
-*   counted twice (about 5 uV on the sum)
-* Every noise is sampled, so each band is integrated whole. Band: a
-* switch opens over its gate edge, which averages noise above about
-* 1 GHz; below 1 kHz the OTA's flicker noise is drift that the
-* auto-zero largely removes.
 .control
 set num_threads=1
-let band_lo_hz = 1e3
+let band_lo_hz = 0.05
 let band_hi_hz = 1e9
 save v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y) v(vdd)
 save v(voutp) v(voutn) v(sinp) v(sinn)
@@ -90,7 +96,7 @@ let kelvin = noise_temp_c + 273.15
 set kelvin_run = "$&kelvin"
 echo "noise_temp_c = $&noise_temp_c"
 
-* capacitances and the summing node, at 10 kHz
+* capacitances, summing node and feedback factor at 10 kHz
 ac lin 1 10k 10k
 let w = 2*pi*10e3
 let cs = abs(imag(i(vpcs)))/w
@@ -98,67 +104,72 @@ let cf = abs(imag(i(vpcf)))/w
 let ct = abs(imag(i(vpct)))/w
 let csar = abs(imag(i(vpca)))/w
 let cpr = abs(imag(i(vprc)))/w
-* differential p - n; the injection sources carry the OTA gate current
+* differential p - n in the hold fixture; the injection sources carry
+* the OTA gate current. Per side: Cin at the OTA gate, Crest the rest of
+* the summing node (Cs, Ct, wiring, switches) from Cf's current.
 let vo = v(hop) - v(hon)
 let vs = v(hsp) - v(hsn)
 let vg = v(hb) - v(ha)
 let ig = i(viha) - i(vihb)
 let cin = imag(ig/vg)/w
 let crest = cf*real(vo/vs - 1) - imag(ig/vs)/w
+let cp = crest - cs - ct
 let beta = cf/(cf + crest + cin)
 let cs_ff = 1e15*real(cs)
 let cf_ff = 1e15*real(cf)
 let ct_ff = 1e15*real(ct)
 let csar_ff = 1e15*real(csar)
 let cin_ff = 1e15*real(cin)
-let crest_ff = 1e15*real(crest)
+let cp_ff = 1e15*real(cp)
+let cin_cp_ff = cin_ff + cp_ff
+let csum_ff = cs_ff + cf_ff + ct_ff + cin_cp_ff
 let beta_r = real(beta)
 echo "cs_ff = $&cs_ff"
 echo "cf_ff = $&cf_ff"
 echo "ct_ff = $&ct_ff"
 echo "csar_ff = $&csar_ff"
-echo "csum_ff = $&crest_ff"
 echo "cin_ff = $&cin_ff"
+echo "cp_ff = $&cp_ff"
+echo "cin_cp_ff = $&cin_cp_ff"
+echo "csum_ff = $&csum_ff"
 echo "beta = $&beta_r"
 set cs_run = "$&cs"
 set cf_run = "$&cf"
 set ct_run = "$&ct"
 set csar_run = "$&csar"
 set cpr_run = "$&cpr"
+set csum_run = "$&csum_ff"
 set beta_run = "$&beta_r"
 
-* hold-phase loop: SAR sample capacitors
-noise v(xh.xsar.sampp,xh.xsar.sampn) viha dec 20 $lo_run $hi_run
-set hold_run = "$&onoise_total"
-
-* sampling-phase loop: summing node at the end of ph1
-noise v(ssp,ssn) visa dec 20 $lo_run $hi_run
-set az_run = "$&onoise_total"
-
-* rppd into 1 pF
-noise v(prr) vpr dec 20 $lo_run $hi_run
-set rppd_run = "$&onoise_total"
-
-* estimate
+* terms for the post script
 let k = 1.380649e-23
 let kt = k*$kelvin_run
-let g = $gain_run
-let kt_cs_uv = 1e6*sqrt(2*kt*$cs_run)/$cf_run/g
-let kt_ct_uv = 1e6*sqrt(2*kt*$ct_run)/$cf_run/g
-let kt_sar_uv = 1e6*sqrt(2*kt/$csar_run)/g
-let az_ota_uv = 1e6*$az_run*(1/$beta_run - 1)/g
-let hold_ota_uv = 1e6*$hold_run/g
-let vin_uvrms = sqrt(kt_cs_uv^2 + kt_ct_uv^2 + kt_sar_uv^2 + az_ota_uv^2 + hold_ota_uv^2)
-let rppd_ktc_ratio = $rppd_run/sqrt(kt/$cpr_run)
-echo "estimate: input-referred, .noise plus kT/C, band $lo_run to $hi_run Hz"
+set kt_run = "$&kt"
+echo "kt $kt_run" > noise_terms.txt
+echo "gain $gain_run" >> noise_terms.txt
+echo "cs $cs_run" >> noise_terms.txt
+echo "cf $cf_run" >> noise_terms.txt
+echo "ct $ct_run" >> noise_terms.txt
+echo "csar $csar_run" >> noise_terms.txt
+echo "beta $beta_run" >> noise_terms.txt
+echo "csum_ff $csum_run" >> noise_terms.txt
+echo "cq 0.5e-12" >> noise_terms.txt
+
+* (a) island charge at the ph1e opening, sampling-phase fixture: the
+* integrator reads Q/0.5 pF; per-device summary kept
+noise v(qop,qon) visa dec 20 $lo_run $hi_run 1
+print all > noise_island.txt
+
+* (b) hold phase at the SAR sample capacitors; per-device summary kept
+noise v(xh.xsar.sampp,xh.xsar.sampn) viha dec 20 $lo_run $hi_run 1
+print all > noise_hold.txt
+
+* rppd into 1 pF must read kT/C
+noise v(prr) vpr dec 20 $lo_run $hi_run
+let rppd_ktc_ratio = onoise_total/sqrt($kt_run/$cpr_run)
+echo "rppd_ktc_ratio = $&rppd_ktc_ratio"
+echo "estimate: input-referred, .noise of the fixtures, band $lo_run to $hi_run Hz; terms from the post script"
 echo "band_lo_hz = $lo_run"
 echo "band_hi_hz = $hi_run"
-echo "kt_cs_uv = $&kt_cs_uv"
-echo "kt_ct_uv = $&kt_ct_uv"
-echo "kt_sar_uv = $&kt_sar_uv"
-echo "az_ota_uv = $&az_ota_uv"
-echo "hold_ota_uv = $&hold_ota_uv"
-echo "vin_uvrms = $&vin_uvrms"
-echo "rppd_ktc_ratio = $&rppd_ktc_ratio"
 .endc
 .end

@@ -30,15 +30,18 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * hold phase (h), sampling phase (s), gap (g) with the loop opened
 *----------------------------------------------------------------------
 * The fixtures have a reference of their own: unpowered during the
-* transient, their junctions would otherwise load the stage's vcm.
+* transient, their junctions would otherwise load the stage's vcm. The
+* gap fixture has its own supply: with all three powered the operating
+* point fails at slow, so a deck powers it alone, after the others.
 VDDF   vddf  0     0
+VDDG   vddg  0     0
 VCMF   vcmf  0     {vcm}
 Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
 +      0 vddf 0 vddf vddf 0 vddf 0 holdfix
 Xp     sa sb ssp ssn sop son sci sco vcmf prp prn
 +      vddf 0 vddf 0 0 vddf vddf 0 holdfix
 Xg     ga gb gsp gsn gop gon gci gco vcmf vcmf vcmf
-+      0 vddf 0 vddf 0 vddf vddf 0 holdfix
++      0 vddg 0 vddg 0 vddg vddg 0 holdfix
 
 * island charge of the sampling phase: the current from vcm through each
 * summing-node reset, integrated on 0.5 pF (noise bench)
@@ -88,6 +91,17 @@ ECMS   cms   0     vol='v(xp.vbcm) + (v(sop)+v(son))/2 - v(vcmf)'
 LCMS   cms   sco   1e12
 ECMG   cmg   0     vol='v(xg.vbcm) + (v(gop)+v(gon))/2 - v(vcmf)'
 LCMG   cmg   gco   1e12
+* in the gap every switch is open: the Cs bottom plates, the SAR sample
+* capacitors and the CMFB refresh capacitors float, held here where the
+* phase before left them
+LGBP   vcmf  xg.xnet.bsp    1e12
+LGBN   vcmf  xg.xnet.bsn    1e12
+LGSP   vcmf  xg.xsar.sampp  1e12
+LGSN   vcmf  xg.xsar.sampn  1e12
+LGRTP  vcmf  xg.xcmfb.rtp   1e12
+LGRTN  vcmf  xg.xcmfb.rtn   1e12
+LGRBP  xg.vbcm xg.xcmfb.rbp 1e12
+LGRBN  xg.vbcm xg.xcmfb.rbn 1e12
 VDQP   dqp   0     -0.5
 VDQN   dqn   0     -0.5
 EQHP   qhp   0     vol='v(xh.xota.x) + v(dqp)'
