@@ -6,7 +6,12 @@ Jamsa loop: phase margin of the differential loop in the hold phase and the gap
 * ph2: Cs floating, SAR off, so only Ct, the OTA input and the wiring
 * load the summing node (beta about 0.53) and the loop crosses far
 * higher; the OTA is closed-loop there for 30 ns at every period.
+* The injection sits between the summing node and the OTA gate, so its
+* source drives the gate: beta_hold and beta_gap leave Cin out, and the
+* crossovers read high by Cin over the rest of the summing node (with
+* Cin = 0.15 pF about 8 % in hold, 19 % in the gap).
 .include benches/parts/loopfix.spice
+.include benches/parts/gapfix.spice
 .options method=gear reltol=1e-4
 
 *----------------------------------------------------------------------
@@ -29,7 +34,8 @@ echo "qfg_tran_n_mv = $&qfg_tran_n_mv"
 alter vdqp dc = $&qfg_tran_p
 alter vdqn dc = $&qfg_tran_n
 
-* hold phase
+* hold phase: its fixture alone
+alter eddp gain = 0
 alter vddf dc = $vdd_set
 save all
 op
@@ -58,6 +64,7 @@ echo "beta_hold = $&beta_hold"
 * gap: its fixture alone, the hold and sampling fixtures unpowered
 alter vddf dc = 0
 alter vddg dc = $vdd_set
+alter evcg gain = 1
 op
 let qfg_gap_p_mv = 1000*(v(xg.xota.qp) - v(xg.xota.x))
 let qfg_gap_n_mv = 1000*(v(xg.xota.qn) - v(xg.xota.y))

@@ -2,9 +2,9 @@
 * loopfix.spice  Clocked stage and opened-loop fixtures for AC
 *----------------------------------------------------------------------
 * Shared by the loop, cmloop, noise and ota_ac decks. The clocked stage
-* (Xs) gives the QFG charge; fixtures Xh (hold phase), Xp (sampling
-* phase) and Xg (non-overlap gap: Cs floating, SAR off) carry the
-* injections. All three hold the stage's own network cell.
+* (Xs) gives the QFG charge; fixtures Xh (hold phase) and Xp (sampling
+* phase) carry the injections. Both hold the stage's own network cell;
+* the gap fixture is in gapfix.spice, for the loop deck alone.
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -27,21 +27,20 @@ VINN   sinn  0     {vcm-0.1}
 Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 
 *----------------------------------------------------------------------
-* hold phase (h), sampling phase (s), gap (g) with the loop opened
+* hold phase (h) and sampling phase (s) with the loop opened
 *----------------------------------------------------------------------
 * The fixtures have a reference of their own: unpowered during the
-* transient, their junctions would otherwise load the stage's vcm. The
-* gap fixture has its own supply: with all three powered the operating
-* point fails at slow, so a deck powers it alone, after the others.
+* transient, their junctions would otherwise load the stage's vcm. Xp's
+* supply follows vddf; a deck that needs Xh alone sets EDDP's gain to 0
+* (with a third fixture in the deck the operating point fails at slow
+* unless each fixture is solved alone).
 VDDF   vddf  0     0
-VDDG   vddg  0     0
+EDDP   vddp  0     vddf  0     1
 VCMF   vcmf  0     {vcm}
 Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
 +      0 vddf 0 vddf vddf 0 vddf 0 holdfix
 Xp     sa sb ssp ssn sop son sci sco vcmf prp prn
-+      vddf 0 vddf 0 0 vddf vddf 0 holdfix
-Xg     ga gb gsp gsn gop gon gci gco vcmf vcmf vcmf
-+      0 vddg 0 vddg 0 vddg vddg 0 holdfix
++      vddp 0 vddp 0 0 vddp vddp 0 holdfix
 
 * island charge of the sampling phase: the current from vcm through each
 * summing-node reset, integrated on 0.5 pF (noise bench)
@@ -60,18 +59,15 @@ VIHA   ha    hsn   dc 0 ac 0.5
 VIHB   hb    hsp   dc 0 ac 0.5 180
 VISA   sa    ssn   dc 0 ac 0.5
 VISB   sb    ssp   dc 0 ac 0.5 180
-VIGA   ga    gsn   dc 0 ac 0.5
-VIGB   gb    gsp   dc 0 ac 0.5 180
 VHC    hci   hco   dc 0 ac 1
 VSC    sci   sco   dc 0 ac 1
-VGC    gci   gco   dc 0 ac 1
 
 *----------------------------------------------------------------------
 * DC operating point only (open above 1 Hz)
 *----------------------------------------------------------------------
 * The fixtures stay unpowered during the transient (uic: the large
 * inductors would stall its initial operating point) and are powered for AC.
-* floating summing nodes (hold phase, gap) at vcm less the differential
+* floating summing nodes (hold phase) at vcm less the differential
 * output: the stage's loop settles them within the OTA's offset of the
 * vcm that the reset left (a common-mode path here would admit a dead
 * state); in the sampling phase the resets hold them. Common mode held as
@@ -81,27 +77,10 @@ EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
 EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
 LDHP   dhp   hsp   1e12
 LDHN   dhn   hsn   1e12
-EDGP   dgp   0     vol='v(vcmf) + (v(gop)-v(gon))/2'
-EDGN   dgn   0     vol='v(vcmf) - (v(gop)-v(gon))/2'
-LDGP   dgp   gsp   1e12
-LDGN   dgn   gsn   1e12
 ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
 LCMH   cmh   hco   1e12
 ECMS   cms   0     vol='v(xp.vbcm) + (v(sop)+v(son))/2 - v(vcmf)'
 LCMS   cms   sco   1e12
-ECMG   cmg   0     vol='v(xg.vbcm) + (v(gop)+v(gon))/2 - v(vcmf)'
-LCMG   cmg   gco   1e12
-* in the gap every switch is open: the Cs bottom plates, the SAR sample
-* capacitors and the CMFB refresh capacitors float, held here where the
-* phase before left them
-LGBP   vcmf  xg.xnet.bsp    1e12
-LGBN   vcmf  xg.xnet.bsn    1e12
-LGSP   vcmf  xg.xsar.sampp  1e12
-LGSN   vcmf  xg.xsar.sampn  1e12
-LGRTP  vcmf  xg.xcmfb.rtp   1e12
-LGRTN  vcmf  xg.xcmfb.rtn   1e12
-LGRBP  xg.vbcm xg.xcmfb.rbp 1e12
-LGRBN  xg.vbcm xg.xcmfb.rbn 1e12
 VDQP   dqp   0     -0.5
 VDQN   dqn   0     -0.5
 EQHP   qhp   0     vol='v(xh.xota.x) + v(dqp)'
@@ -112,10 +91,6 @@ EQSP   qsp   0     vol='v(xp.xota.x) + v(dqp)'
 EQSN   qsn   0     vol='v(xp.xota.y) + v(dqn)'
 LQSP   qsp   xp.xota.qp 1e12
 LQSN   qsn   xp.xota.qn 1e12
-EQGP   qgp   0     vol='v(xg.xota.x) + v(dqp)'
-EQGN   qgn   0     vol='v(xg.xota.y) + v(dqn)'
-LQGP   qgp   xg.xota.qp 1e12
-LQGN   qgn   xg.xota.qn 1e12
 * midpoints of the QFG pseudo-resistors held half-way between the gate and
 * ib, where the two equal VSG = 0 devices balance when junction leakage is
 * negligible. Left free, the node has only femtoamps and about 40 fS at slow
@@ -131,19 +106,12 @@ EMSP   msp   0     vol='(v(xp.xota.qp) + v(xp.ib))/2'
 EMSN   msn   0     vol='(v(xp.xota.qn) + v(xp.ib))/2'
 LMSP   msp   xp.xota.mp 1e12
 LMSN   msn   xp.xota.mn 1e12
-EMGP   mgp   0     vol='(v(xg.xota.qp) + v(xg.ib))/2'
-EMGN   mgn   0     vol='(v(xg.xota.qn) + v(xg.ib))/2'
-LMGP   mgp   xg.xota.mp 1e12
-LMGN   mgn   xg.xota.mn 1e12
 .nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
 .nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
 .nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
 .nodeset v(sop)={vcm} v(son)={vcm} v(ssp)={vcm} v(ssn)={vcm} v(sa)={vcm} v(sb)={vcm}
 .nodeset v(xp.xota.sa)={vcm/2} v(xp.xota.sb)={vcm/2} v(xp.xota.x)={vdd-0.45} v(xp.xota.y)={vdd-0.45}
 .nodeset v(xp.xota.z)={vdd-0.45} v(sco)=0.3 v(sci)=0.3
-.nodeset v(gop)={vcm} v(gon)={vcm} v(gsp)={vcm} v(gsn)={vcm} v(ga)={vcm} v(gb)={vcm}
-.nodeset v(xg.xota.sa)={vcm/2} v(xg.xota.sb)={vcm/2} v(xg.xota.x)={vdd-0.45} v(xg.xota.y)={vdd-0.45}
-.nodeset v(xg.xota.z)={vdd-0.45} v(gco)=0.3 v(gci)=0.3
 
 * the fixtures' constant-gm cores at their intended state, not the
 * zero-current one
@@ -151,5 +119,4 @@ LMGN   mgn   xg.xota.mn 1e12
 .nodeset v(xh.xbias.sense)={vdd} v(xh.xbias.start)=0 v(xh.ib)=0.35 v(xh.vbcm)=0.35
 .nodeset v(xp.xbias.vn)=0.35 v(xp.xbias.vc)=0.7 v(xp.xbias.vp)={vdd-0.55}
 .nodeset v(xp.xbias.sense)={vdd} v(xp.xbias.start)=0 v(xp.ib)=0.35 v(xp.vbcm)=0.35
-.nodeset v(xg.xbias.vn)=0.35 v(xg.xbias.vc)=0.7 v(xg.xbias.vp)={vdd-0.55}
-.nodeset v(xg.xbias.sense)={vdd} v(xg.xbias.start)=0 v(xg.ib)=0.35 v(xg.vbcm)=0.35
+
