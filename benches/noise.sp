@@ -9,11 +9,21 @@ Jamsa noise: input-referred noise estimate, summing-node island, hold phase, SAR
 *      integrated in the sampling-phase fixture, so the kT/C of Cs, Cf,
 *      Ct, the OTA input and wiring, the input and clamp switches and the
 *      OTA's ph1 noise arrive together with their correlations. In ph2
-*      the charge moves onto Cf: out = Q/Cf.
+*      the charge moves onto Cf: out = Q/Cf. From 1 kHz: below it the
+*      island's charge follows the OTA's slow input noise through its
+*      gate capacitance, and that is the part of the hold term's Vn/beta
+*      carried by Cin (the reset switch's kT/C lies near 10 MHz, under
+*      0.01 % of it below 1 kHz).
 *  (b) hold: the noise on the SAR sample capacitors in the hold-phase
 *      loop (OTA, bottom-plate switches, bias, CMFB), less the SAR track
-*      switches' own, which (c) counts. The OTA's own share and its
-*      excess factor n come from the per-device summary (post script).
+*      switches' own, which (c) counts; from 1 kHz up at the SAR sample.
+*      Below 1 kHz the fixture's floating summing nodes, unlike the
+*      stage's (reset every period), are loaded by leakage (tens of GOhm
+*      hot) and the noise gain climbs tenfold by 0.05 Hz; there the noise
+*      is read at the summing nodes, which carry the OTA's input noise
+*      while the loop gain is high, times the capacitive noise gain
+*      1/beta (Cin included). The OTA's own share and its excess factor n
+*      come from the per-device summaries (post script).
 *  (c) SAR: kT/C of the sample capacitors.
 * Every term is differential and referred to the input by the gain of
 * the clocked stage at this corner. Band: 0.05 Hz (the ECG band's lower
@@ -157,12 +167,15 @@ echo "cq 0.5e-12" >> noise_terms.txt
 
 * (a) island charge at the ph1e opening, sampling-phase fixture: the
 * integrator reads Q/0.5 pF; per-device summary kept
-noise v(qop,qon) visa dec 20 $lo_run $hi_run 1
+noise v(qop,qon) visa dec 20 1e3 $hi_run 1
 print all > noise_island.txt
 
-* (b) hold phase at the SAR sample capacitors; per-device summary kept
-noise v(xh.xsar.sampp,xh.xsar.sampn) viha dec 20 $lo_run $hi_run 1
+* (b) hold phase at the SAR sample capacitors from 1 kHz, and at the
+* summing nodes below; per-device summaries kept
+noise v(xh.xsar.sampp,xh.xsar.sampn) viha dec 20 1e3 $hi_run 1
 print all > noise_hold.txt
+noise v(hsp,hsn) viha dec 20 $lo_run 1e3 1
+print all > noise_hold_lf.txt
 
 * rppd into 1 pF must read kT/C
 noise v(prr) vpr dec 20 $lo_run $hi_run

@@ -1,18 +1,19 @@
 #----------------------------------------------------------------------
 # noise.tcl  Input-referred noise estimate from the noise bench's summaries
 #----------------------------------------------------------------------
-# Post script of the noise bench: reads noise_terms.txt, noise_island.txt
-# and noise_hold.txt in $SIGNOFF_DIR, or in the folder named on the
-# command line. Errors start with "noise::NAME:".
+# Post script of the noise bench: reads noise_terms.txt, noise_island.txt,
+# noise_hold.txt and noise_hold_lf.txt in $SIGNOFF_DIR, or in the folder
+# named on the command line. Errors start with "noise::NAME:".
 #
 # Each summary holds the integrated output noise of every device and of
 # each of its mechanisms. Two corrections, both by mechanism:
 # - Leakage shot noise (junction ibs, ibd; gate igs, igd, igig) is left
 #   out. In the hold fixture it charges a floating summing node, and in
 #   the island run it passes the reset switch as a steady current; .noise
-#   integrates either from 0.05 Hz as if no reset came, reading
-#   millivolts. In the stage the reset clears it every period: over one
-#   hold phase 1 pA gives sqrt(q I T/2)/Cf = 0.8 uV. Printed as excluded.
+#   integrates either as if no reset came, reading millivolts. In the
+#   stage the reset clears it every period: over one hold phase 1 pA
+#   gives sqrt(q I T/2)/Cf = 0.8 uV. Printed as excluded.
+# - The summing-node run below 1 kHz is scaled by the noise gain 1/beta.
 # - The SAR track switches' share of the hold run is left out: the SAR's
 #   kT/C term counts it.
 
@@ -137,6 +138,7 @@ proc noise::figures {dir} {
     set t    [read_terms   [file join $dir noise_terms.txt]]
     set isl  [read_summary [file join $dir noise_island.txt]]
     set hold [read_summary [file join $dir noise_hold.txt]]
+    set hlf  [read_summary [file join $dir noise_hold_lf.txt]]
     dict with t {}
     if {$gain <= 0} { error "noise::figures: gain [format %.6g $gain] is not positive" }
 
@@ -177,6 +179,23 @@ proc noise::figures {dir} {
     }
     set hold_cover [expr {$p_all / [dict get $hold ""]}]
 
+    # (b) below 1 kHz: summing-node noise times the noise gain 1/beta
+    set g2 [expr {1.0 / $beta ** 2}]
+    set p_lf 0.0
+    set p_lf_ota 0.0
+    dict for {dev v} [by_device $hlf] {
+        lassign $v p_dev leak fl
+        if {[regexp $track_re $dev]} continue
+        set p [expr {$g2 * max($p_dev - $leak, 0.0)}]
+        set p_lf [expr {$p_lf + $p}]
+        if {[regexp $ota_re $dev]} {
+            set p_lf_ota [expr {$p_lf_ota + $p}]
+            set p_ota_fl [expr {$p_ota_fl + $g2 * $fl}]
+        }
+    }
+    set p_hold [expr {$p_hold + $p_lf}]
+    set p_ota [expr {$p_ota + $p_lf_ota}]
+
     # (c) SAR sample capacitors, both sides
     set sar [expr {sqrt(2.0 * $kt / $csar) / $gain}]
 
@@ -193,6 +212,7 @@ proc noise::figures {dir} {
         island_uv         $isl_uv \
         island_formula_uv [expr {1e6 * sqrt(2.0 * $kt * 1e-15 * $csum_ff) / $cf / $gain}] \
         hold_uv           $hold_uv \
+        hold_below_1k_uv  [expr {1e6 * sqrt($p_lf) / $gain}] \
         hold_ota_uv       [expr {1e6 * sqrt($p_ota) / $gain}] \
         hold_ota_flicker_uv [expr {1e6 * sqrt($p_ota_fl) / $gain}] \
         hold_ota_white_uv [expr {1e6 * sqrt(max($p_ota - $p_ota_fl, 0.0)) / $gain}] \
@@ -225,7 +245,7 @@ proc noise::main {argv} {
         }
     }
     puts "estimate: input-referred, differential; island, hold and SAR terms each counted once"
-    foreach name {island_uv island_formula_uv hold_uv hold_ota_uv hold_ota_flicker_uv
+    foreach name {island_uv island_formula_uv hold_uv hold_below_1k_uv hold_ota_uv hold_ota_flicker_uv
                   hold_ota_white_uv sar_uv sar_track_run_uv ota_n island_leak_excluded_uv hold_leak_excluded_uv
                   island_device_cover hold_device_cover vin_uvrms} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
