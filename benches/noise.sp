@@ -21,8 +21,9 @@ Jamsa noise: input-referred noise estimate, summing-node island, hold phase, SAR
 *      stage's (reset every period), are loaded by leakage (tens of GOhm
 *      hot) and the noise gain climbs tenfold by 0.05 Hz; there the noise
 *      is read at the summing nodes, which carry the OTA's input noise
-*      while the loop gain is high, times the capacitive noise gain
-*      1/beta (Cin included). The OTA's own share and its excess factor n
+*      while the loop gain is high, times the noise gain vout/vsum read
+*      at 1 kHz from a source inside the OTA (the output run's own ratio
+*      there, within 2 %). The OTA's own share and its excess factor n
 *      come from the per-device summaries (post script).
 *  (c) SAR: kT/C of the sample capacitors.
 * Every term is differential and referred to the input by the gain of
@@ -59,6 +60,14 @@ XCPR   prr   0     cap_cmim w=18.2u l=18.2u
 VPRC   prc   0     dc 0 ac 1
 XCPC   prc   0     cap_cmim w=18.2u l=18.2u               ; the same 1 pF, read
 BTEMP  tdeg  0     v=temper
+
+*----------------------------------------------------------------------
+* noise-gain probe: antiphase current into the hold fixture's OTA load
+*----------------------------------------------------------------------
+* off (ac 0) until the deck reads the gain from an OTA-internal source
+* to the output against the summing nodes
+IGXP   0     xh.xota.x  dc 0 ac 0
+IGXN   0     xh.xota.y  dc 0 ac 0 180
 
 *----------------------------------------------------------------------
 * measures
@@ -151,6 +160,33 @@ set cpr_run = "$&cpr"
 set csum_run = "$&csum_ff"
 set beta_run = "$&beta_r"
 
+* noise gain at 1 kHz: vout/vsum for a source inside the OTA, the other
+* injections off (in closed loop the OTA's input capacitance carries
+* less than Cin, so this reads below 1/beta)
+alter viha acmag = 0
+alter vihb acmag = 0
+alter visa acmag = 0
+alter visb acmag = 0
+alter vhc acmag = 0
+alter vsc acmag = 0
+alter igxp acmag = 1e-9
+alter igxn acmag = 1e-9
+ac lin 1 1k 1k
+let ng = abs((v(hop) - v(hon))/(v(hsp) - v(hsn)))
+let ng_r = real(ng)
+let inv_beta = 1/$beta_run
+echo "noise_gain = $&ng_r"
+echo "inv_beta = $&inv_beta"
+set ng_run = "$&ng_r"
+alter igxp acmag = 0
+alter igxn acmag = 0
+alter viha acmag = 0.5
+alter vihb acmag = 0.5
+alter visa acmag = 0.5
+alter visb acmag = 0.5
+alter vhc acmag = 1
+alter vsc acmag = 1
+
 * terms for the post script
 let k = 1.380649e-23
 let kt = k*$kelvin_run
@@ -164,6 +200,7 @@ echo "csar $csar_run" >> noise_terms.txt
 echo "beta $beta_run" >> noise_terms.txt
 echo "csum_ff $csum_run" >> noise_terms.txt
 echo "cq 0.5e-12" >> noise_terms.txt
+echo "ng $ng_run" >> noise_terms.txt
 
 * (a) island charge at the ph1e opening, sampling-phase fixture: the
 * integrator reads Q/0.5 pF; per-device summary kept

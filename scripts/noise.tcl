@@ -13,7 +13,7 @@
 #   integrates either as if no reset came, reading millivolts. In the
 #   stage the reset clears it every period: over one hold phase 1 pA
 #   gives sqrt(q I T/2)/Cf = 0.8 uV. Printed as excluded.
-# - The summing-node run below 1 kHz is scaled by the noise gain 1/beta.
+# - The summing-node run below 1 kHz is scaled by the noise gain ng.
 # - The SAR track switches' share of the hold run is left out: the SAR's
 #   kT/C term counts it.
 
@@ -42,7 +42,7 @@ proc noise::read_terms {path} {
         dict set terms $name [expr {double($value)}]
     }
     close $f
-    foreach name {kt gain cs cf ct csar beta csum_ff cq} {
+    foreach name {kt gain cs cf ct csar beta csum_ff cq ng} {
         if {![dict exists $terms $name]} { error "noise::read_terms: $path: no $name" }
     }
     return $terms
@@ -179,8 +179,8 @@ proc noise::figures {dir} {
     }
     set hold_cover [expr {$p_all / [dict get $hold ""]}]
 
-    # (b) below 1 kHz: summing-node noise times the noise gain 1/beta
-    set g2 [expr {1.0 / $beta ** 2}]
+    # (b) below 1 kHz: summing-node noise times the noise gain ng
+    set g2 [expr {$ng ** 2}]
     set p_lf 0.0
     set p_lf_ota 0.0
     dict for {dev v} [by_device $hlf] {
@@ -200,10 +200,11 @@ proc noise::figures {dir} {
     set sar [expr {sqrt(2.0 * $kt / $csar) / $gain}]
 
     # excess factor: the OTA's own white hold-phase noise power at the SAR
-    # (flicker apart) over the single-pole form 2 kT/(beta CL), CL = Csar +
-    # Cf (1 - beta); the first cut reads 3.7, as the budget's 3.8
-    set cl [expr {$csar + $cf * (1.0 - $beta)}]
-    set ota_n [expr {($p_ota - $p_ota_fl) / (2.0 * $kt / ($beta * $cl))}]
+    # (flicker apart) over the single-pole form 2 kT/(beta CL), with the
+    # loop's own beta = 1/ng and CL = Csar + Cf (1 - beta)
+    set b [expr {1.0 / $ng}]
+    set cl [expr {$csar + $cf * (1.0 - $b)}]
+    set ota_n [expr {($p_ota - $p_ota_fl) / (2.0 * $kt / ($b * $cl))}]
 
     set isl_uv  [expr {1e6 * sqrt($p_isl) * $to_in}]
     set hold_uv [expr {1e6 * sqrt($p_hold) / $gain}]
