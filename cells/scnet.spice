@@ -20,33 +20,33 @@
 * Side p: summing node sump, output voutp, samples vinp
 *==============================================================================
 XCSP1  sump  bsp   cap_cmim w=18.2u l=18.2u                 ; Cs 1 pF: two Cf units, gain 2
-XCSP2  sump  bsp   cap_cmim w=18.2u l=18.2u
+XCSP2  sump  bsp   cap_cmim w=18.2u l=18.2u                 ; second unit
 XCFP   sump  voutp cap_cmim w=18.2u l=18.2u                 ; Cf 0.5 pF unit, bottom plate on the output
 XCTP   sump  btp   cap_cmim w=12.87u l=12.87u               ; Ct 0.25 pF: test output 2 Ct/Cf = 1 per volt
 
 XS1P   vinp  bsp   sin   sinb  vdd vss tgate w_n=4u  w_p=8u  l=0.13u ; 1 pF tracks the input in 970 ns
 XS2P   vcm   bsp   scm   scmb  vdd vss tgate w_n=4u  w_p=8u  l=0.13u ; bottom plate to vcm: ph2 settling, not Ron, limits
-XS3P   rsp   sump  rs    rsb   vdd vss tgate w_n=4u  w_p=8u  l=0.13u ; reset: 12 kOhm at slow, 1.9 pF island in 25 ns; p = 2n for least injection
+XS3P   rsp   sump  rs    rsb   vdd vss tgate w_n=4u  w_p=8u  l=0.13u ; reset: 12 kOhm at slow, tau 25 ns on the 1.9 pF island; p = 2n, least injection
 XS4P   vcm   voutp cl    clb   vdd vss tgate w_n=32u w_p=16u l=0.13u ; clamp at most 1 kOhm: 0.60 kOhm at slow vcm; NMOS carries it
 XT1P   tstp  btp   t1    t1b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u ; 0.25 pF, static test level
-XT2P   tstn  btp   t2    t2b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u
-XT0P   vcm   btp   t0    t0b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u
+XT2P   tstn  btp   t2    t2b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u ; as XT1P
+XT0P   vcm   btp   t0    t0b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u ; as XT1P
 
 *==============================================================================
 * Side n: summing node sumn, output voutn, samples vinn
 *==============================================================================
-XCSN1  sumn  bsn   cap_cmim w=18.2u l=18.2u
-XCSN2  sumn  bsn   cap_cmim w=18.2u l=18.2u
-XCFN   sumn  voutn cap_cmim w=18.2u l=18.2u
-XCTN   sumn  btn   cap_cmim w=12.87u l=12.87u
+XCSN1  sumn  bsn   cap_cmim w=18.2u l=18.2u                 ; as side p
+XCSN2  sumn  bsn   cap_cmim w=18.2u l=18.2u                 ; as side p
+XCFN   sumn  voutn cap_cmim w=18.2u l=18.2u                 ; as side p
+XCTN   sumn  btn   cap_cmim w=12.87u l=12.87u               ; as side p
 
-XS1N   vinn  bsn   sin   sinb  vdd vss tgate w_n=4u  w_p=8u  l=0.13u
-XS2N   vcm   bsn   scm   scmb  vdd vss tgate w_n=4u  w_p=8u  l=0.13u
-XS3N   rsn   sumn  rs    rsb   vdd vss tgate w_n=4u  w_p=8u  l=0.13u
-XS4N   vcm   voutn cl    clb   vdd vss tgate w_n=32u w_p=16u l=0.13u
-XT1N   tstn  btn   t1    t1b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u
-XT2N   tstp  btn   t2    t2b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u
-XT0N   vcm   btn   t0    t0b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u
+XS1N   vinn  bsn   sin   sinb  vdd vss tgate w_n=4u  w_p=8u  l=0.13u ; as side p
+XS2N   vcm   bsn   scm   scmb  vdd vss tgate w_n=4u  w_p=8u  l=0.13u ; as side p
+XS3N   rsn   sumn  rs    rsb   vdd vss tgate w_n=4u  w_p=8u  l=0.13u ; as side p
+XS4N   vcm   voutn cl    clb   vdd vss tgate w_n=32u w_p=16u l=0.13u ; as side p
+XT1N   tstn  btn   t1    t1b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u ; as side p
+XT2N   tstp  btn   t2    t2b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u ; as side p
+XT0N   vcm   btn   t0    t0b   vdd vss tgate w_n=2u  w_p=4u  l=0.13u ; as side p
 
 *==============================================================================
 * Plate and wire load estimates
