@@ -67,8 +67,9 @@ VSC    sci   sco   dc 0 ac 1
 *----------------------------------------------------------------------
 * The fixtures stay unpowered during the transient (uic: the large
 * inductors would stall its initial operating point) and are powered for AC.
-* floating summing nodes (hold phase) at vcm less the differential
-* output: the stage's loop settles them within the OTA's offset of the
+* floating summing nodes (hold phase) at vcm plus half the differential
+* output, a DC loop of the stage's sign (the OTA's inputs are crossed):
+* like the stage's own loop it holds them within the OTA's offset of the
 * vcm that the reset left (a common-mode path here would admit a dead
 * state); in the sampling phase the resets hold them. Common mode held as
 * the SC CMFB holds it; QFG gates held at the charge the clocked stage
