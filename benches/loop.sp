@@ -31,11 +31,12 @@ let qfg_tran_p_mv = 1000*qfg_tran_p
 let qfg_tran_n_mv = 1000*qfg_tran_n
 echo "qfg_tran_p_mv = $&qfg_tran_p_mv"
 echo "qfg_tran_n_mv = $&qfg_tran_n_mv"
+set tp = "$&qfg_tran_p_mv"
+set tn = "$&qfg_tran_n_mv"
 alter vdqp dc = $&qfg_tran_p
 alter vdqn dc = $&qfg_tran_n
 
 * hold phase: its fixture alone
-alter eddp gain = 0
 alter vddf dc = $vdd_set
 save all
 op
@@ -43,6 +44,14 @@ let qfg_held_p_mv = 1000*(v(xh.xota.qp) - v(xh.xota.x))
 let qfg_held_n_mv = 1000*(v(xh.xota.qn) - v(xh.xota.y))
 echo "qfg_held_p_mv = $&qfg_held_p_mv"
 echo "qfg_held_n_mv = $&qfg_held_n_mv"
+* a failed operating point falls back to a transient one, which ignores
+* the holds: no margin is printed unless the QFG charge was held
+let herr = abs(qfg_held_p_mv - $tp) + abs(qfg_held_n_mv - $tn)
+set hold_ok = 0
+if herr < 1
+  set hold_ok = 1
+end
+echo "qfg_hold_err_mv = $&herr"
 ac dec 20 1k 1g
 let th = -(v(hsn) - v(hsp))/(v(ha) - v(hb))
 let thdb = db(th)
@@ -56,12 +65,16 @@ let bh = abs(th/aota)
 meas ac beta_hold find bh at=10k
 let pm_deg = 180 + ph_u
 let ugf_mhz = ugf_hz/1e6
-echo "t0_db = $&t0_db"
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "beta_hold = $&beta_hold"
+if $hold_ok > 0
+  echo "t0_db = $&t0_db"
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "beta_hold = $&beta_hold"
+else
+  echo "hold fixture: QFG charge not held, operating point failed"
+end
 
-* gap: its fixture alone, the hold and sampling fixtures unpowered
+* gap: its fixture alone, the hold fixture unpowered
 alter vddf dc = 0
 alter vddg dc = $vdd_set
 alter evcg gain = 1
@@ -70,6 +83,12 @@ let qfg_gap_p_mv = 1000*(v(xg.xota.qp) - v(xg.xota.x))
 let qfg_gap_n_mv = 1000*(v(xg.xota.qn) - v(xg.xota.y))
 echo "qfg_gap_p_mv = $&qfg_gap_p_mv"
 echo "qfg_gap_n_mv = $&qfg_gap_n_mv"
+let gerr = abs(qfg_gap_p_mv - $tp) + abs(qfg_gap_n_mv - $tn)
+set gap_ok = 0
+if gerr < 1
+  set gap_ok = 1
+end
+echo "qfg_gap_err_mv = $&gerr"
 ac dec 20 1k 1g
 let tg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
 let tgdb = db(tg)
@@ -81,8 +100,12 @@ let bg = abs(tg/agap)
 meas ac beta_gap find bg at=10k
 let pm_gap_deg = 180 + ph_gap
 let ugf_gap_mhz = ugf_gap_hz/1e6
-echo "pm_gap_deg = $&pm_gap_deg"
-echo "ugf_gap_mhz = $&ugf_gap_mhz"
-echo "beta_gap = $&beta_gap"
+if $gap_ok > 0
+  echo "pm_gap_deg = $&pm_gap_deg"
+  echo "ugf_gap_mhz = $&ugf_gap_mhz"
+  echo "beta_gap = $&beta_gap"
+else
+  echo "gap fixture: QFG charge not held, operating point failed"
+end
 .endc
 .end

@@ -86,6 +86,7 @@ let dn = v(xs.xdut.xota.qn) - v(xs.xdut.xota.y)
 meas tran qfg_tran_p find dp at=8.95u
 meas tran qfg_tran_n find dn at=8.95u
 meas tran vdd_run find v(vdd) at=8.95u
+set vdd_set = "$&vdd_run"
 let vod = v(voutp) - v(voutn)
 let vid = v(sinp) - v(sinn)
 meas tran vod_end find vod at=9.965u
@@ -96,20 +97,30 @@ let qfg_tran_n_mv = 1000*qfg_tran_n
 echo "qfg_tran_p_mv = $&qfg_tran_p_mv"
 echo "qfg_tran_n_mv = $&qfg_tran_n_mv"
 echo "gain = $&gain"
+set tp = "$&qfg_tran_p_mv"
+set tn = "$&qfg_tran_n_mv"
 set gain_run = "$&gain"
 set lo_run = "$&band_lo_hz"
 set hi_run = "$&band_hi_hz"
 
-* fixtures powered, QFG charge as reached
+* hold fixture powered alone, QFG charge as reached
 alter vdqp dc = $&qfg_tran_p
 alter vdqn dc = $&qfg_tran_n
-alter vddf dc = $&vdd_run
+alter vddf dc = $vdd_set
 save all
 op
 let qfg_held_p_mv = 1000*(v(xh.xota.qp) - v(xh.xota.x))
 let qfg_held_n_mv = 1000*(v(xh.xota.qn) - v(xh.xota.y))
 echo "qfg_held_p_mv = $&qfg_held_p_mv"
 echo "qfg_held_n_mv = $&qfg_held_n_mv"
+* a failed operating point falls back to a transient one, which ignores
+* the holds: the post script gets no terms unless the QFG charge was held
+let herr = abs(qfg_held_p_mv - $tp) + abs(qfg_held_n_mv - $tn)
+set hold_ok = 0
+if herr < 1
+  set hold_ok = 1
+end
+echo "qfg_hold_err_mv = $&herr"
 let noise_temp_c = v(tdeg)
 let kelvin = noise_temp_c + 273.15
 set kelvin_run = "$&kelvin"
@@ -191,7 +202,11 @@ alter vsc acmag = 1
 let k = 1.380649e-23
 let kt = k*$kelvin_run
 set kt_run = "$&kt"
-echo "kt $kt_run" > noise_terms.txt
+if $hold_ok > 0
+  echo "kt $kt_run" > noise_terms.txt
+else
+  echo "fixtures: QFG charge not held, operating point failed" > noise_terms.txt
+end
 echo "gain $gain_run" >> noise_terms.txt
 echo "cs $cs_run" >> noise_terms.txt
 echo "cf $cf_run" >> noise_terms.txt
@@ -202,17 +217,30 @@ echo "csum_ff $csum_run" >> noise_terms.txt
 echo "cq 0.5e-12" >> noise_terms.txt
 echo "ng $ng_run" >> noise_terms.txt
 
-* (a) island charge at the ph1e opening, sampling-phase fixture: the
-* integrator reads Q/0.5 pF; per-device summary kept
-noise v(qop,qon) visa dec 20 1e3 $hi_run 1
-print all > noise_island.txt
-
 * (b) hold phase at the SAR sample capacitors from 1 kHz, and at the
 * summing nodes below; per-device summaries kept
 noise v(xh.xsar.sampp,xh.xsar.sampn) viha dec 20 1e3 $hi_run 1
 print all > noise_hold.txt
 noise v(hsp,hsn) viha dec 20 $lo_run 1e3 1
 print all > noise_hold_lf.txt
+
+* (a) island charge at the ph1e opening, sampling-phase fixture powered
+* alone: the integrator reads Q/0.5 pF; per-device summary kept
+alter vddf dc = 0
+alter vddp dc = $vdd_set
+op
+let sherr = abs(1000*(v(xp.xota.qp) - v(xp.xota.x)) - $tp) + abs(1000*(v(xp.xota.qn) - v(xp.xota.y)) - $tn)
+echo "qfg_island_err_mv = $&sherr"
+set isl_ok = 0
+if sherr < 1
+  set isl_ok = 1
+end
+noise v(qop,qon) visa dec 20 1e3 $hi_run 1
+if $isl_ok > 0
+  print all > noise_island.txt
+else
+  echo "sampling fixture: QFG charge not held, operating point failed"
+end
 
 * rppd into 1 pF must read kT/C
 noise v(prr) vpr dec 20 $lo_run $hi_run

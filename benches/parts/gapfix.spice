@@ -4,9 +4,7 @@
 * Included after loopfix.spice. Between ph1 and ph2 every switch is
 * open: Cs floats, the SAR is off, the summing node sees Ct, the OTA
 * input and wiring. Own supply and reference, both 0 V until the deck
-* solves this fixture alone: with it in the deck, powered or not, the
-* operating point of the hold and sampling fixtures together fails at
-* slow (the hold fixture alone converges).
+* solves this fixture alone, as each fixture is (loopfix.spice).
 VDDG   vddg  0     0
 EVCG   vcmg  0     vcmf  0     0       ; gain 1 when solved
 Xg     ga gb gsp gsn gop gon gci gco vcmg vcmg vcmg

@@ -30,12 +30,11 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * hold phase (h) and sampling phase (s) with the loop opened
 *----------------------------------------------------------------------
 * The fixtures have a reference of their own: unpowered during the
-* transient, their junctions would otherwise load the stage's vcm. Xp's
-* supply follows vddf; a deck that needs Xh alone sets EDDP's gain to 0
-* (with a third fixture in the deck the operating point fails at slow
-* unless each fixture is solved alone).
-VDDF   vddf  0     0
-EDDP   vddp  0     vddf  0     1
+* transient, their junctions would otherwise load the stage's vcm. Each
+* fixture has its own supply and is solved alone: with Xh and Xp powered
+* together the operating point fails at slow (each alone converges).
+VDDF   vddf  0     0                   ; Xh
+VDDP   vddp  0     0                   ; Xp
 VCMF   vcmf  0     {vcm}
 Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
 +      0 vddf 0 vddf vddf 0 vddf 0 holdfix
