@@ -3,7 +3,8 @@
 *----------------------------------------------------------------------
 * Shared by the loop, cmloop, noise and ota_ac decks. The clocked stage
 * (Xs) gives the QFG charge; fixtures Xh (hold phase) and Xp (sampling
-* phase) carry the injections.
+* phase) carry the injections. Both hold the stage's own network cell;
+* the gap fixture is in gapfix.spice, for the loop deck alone.
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -29,11 +30,27 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * hold phase (h) and sampling phase (s) with the loop opened
 *----------------------------------------------------------------------
 * The fixtures have a reference of their own: unpowered during the
-* transient, their junctions would otherwise load the stage's vcm.
-VDDF   vddf  0     0
+* transient, their junctions would otherwise load the stage's vcm. Each
+* fixture has its own supply and is solved alone: with Xh and Xp powered
+* together the operating point fails at slow (each alone converges).
+VDDF   vddf  0     0                   ; Xh
+VDDP   vddp  0     0                   ; Xp
 VCMF   vcmf  0     {vcm}
-Xh     ha hb hsp hsn hop hon hci hco vcmf 0 vddf 0 vddf vddf 0 vddf 0 holdfix
-Xp     sa sb ssp ssn sop son sci sco vcmf vddf 0 vddf 0 0 vddf vddf 0 holdfix
+Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
++      0 vddf 0 vddf vddf 0 vddf 0 holdfix
+Xp     sa sb ssp ssn sop son sci sco vcmf prp prn
++      vddp 0 vddp 0 0 vddp vddp 0 holdfix
+
+* island charge of the sampling phase: the current from vcm through each
+* summing-node reset, integrated on 0.5 pF (noise bench)
+VRSP   vcmf  prp   0
+VRSN   vcmf  prn   0
+FQP    0     qop   VRSP  1
+FQN    0     qon   VRSN  1
+CQP    qop   0     0.5p
+CQN    qon   0     0.5p
+RQP    qop   0     1e15  noisy=0      ; integrator corner 0.3 mHz, below the band
+RQN    qon   0     1e15  noisy=0
 
 * voltage injection at the OTA inputs (differential) and at its cmfb pin;
 * the two loops are orthogonal in the symmetric stage
@@ -49,18 +66,17 @@ VSC    sci   sco   dc 0 ac 1
 *----------------------------------------------------------------------
 * The fixtures stay unpowered during the transient (uic: the large
 * inductors would stall its initial operating point) and are powered for AC.
-* summing nodes at vcm plus the differential output, as the auto-zero
-* leaves them (a common-mode path here would admit a dead state); common mode
-* held as the SC CMFB holds it; QFG gates held at the charge the clocked
-* stage reached
+* floating summing nodes (hold phase) at vcm plus half the differential
+* output, a DC loop of the stage's sign (the OTA's inputs are crossed):
+* like the stage's own loop it holds them within the OTA's offset of the
+* vcm that the reset left (a common-mode path here would admit a dead
+* state); in the sampling phase the resets hold them. Common mode held as
+* the SC CMFB holds it; QFG gates held at the charge the clocked stage
+* reached
 EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
 EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
 LDHP   dhp   hsp   1e12
 LDHN   dhn   hsn   1e12
-EDSP   dsp   0     vol='v(vcmf) + (v(sop)-v(son))/2'
-EDSN   dsn   0     vol='v(vcmf) - (v(sop)-v(son))/2'
-LDSP   dsp   ssp   1e12
-LDSN   dsn   ssn   1e12
 ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
 LCMH   cmh   hco   1e12
 ECMS   cms   0     vol='v(xp.vbcm) + (v(sop)+v(son))/2 - v(vcmf)'
@@ -103,3 +119,4 @@ LMSN   msn   xp.xota.mn 1e12
 .nodeset v(xh.xbias.sense)={vdd} v(xh.xbias.start)=0 v(xh.ib)=0.35 v(xh.vbcm)=0.35
 .nodeset v(xp.xbias.vn)=0.35 v(xp.xbias.vc)=0.7 v(xp.xbias.vp)={vdd-0.55}
 .nodeset v(xp.xbias.sense)={vdd} v(xp.xbias.start)=0 v(xp.ib)=0.35 v(xp.vbcm)=0.35
+
