@@ -140,3 +140,50 @@ gate and ib through an E source and a 1e12 H inductor (DC only, open in AC), whe
 devices balance. Against the free node where it converges: a0 -0.003 dB at tt, +0.15 dB at fast;
 loop and cmloop unchanged to four digits. The held QFG values now equal the transient's at every
 corner.
+
+## 14. The auto-zero left a dead state and the noise over budget
+
+In ph1 the first cut tied each summing node to its output. With both outputs at vss the input
+pair and followers were off and nothing pulled the outputs up, and its sampled term alone was
+over the noise limit. Fix: in ph1 the summing nodes reset to vcm through a switch that ph1e
+opens, and the outputs are clamped to vcm (0.60 kOhm at slow); Cz and its switches are gone, and
+the network is one cell (`scnet`) that the stage and the fixtures share. With the first cut's
+OTA the gain at tt went from 1.909 (a miss, the x-y short having broken the auto-zero) to 1.992
+(`main`, tt, schematic). Pulling both outputs to vss for 300 ns now costs nothing three periods
+later (gain 2.005). The clamp resistance at mid-rail falls faster than the switch widens: 12 um
+gives 2.75 kOhm at slow, 24 um 0.92 kOhm, 48 um 0.34 kOhm.
+
+## 15. Fixture operating points failed at slow
+
+With a third fixture, and later with the hold and sampling fixtures powered together, Newton
+failed at slow. ngspice then fell back to a transient operating point that ignores the holds and
+printed a wrong margin (QFG -90 mV instead of -293 mV, a phase margin of 122.85 deg); `ota_ac` at
+slow read -4 dB for the same reason. Fix: each fixture has its own supply and is solved alone,
+and `loop` and `noise` print no figure unless the held QFG charge matches the transient's
+within 1 mV.
+
+## 16. ngspice's per-device noise total is wrong for compiled models
+
+For an OSDI device the total that ngspice prints per device is not the sum of its mechanisms:
+a switch on 2 pF read 2.5 times kT/C, while the circuit total was right. Fix: the noise post
+script sums the mechanisms.
+
+## 17. A floating summing node in a steady-state .noise
+
+The first island estimate read 1.67 mV at tt. Junction and gate-leakage shot noise integrates
+on the floating summing node, and the leakage conductance (tens of GOhm hot) makes the noise
+gain climb tenfold by 0.05 Hz. The stage resets that node every period, so neither happens
+there. Fix: leakage shot noise is excluded and printed on its own; the hold term is read at the
+SAR sample from 1 kHz up, and below 1 kHz at the summing node times the noise gain read from a
+source inside the OTA (4.27 to 4.63, against 4.78 to 5.39 from 1/beta, because in closed loop
+the OTA input carries less than its measured Cin); the island term starts at 1 kHz, since below
+that its charge is the Cin part of the hold term, already counted.
+
+## 18. Input-referred noise over 200 uVrms with the first cut's OTA (row noise), attempt 1
+
+Measured once each (`noise`, 85 C, schematic): 223.8 / 210.4 / 248.5 uVrms at tt / slow / fast.
+The island term is 178 / 165 / 201 uV, the OTA's hold-phase term 128 / 120 / 140 uV (white 109,
+flicker 67 at tt), the SAR's kT/C 35 uV. Causes: Cin + Cp is 781 / 705 / 851 fF against the
+0.15 pF limit, and n is 2.60 / 2.43 / 2.85 against 2.2. The flicker term (about 65 uV, from the
+followers' current sources XMPA, XMPB and the loads XM6, XM7) was not in the budget. At 0.15 pF
+the island term would be about 146 uV at fast, and with n at 2.2 the total about 192 uV.
