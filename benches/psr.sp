@@ -13,9 +13,12 @@ Jamsa psr: 1.1 MHz supply ripple seen as the sampled 100 kHz alias
 * supply with ripple in series, reference, power-on reset
 *----------------------------------------------------------------------
 * ripple starts at the end of the ramp; 1.1 MHz sampled at 500 kS/s
-* aliases to 100 kHz, five hold-phase ends a period
+* aliases to 100 kHz, five hold-phase ends a period; the post script
+* takes frequency and amplitude from these parameters (psr_ripple.txt)
+.param frip=1.1meg arip=10m
+.csparam ripple_hz={frip} ripple_v={arip}
 VSUP   vsrc  0     pwl(0 0 100n {vdd})
-VRIP   vrip  vsrc  sin(0 10m 1.1meg 100n)
+VRIP   vrip  vsrc  sin(0 {arip} {frip} 100n)
 RSUP   vrip  vdd   1
 CDEC   vdd   0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VREF   vref  0     {vcm}
@@ -35,8 +38,9 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * measures
 *----------------------------------------------------------------------
 * 20 reads 5 ns before the end of the hold phases of periods 5 to 24;
-* the post script takes the 100 kHz tone of the table psr_samples.txt
-* (time, vod, vid, vdd), written in the run's folder
+* the post script takes the alias tone of the table psr_samples.txt
+* (time, vod, vid, vdd), written in the run's folder with psr_ripple.txt
+* (applied frequency and peak amplitude)
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(sinp) v(sinn) v(vdd)
@@ -70,5 +74,6 @@ let gain = mean(vod)/mean(vid)
 echo "gain = $&gain"
 set wr_singlescale
 wrdata psr_samples.txt vod vid vdd
+echo "$&ripple_hz $&ripple_v" > psr_ripple.txt
 .endc
 .end
