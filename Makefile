@@ -6,7 +6,7 @@ TCLSH   ?= tclsh
 CONFIG  := signoff/jamsa.toml
 VVP     := build/rtl/bist_seq.vvp
 
-.PHONY: all rtl sim unit signoff pending test clean
+.PHONY: all rtl sim unit signoff pending test clean selftest-mc crossings
 
 all: rtl
 
@@ -38,6 +38,31 @@ pending:
 test: unit rtl
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# recorded, not CI: the whole stage in self-test over 30 fixed mismatch seeds at tt
+# (the rows with samples, selftest_mc_pass and selftest_mc_fail, at 30 in place of 5)
+SIM_JOBS ?= 2
+selftest-mc: rtl
+	$(SIGNOFF) sim $(CONFIG) selftest --corner tt --samples 30 -j $(SIM_JOBS) \
+	    --out build/selftest-mc | tee build/selftest-mc.log
+
+# recorded, not CI: each block's shortest bench at the five crossing conditions
+# of signoff/crossings.toml; a log for each run and the figure lines in one table
+CROSS_CONFIG  := signoff/crossings.toml
+CROSS_CORNERS := ss_cold ff_hot_1v08 ss_hot_1v32 ss_bcs ff_wcs
+# ota: ota_ac; CMFB: cmloop; bias: startup; switches, clocks, stage: main;
+# comparator and sequencer: selftest
+CROSS_BENCHES := ota_ac cmloop startup main selftest
+crossings: rtl
+	mkdir -p build/crossings
+	rm -f build/crossings/table.txt
+	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --out build/crossings/$$b.$$c \
+	        > build/crossings/$$b.$$c.log 2>&1; \
+	    echo "$$b $$c exit $$?" >> build/crossings/table.txt; \
+	    grep -E "^$$b $$c:|^row " build/crossings/$$b.$$c.log >> build/crossings/table.txt; \
+	done; done
+	cat build/crossings/table.txt
 
 clean:
 	rm -rf build

@@ -4,8 +4,10 @@ Jamsa selftest: sequencer, comparator and stage judge three test levels
 *----------------------------------------------------------------------
 * Needs build/rtl/bist_seq.vvp (`make rtl`). One Icarus engine serves one
 * instance for one transient, so the three runs follow each other in one
-* transient, one sequencer reset apart; the test levels change while the
-* sequencer is held in reset (tst_en low, Ct on vcm).
+* transient: the first after power-on reset, the wait and start, as in
+* production; the next two rerun by lowering and raising start, which
+* skips the wait after reset. The test levels change while the sequencer
+* idles (tst_en low, Ct on vcm).
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -27,23 +29,25 @@ XCREF  vcm   0     cap_cmim w=80u l=80u                   ; 10 pF
 VPOR   spor  0     pwl(0 0 1n {vdd} 2.5u {vdd} 2.502u 0)
 
 *----------------------------------------------------------------------
-* sequencer: rst_n after por, again before runs 2 and 3; start high
+* sequencer: rst_n after por; start high, low after each verdict
 *----------------------------------------------------------------------
-* ph2 rises at 1 us + 2k us. Run 1: wait 3..17 us, arm 19, injections in
-* the ph2 of 21 and 25 us, verdict at 27 us. Runs 2 and 3: 26 us later each.
-VRST   srst  0     pwl(0 0 2.6u 0 2.602u {vdd} 27.2u {vdd} 27.202u 0
-+                      28.2u 0 28.202u {vdd} 53.2u {vdd} 53.202u 0
-+                      54.2u 0 54.202u {vdd})
-VSTA   sstart 0    pwl(0 0 100n {vdd})
+* ph2 rises at 1 us + 2k us. Run 1: wait 3..17 us, arm 19, judged
+* injections in the ph2 of 21 (low threshold) and 23 us (high), verdict
+* at 25 us. start falls at 25.5 and 35.5 us (idle at 27 and 37), rises
+* at 27.5 and 37.5 us: runs 2 and 3 arm at 29 and 39 us, verdicts at 35
+* and 45 us.
+VRST   srst  0     pwl(0 0 2.6u 0 2.602u {vdd})
+VSTA   sstart 0    pwl(0 0 100n {vdd} 25.5u {vdd} 25.502u 0 27.5u 0 27.502u {vdd}
++                      35.5u {vdd} 35.502u 0 37.5u 0 37.502u {vdd})
 
 *----------------------------------------------------------------------
 * test levels (tstp - tstn = 0.50, 0.44, 0.56 V) and thresholds
 *----------------------------------------------------------------------
 .param d1=0.50 d2=0.44 d3=0.56
-VTP    stp   0     pwl(0 {vcm+d1/2} 27.6u {vcm+d1/2} 27.602u {vcm+d2/2}
-+                      53.6u {vcm+d2/2} 53.602u {vcm+d3/2})
-VTN    stn   0     pwl(0 {vcm-d1/2} 27.6u {vcm-d1/2} 27.602u {vcm-d2/2}
-+                      53.6u {vcm-d2/2} 53.602u {vcm-d3/2})
+VTP    stp   0     pwl(0 {vcm+d1/2} 26u {vcm+d1/2} 26.002u {vcm+d2/2}
++                      36u {vcm+d2/2} 36.002u {vcm+d3/2})
+VTN    stn   0     pwl(0 {vcm-d1/2} 26u {vcm-d1/2} 26.002u {vcm-d2/2}
++                      36u {vcm-d2/2} 36.002u {vcm-d3/2})
 VTLP   sthlp 0     {vcm+0.225}
 VTLN   sthln 0     {vcm-0.225}
 VTHP   sthhp 0     {vcm+0.275}
@@ -55,38 +59,58 @@ Xs     vdd vcm spor srst sstart stp stn sthlp sthln sthhp sthhn
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* test output 5 ns before the end of the first injection's hold phase;
-* done and pass 0.1 us after each verdict, before the next reset; QFG
-* charge (gate less load node) at the ends of ph1 in periods 6 and 8
+* test output 5 ns before the end of each judged hold phase; done and
+* pass 0.1 us after each verdict, done again in each idle period (the
+* rerun clears it); QFG charge (gate less load node) at the ends of ph1
+* in periods 6 and 8. healthy_pass and outside_fail hold the test levels
+* to their verdicts; verdict_correct holds each verdict to the test
+* outputs measured, whatever the stage's test gain.
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(done) v(pass) v(xs.xdut.xota.qp) v(xs.xdut.xota.x)
-tran 1n 79.2u 0 2n
+tran 1n 45.2u 0 2n
 let vod = v(voutp) - v(voutn)
-meas tran to1 find vod at=21.965u
-meas tran to2 find vod at=47.965u
-meas tran to3 find vod at=73.965u
-meas tran dn1 find v(done) at=27.1u
-meas tran ps1 find v(pass) at=27.1u
-meas tran dn2 find v(done) at=53.1u
-meas tran ps2 find v(pass) at=53.1u
-meas tran dn3 find v(done) at=79.1u
-meas tran ps3 find v(pass) at=79.1u
+meas tran to1l find vod at=21.965u
+meas tran to1h find vod at=23.965u
+meas tran to2l find vod at=31.965u
+meas tran to2h find vod at=33.965u
+meas tran to3l find vod at=41.965u
+meas tran to3h find vod at=43.965u
+meas tran dn1 find v(done) at=25.1u
+meas tran ps1 find v(pass) at=25.1u
+meas tran dn2 find v(done) at=35.1u
+meas tran ps2 find v(pass) at=35.1u
+meas tran dn3 find v(done) at=45.1u
+meas tran ps3 find v(pass) at=45.1u
+meas tran id2 find v(done) at=28.9u
+meas tran id3 find v(done) at=38.9u
 let vq = v(xs.xdut.xota.qp) - v(xs.xdut.xota.x)
 meas tran qa find vq at=12.95u
 meas tran qb find vq at=16.95u
-let test_out_050_mv = 1000*to1
-let test_out_044_mv = 1000*to2
-let test_out_056_mv = 1000*to3
-let test_out_050_sign = (to1 gt 0) - (to1 lt 0)
-let test_out_044_sign = (to2 gt 0) - (to2 lt 0)
-let test_out_056_sign = (to3 gt 0) - (to3 lt 0)
+let test_out_050_mv = 1000*(to1l + to1h)/2
+let test_out_044_mv = 1000*(to2l + to2h)/2
+let test_out_056_mv = 1000*(to3l + to3h)/2
+let test_out_050_sign = (to1l gt 0) - (to1l lt 0)
+let test_out_044_sign = (to2l gt 0) - (to2l lt 0)
+let test_out_056_sign = (to3l gt 0) - (to3l lt 0)
+let test_out_step_uv = 1e6*max(abs(to1h - to1l), max(abs(to2h - to2l), abs(to3h - to3l)))
 let done_050 = dn1 gt half
 let pass_050 = ps1 gt half
 let done_044 = dn2 gt half
 let pass_044 = ps2 gt half
 let done_056 = dn3 gt half
 let pass_056 = ps3 gt half
+let rerun_clear = (id2 lt half)*(id3 lt half)
+* the verdict each measured test output calls for: pass when the first
+* injection's output is above 0.45 V and the second's below 0.55 V
+let want_050 = (to1l gt 0.45)*(to1h lt 0.55)
+let want_044 = (to2l gt 0.45)*(to2h lt 0.55)
+let want_056 = (to3l gt 0.45)*(to3h lt 0.55)
+let verdict_correct = done_050*done_044*done_056*(pass_050 eq want_050)*(pass_044 eq want_044)*(pass_056 eq want_056)
+let m1 = min(abs(to1l - 0.45), abs(to1h - 0.55))
+let m2 = min(abs(to2l - 0.45), abs(to2h - 0.55))
+let m3 = min(abs(to3l - 0.45), abs(to3h - 0.55))
+let verdict_margin_mv = 1000*min(m1, min(m2, m3))
 let healthy_pass = done_050*pass_050
 let outside_fail = done_044*(1 - pass_044)*done_056*(1 - pass_056)
 let qfg_drift_uv = 1e6*(qb - qa)/2
@@ -98,12 +122,16 @@ echo "test_out_044_mv = $&test_out_044_mv"
 echo "test_out_044_sign = $&test_out_044_sign"
 echo "test_out_056_mv = $&test_out_056_mv"
 echo "test_out_056_sign = $&test_out_056_sign"
+echo "test_out_step_uv = $&test_out_step_uv"
 echo "pass_050 = $&pass_050"
 echo "done_050 = $&done_050"
 echo "pass_044 = $&pass_044"
 echo "done_044 = $&done_044"
 echo "pass_056 = $&pass_056"
 echo "done_056 = $&done_056"
+echo "rerun_clear = $&rerun_clear"
+echo "verdict_correct = $&verdict_correct"
+echo "verdict_margin_mv = $&verdict_margin_mv"
 echo "qfg_drift_uv_per_period = $&qfg_drift_uv"
 .endc
 .end

@@ -10,8 +10,8 @@ module bist_seq (
     input  logic cmp_q,    // comparator: 1 when test output above threshold
     output logic tst_en,
     output logic thr_sel,  // 0 low threshold, 1 high threshold
-    output logic smp,      // comparator samples the threshold
-    output logic cmp_clk,  // comparator evaluates while high
+    output logic smp,      // 1: comparator idle; 0: its plates track the output
+    output logic cmp_clk,  // rise samples the output, high evaluates
     output logic done,
     output logic pass
 );
@@ -19,13 +19,16 @@ module bist_seq (
     //------------------------------------------------------------------
     // States
     //------------------------------------------------------------------
+    // The comparator applies the threshold when it samples, so the two
+    // checks run in consecutive periods. Lowering start after done
+    // returns to S_WAIT: raising it again reruns the test without a
+    // reset (the wait after reset is already served).
     typedef enum logic [2:0] {
         S_WAIT = 3'd0,  // settle after reset, wait for start
         S_ARM  = 3'd1,  // tst_en rose: this ph2 and the next ph1 unjudged
         S_LOW  = 3'd2,  // injection judged against the low threshold
-        S_REARM = 3'd3, // high threshold sampled, injection unjudged
-        S_HIGH = 3'd4,  // injection judged against the high threshold
-        S_DONE = 3'd5
+        S_HIGH = 3'd3,  // injection judged against the high threshold
+        S_DONE = 3'd4
     } state_t;
 
     localparam int unsigned WAIT_PERIODS = 8;
@@ -67,16 +70,9 @@ module bist_seq (
                     cmp_en <= 1'b1;
                 end
                 S_LOW: begin
-                    state     <= S_REARM;
+                    state     <= S_HIGH;
                     above_low <= cmp_q;
                     thr_sel   <= 1'b1;
-                    smp       <= 1'b1;
-                    cmp_en    <= 1'b0;
-                end
-                S_REARM: begin
-                    state  <= S_HIGH;
-                    smp    <= 1'b0;
-                    cmp_en <= 1'b1;
                 end
                 S_HIGH: begin
                     state  <= S_DONE;
@@ -85,6 +81,13 @@ module bist_seq (
                     cmp_en <= 1'b0;
                     done   <= 1'b1;
                     pass   <= above_low & ~cmp_q;
+                end
+                S_DONE: begin
+                    if (!start) begin
+                        state <= S_WAIT;
+                        done  <= 1'b0;
+                        pass  <= 1'b0;
+                    end
                 end
                 default: begin
                     state <= S_DONE;
@@ -96,6 +99,9 @@ module bist_seq (
     //------------------------------------------------------------------
     // Comparator clock: from the fall of ph2 to the next rise
     //------------------------------------------------------------------
+    // The comparator samples the settled output at the fall of ph2, the
+    // end of the hold phase, before the phase edges disturb it; one gate
+    // from ph2, like the converter's own sampling edge.
     assign cmp_clk = cmp_en & ~clk;
 
 endmodule
