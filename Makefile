@@ -43,11 +43,12 @@ test: unit rtl
 # (the rows with samples, selftest_mc_pass and selftest_mc_fail, at 30 in place of 5)
 SIM_JOBS ?= 2
 selftest-mc: rtl
+	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) selftest --corner tt --samples 30 -j $(SIM_JOBS) \
 	    --out build/selftest-mc | tee build/selftest-mc.log
 
 # recorded, not CI: each block's shortest bench at the five crossing conditions
-# of signoff/crossings.toml; a log for each run and the figure lines in one table
+# of signoff/crossings.toml; a log for each run, its figure lines and rows in a .txt
 CROSS_CONFIG  := signoff/crossings.toml
 CROSS_CORNERS := ss_cold ff_hot_1v08 ss_hot_1v32 ss_bcs ff_wcs
 # ota: ota_ac; CMFB: cmloop; bias: startup; switches, clocks, stage: main;
@@ -55,14 +56,13 @@ CROSS_CORNERS := ss_cold ff_hot_1v08 ss_hot_1v32 ss_bcs ff_wcs
 CROSS_BENCHES := ota_ac cmloop startup main selftest
 crossings: rtl
 	mkdir -p build/crossings
-	rm -f build/crossings/table.txt
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
-	    $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --out build/crossings/$$b.$$c \
-	        > build/crossings/$$b.$$c.log 2>&1; \
-	    echo "$$b $$c exit $$?" >> build/crossings/table.txt; \
-	    grep -E "^$$b $$c:|^row " build/crossings/$$b.$$c.log >> build/crossings/table.txt; \
+	    $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 -j 1 \
+	        --out build/crossings/$$b.$$c > build/crossings/$$b.$$c.log 2>&1; \
+	    echo "$$b $$c exit $$?" > build/crossings/$$b.$$c.txt; \
+	    grep -E "^$$b $$c:|^row " build/crossings/$$b.$$c.log >> build/crossings/$$b.$$c.txt; \
 	done; done
-	cat build/crossings/table.txt
+	cat build/crossings/*.txt
 
 clean:
 	rm -rf build

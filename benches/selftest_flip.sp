@@ -4,21 +4,20 @@ Jamsa selftest_flip: test levels where the verdict flips, both thresholds
 *----------------------------------------------------------------------
 * The stage and comparator in self-test with bench controls (testfix):
 * tst_en rises at 19 us and smp falls at 21 us as in the sequencer's
-* first run; from then on every hold phase is judged, against the low
-* threshold in the periods whose ph2 rises at 21, 25 .. 45 us and the
-* high one at 23, 27 .. 43 us. The transient stops 0.3 us into each ph1,
-* reads the comparator's last decision and the test output 5 ns before
-* that hold phase ended, and sets the test level of the period just
-* begun (Ct samples it at the end of ph1). The search runs on the test
-* output, since the stage's output moves over the run (QFG drift) and
+* first run; from then on every hold phase is judged: against the low
+* threshold in the periods whose ph2 rises at 21 to 33 us, against the
+* high one at 35 to 47 us, so each threshold sees nearly equal levels in
+* consecutive periods, as in a run of the sequencer. The transient stops
+* 0.3 us into each ph1, reads the comparator's last decision and the test
+* output 5 ns before that hold phase ended, and sets the test level of
+* the period just begun (Ct samples it at the end of ph1). The search
+* runs on the test output, which moves over the run (QFG drift) and
 * with the previous period's level: each threshold keeps a bracket of
 * test outputs, the largest judged below and the smallest judged above,
-* starting at +-8 mV; the next level moves that threshold's last level
-* by the distance from its last output to the bracket's middle over the
-* calibration gain g0, less that threshold's drift: the sum of its
-* misses so far (the output moves about 2 mV per judgment with the
-* levels alternating). 1 calibration and 6 steps for the low threshold,
-* 6 for the high one.
+* starting at +-8 mV; the next level aims at the bracket's middle from
+* the last judgment, through the secant gain of the last two (held
+* within half and 1.5 times the first judgment's gain g0). 7 judgments
+* for each threshold.
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -44,7 +43,7 @@ VPOR   spor  0     pwl(0 0 1n {vdd} 2.5u {vdd} 2.502u 0)
 VTE    sten  0     pwl(0 0 19.005u 0 19.007u {vdd})
 VSM    ssmp  0     pwl(0 {vdd} 21.005u {vdd} 21.007u 0)
 VEN    sen   0     pwl(0 0 21.005u 0 21.007u {vdd})
-VSEL   ssel  0     pulse(0 {vdd} 23.005u 2n 2n 1.996u 4u)
+VSEL   ssel  0     pwl(0 0 34.005u 0 34.007u {vdd})
 
 *----------------------------------------------------------------------
 * test level (set by the control loop) and thresholds
@@ -70,75 +69,43 @@ let thr_hi = 0.55
 let span = 0.008
 let tnext = 22.3u
 stop when time > $&tnext
-tran 1n 46.4u 0 2n
-* calibration: the low judgment at 0.45 V, read at 22.3 us
-let vod = v(voutp) - v(voutn)
-meas tran v0 find vod at=21.965u
-let qv = v(cq)
-let q = qv[length(qv)-1] gt half
-let g0 = v0/thr_lo
-let out_lo = v0
-let last_lo = thr_lo
-let aim_lo = v0
-let drift_lo = 0
-let drift_hi = 0
+tran 1n 48.4u 0 2n
+let inconsistent = 0
 let lo_a = thr_lo - span
 let lo_b = thr_lo + span
 let hi_a = thr_hi - span
 let hi_b = thr_hi + span
-let inconsistent = 0
-if q
-  if v0 lt lo_b
-    let lo_b = v0
+let last = thr_lo
+let has_prev = 0
+let prev = 0
+let prev_out = 0
+let g0 = 0
+let j = 0
+while j le 13
+  if j gt 0
+    delete all
+    let tnext = 22.3u + 2u*j
+    stop when time > $&tnext
+    resume
   end
-else
-  if v0 gt lo_a
-    let lo_a = v0
-  end
-end
-let aim_hi = (hi_a + hi_b)/2
-let d = aim_hi/g0
-let last_hi = d
-let vp = cvcm + d/2
-let vn = cvcm - d/2
-alter vtp dc = $&vp
-alter vtn dc = $&vn
-let j = 1
-while j le 12
-  delete all
-  let tnext = 22.3u + 2u*j
-  stop when time > $&tnext
-  resume
   let qv = v(cq)
   let q = qv[length(qv)-1] gt half
   let vod = v(voutp) - v(voutn)
   let tread = tnext - 0.335u
   meas tran vr find vod at=$&tread
-  if j % 2 eq 1
-*   high judgment ended: its bracket and drift; the low level next
-    let out_hi = vr
-    let drift_hi = drift_hi + vr - aim_hi
-    if q
-      if vr lt hi_a
-        let inconsistent = inconsistent + 1
-      end
-      if vr lt hi_b
-        let hi_b = vr
-      end
-    else
-      if vr gt hi_b
-        let inconsistent = inconsistent + 1
-      end
-      if vr gt hi_a
-        let hi_a = vr
-      end
+  if j eq 0
+    let g0 = vr/thr_lo
+  end
+* secant gain of this threshold's last two judgments
+  let gs = g0
+  if has_prev
+    if abs(last - prev) gt 0.5m
+      let gs = (vr - prev_out)/(last - prev)
     end
-    let aim_lo = (lo_a + lo_b)/2
-    let d = last_lo + (aim_lo - out_lo - drift_lo)/g0
-    let last_lo = d
-  else
-    let out_lo = vr
-    let drift_lo = drift_lo + vr - aim_lo
+  end
+  let gs = max(0.5*g0, min(1.5*g0, gs))
+  if j le 6
+*   low judgment ended
     if q
       if vr lt lo_a
         let inconsistent = inconsistent + 1
@@ -154,10 +121,43 @@ while j le 12
         let lo_a = vr
       end
     end
-    let aim_hi = (hi_a + hi_b)/2
-    let d = last_hi + (aim_hi - out_hi - drift_hi)/g0
-    let last_hi = d
+    let lo_last = last
+    let lo_out = vr
+    let lo_gs = gs
+    let aim = (lo_a + lo_b)/2
+    if j eq 6
+*     the high threshold next, from the low one's operating point
+      let aim = (hi_a + hi_b)/2
+      let has_prev = 0
+    else
+      let has_prev = 1
+    end
+  else
+    if q
+      if vr lt hi_a
+        let inconsistent = inconsistent + 1
+      end
+      if vr lt hi_b
+        let hi_b = vr
+      end
+    else
+      if vr gt hi_b
+        let inconsistent = inconsistent + 1
+      end
+      if vr gt hi_a
+        let hi_a = vr
+      end
+    end
+    let hi_last = last
+    let hi_out = vr
+    let hi_gs = gs
+    let aim = (hi_a + hi_b)/2
+    let has_prev = 1
   end
+  let prev = last
+  let prev_out = vr
+  let d = last + (aim - vr)/gs
+  let last = d
   let vp = cvcm + d/2
   let vn = cvcm - d/2
   alter vtp dc = $&vp
@@ -165,11 +165,11 @@ while j le 12
   let j = j + 1
 end
 * flips: the middle of each bracket of test outputs; the test level
-* there from the last judgment
+* there from each threshold's last judgment
 let lo_out_dist_mv = 1000*((lo_a + lo_b)/2 - thr_lo)
 let hi_out_dist_mv = 1000*((hi_a + hi_b)/2 - thr_hi)
-let lo_level_mv = 1000*(last_lo + ((lo_a + lo_b)/2 - out_lo - drift_lo)/g0)
-let hi_level_mv = 1000*(last_hi + ((hi_a + hi_b)/2 - out_hi - drift_hi)/g0)
+let lo_level_mv = 1000*(lo_last + ((lo_a + lo_b)/2 - lo_out)/lo_gs)
+let hi_level_mv = 1000*(hi_last + ((hi_a + hi_b)/2 - hi_out)/hi_gs)
 let lo_level_dist_mv = lo_level_mv - 1000*thr_lo
 let hi_level_dist_mv = hi_level_mv - 1000*thr_hi
 let lo_width_mv = 1000*(lo_b - lo_a)
