@@ -2,54 +2,77 @@ Jamsa cmloop: phase margin of the common-mode loop in the hold phase
 *----------------------------------------------------------------------
 * cmloop.sp  Common-mode loop gain through the SC CMFB
 *----------------------------------------------------------------------
-.include benches/parts/loopfix.spice
+.include benches/parts/holdfix.spice
+.include benches/parts/sarload.spice
 .options method=gear reltol=1e-4
+
+*----------------------------------------------------------------------
+* hold phase with the loop opened (the hold-phase fixture of loopfix.spice)
+*----------------------------------------------------------------------
+* No clocked stage: the restoring elements and the preset hold each QFG
+* gate at href (steady_alt and steady_one print the fixed points within a
+* few millivolts of it), so the fixture holds q and its sampled copy h at
+* href. The clocked stage's own operating point at t = 0, unpowered, also
+* stopped the DC solution of the fixture.
+VDDF   vddf  0     {vdd}
+VCMF   vcmf  0     {vcm}
+Xh     ha hb hsp hsn hop hon hci hco vcmf 0 vddf 0 vddf vddf 0 vddf 0 holdfix
+
+* voltage injection at the OTA inputs (differential) and at its cmfb pin;
+* the two loops are orthogonal in the symmetric stage
+VIHA   ha    hsn   dc 0 ac 0.5
+VIHB   hb    hsp   dc 0 ac 0.5 180
+VHC    hci   hco   dc 0 ac 1
+
+*----------------------------------------------------------------------
+* DC operating point only (open above 1 mHz)
+*----------------------------------------------------------------------
+* summing nodes at vcm plus the differential output; common mode held as
+* the SC CMFB holds it; QFG gates and their sampled copies at href
+EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
+EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
+LDHP   dhp   hsp   1e12
+LDHN   dhn   hsn   1e12
+ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
+LCMH   cmh   hco   1e12
+EQH    qh    0     vol='v(xh.xota.href)'
+LQHP   qh    xh.xota.qp 1e12
+LQHN   qh    xh.xota.qn 1e12
+LHHP   qh    xh.xota.hp 1e12
+LHHN   qh    xh.xota.hn 1e12
+.nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
+.nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
+.nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
+
+* the fixture's constant-gm core at its intended state, not the
+* zero-current one
+.nodeset v(xh.xbias.vn)=0.35 v(xh.xbias.vc)=0.7 v(xh.xbias.vp)={vdd-0.55}
+.nodeset v(xh.xbias.sense)={vdd} v(xh.xbias.start)=0 v(xh.ib)=0.35 v(xh.vbcm)=0.35
 
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
 .control
 set num_threads=1
-save v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y) v(vdd)
-tran 1n 10u 0 2n uic
-let dp = v(xs.xdut.xota.qp) - v(xs.xdut.xota.x)
-let dn = v(xs.xdut.xota.qn) - v(xs.xdut.xota.y)
-meas tran qfg_tran_p find dp at=8.95u
-meas tran qfg_tran_n find dn at=8.95u
-meas tran vdd_run find v(vdd) at=8.95u
-let qfg_tran_p_mv = 1000*qfg_tran_p
-let qfg_tran_n_mv = 1000*qfg_tran_n
-echo "qfg_tran_p_mv = $&qfg_tran_p_mv"
-echo "qfg_tran_n_mv = $&qfg_tran_n_mv"
-alter vdqp dc = $&qfg_tran_p
-alter vdqn dc = $&qfg_tran_n
-alter vddf dc = $&vdd_run
 save all
 op
 let qfg_held_p_mv = 1000*(v(xh.xota.qp) - v(xh.xota.x))
 let qfg_held_n_mv = 1000*(v(xh.xota.qn) - v(xh.xota.y))
+let href_v = v(xh.xota.href)
+echo "href_v = $&href_v"
 echo "qfg_held_p_mv = $&qfg_held_p_mv"
 echo "qfg_held_n_mv = $&qfg_held_n_mv"
 ac dec 20 1k 1g
 let th = -v(hco)/v(hci)
-let ts = -v(sco)/v(sci)
 let thdb = db(th)
-let tsdb = db(ts)
 let thph = 180/pi*cph(th)
-let tsph = 180/pi*cph(ts)
 meas ac t0_db find thdb at=1k
 meas ac ugf_hz when thdb=0
 meas ac ph_u find thph when thdb=0
-meas ac ugf_ph1_hz when tsdb=0
-meas ac ph_ph1 find tsph when tsdb=0
 let pm_deg = 180 + ph_u
-let pm_ph1_deg = 180 + ph_ph1
 let ugf_mhz = ugf_hz/1e6
-let ugf_ph1_mhz = ugf_ph1_hz/1e6
 echo "t0_db = $&t0_db"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
-echo "pm_ph1_deg = $&pm_ph1_deg"
-echo "ugf_ph1_mhz = $&ugf_ph1_mhz"
 .endc
 .end

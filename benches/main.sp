@@ -31,11 +31,24 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* reads 5 ns before the end of the hold phases of periods 5 and 7; QFG
-* charge (gate less load node) compared at the ends of ph1 in periods 5 and 7
+* reads 5 ns before the end of the hold phases of periods 5 and 7; net
+* charge into each QFG island over period 7 (14 to 16 us), its projected
+* distance to the fixed point, the gates' range and the peak currents on q
 .control
 set num_threads=1
-save v(voutp) v(voutn) v(vcm) v(xs.xdut.xota.qp) v(xs.xdut.xota.x)
+save v(voutp) v(voutn) v(vcm) v(vdd)
+save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp)
+save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl]
+save @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm]
+save v(xs.xdut.xota.qn) v(xs.xdut.xota.hn)
+save @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl]
+save @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
 tran 1n 16u 0 2n
 let vod = v(voutp) - v(voutn)
 meas tran vpos find vod at=11.965u
@@ -43,16 +56,96 @@ meas tran vneg find vod at=15.965u
 meas tran cmpos find v(voutp) at=11.965u
 meas tran cnpos find v(voutn) at=11.965u
 meas tran vcmr find v(vcm) at=11.965u
-let vq = v(xs.xdut.xota.qp) - v(xs.xdut.xota.x)
-meas tran qa find vq at=10.95u
-meas tran qb find vq at=14.95u
 let gain = (vpos - vneg)/0.8
 let vocm_err_mv = 1000*((cmpos + cnpos)/2 - vcmr)
-let qfg_drift_uv = 1e6*(qb - qa)/2
 echo "gain = $&gain"
 echo "vout_pos = $&vpos"
 echo "vout_neg = $&vneg"
 echo "vocm_err_mv = $&vocm_err_mv"
-echo "qfg_drift_uv_per_period = $&qfg_drift_uv"
+* side p: net conduction current into the island qp + hp: the push
+* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
+* GIDL (their channel currents stay inside the island). The model reports ids,
+* junction and GIDL currents in its own frame, which swaps drain and source
+* when q passes the other terminal.
+let fup = v(xs.xdut.xota.qp) lt v(vdd)
+let flp = v(xs.xdut.xota.qp) gt 0
+let iup = fup*(@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl]) + (1-fup)*(-@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl])
+let ilp = flp*(-@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl]) + (1-flp)*(@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl])
+let iwp = -@n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+let iqp = iup + ilp + iwp
+meas tran qnet_p integ iqp from=14u to=16u
+meas tran qlk_p integ iwp from=14u to=16u
+meas tran g_p find @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm] at=14.95u
+meas tran qp_min min v(xs.xdut.xota.qp) from=14u to=16u
+meas tran qp_max max v(xs.xdut.xota.qp) from=14u to=16u
+meas tran iup_max max iup from=14u to=16u
+meas tran ilp_min min ilp from=14u to=16u
+meas tran qp_read find v(xs.xdut.xota.qp) at=14.95u
+meas tran hp_read find v(xs.xdut.xota.hp) at=14.95u
+let qfg_dist_p_mv = 1000*qnet_p/(g_p*2u)
+let qfg_qnet_p_ac = 1e18*qnet_p
+let qfg_leak_p_ac = 1e18*qlk_p
+let g_restore_p_ns = 1e9*g_p
+let qp_min_v = qp_min
+let qp_max_v = qp_max
+let qp_read_v = qp_read
+let hp_read_v = hp_read
+let i_pushp_peak_pa = 1e12*iup_max
+let i_pullp_peak_pa = -1e12*ilp_min
+echo "qfg_qnet_p_ac = $&qfg_qnet_p_ac"
+echo "qfg_leak_p_ac = $&qfg_leak_p_ac"
+echo "g_restore_p_ns = $&g_restore_p_ns"
+echo "qfg_dist_p_mv = $&qfg_dist_p_mv"
+echo "qp_min_v = $&qp_min_v"
+echo "qp_max_v = $&qp_max_v"
+echo "qp_read_v = $&qp_read_v"
+echo "hp_read_v = $&hp_read_v"
+echo "i_pushp_peak_pa = $&i_pushp_peak_pa"
+echo "i_pullp_peak_pa = $&i_pullp_peak_pa"
+* side n: net conduction current into the island qn + hn: the push
+* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
+* GIDL (their channel currents stay inside the island). The model reports ids,
+* junction and GIDL currents in its own frame, which swaps drain and source
+* when q passes the other terminal.
+let fun = v(xs.xdut.xota.qn) lt v(vdd)
+let fln = v(xs.xdut.xota.qn) gt 0
+let iun = fun*(@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl]) + (1-fun)*(-@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl])
+let iln = fln*(-@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl]) + (1-fln)*(@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl])
+let iwn = -@n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+let iqn = iun + iln + iwn
+meas tran qnet_n integ iqn from=14u to=16u
+meas tran qlk_n integ iwn from=14u to=16u
+meas tran g_n find @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm] at=14.95u
+meas tran qn_min min v(xs.xdut.xota.qn) from=14u to=16u
+meas tran qn_max max v(xs.xdut.xota.qn) from=14u to=16u
+meas tran iun_max max iun from=14u to=16u
+meas tran iln_min min iln from=14u to=16u
+meas tran qn_read find v(xs.xdut.xota.qn) at=14.95u
+meas tran hn_read find v(xs.xdut.xota.hn) at=14.95u
+let qfg_dist_n_mv = 1000*qnet_n/(g_n*2u)
+let qfg_qnet_n_ac = 1e18*qnet_n
+let qfg_leak_n_ac = 1e18*qlk_n
+let g_restore_n_ns = 1e9*g_n
+let qn_min_v = qn_min
+let qn_max_v = qn_max
+let qn_read_v = qn_read
+let hn_read_v = hn_read
+let i_pushn_peak_pa = 1e12*iun_max
+let i_pulln_peak_pa = -1e12*iln_min
+echo "qfg_qnet_n_ac = $&qfg_qnet_n_ac"
+echo "qfg_leak_n_ac = $&qfg_leak_n_ac"
+echo "g_restore_n_ns = $&g_restore_n_ns"
+echo "qfg_dist_n_mv = $&qfg_dist_n_mv"
+echo "qn_min_v = $&qn_min_v"
+echo "qn_max_v = $&qn_max_v"
+echo "qn_read_v = $&qn_read_v"
+echo "hn_read_v = $&hn_read_v"
+echo "i_pushn_peak_pa = $&i_pushn_peak_pa"
+echo "i_pulln_peak_pa = $&i_pulln_peak_pa"
+let qfg_dist_mv = qfg_dist_p_mv
+if abs(qfg_dist_n_mv) > abs(qfg_dist_p_mv)
+  let qfg_dist_mv = qfg_dist_n_mv
+end
+echo "qfg_dist_mv = $&qfg_dist_mv"
 .endc
 .end

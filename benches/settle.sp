@@ -46,10 +46,21 @@ Xr     vddr vcmr sinp sinn spor routp routn stagebench thold=13.5u
 * before the end of the 10 us hold; output devices' Vds - Vdsat at each read
 .control
 set num_threads=1
-save v(voutp) v(voutn) v(routp) v(routn) v(xs.xdut.xota.qp) v(xs.xdut.xota.x)
-+    v(xs.xdut.xota.qn) v(xs.xdut.xota.y)
-+    @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
-+    @n.xs.xdut.xota.xmqp.nsg13_lv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_lv_nmos[vsat]
+save v(voutp) v(voutn) v(routp) v(routn) v(vdd)
+save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp)
+save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl]
+save @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm]
+save v(xs.xdut.xota.qn) v(xs.xdut.xota.hn)
+save @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl]
+save @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
+save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
++    @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
 tran 1n 23.5u 0 2n
 
 let vod  = v(voutp) - v(voutn)
@@ -69,8 +80,8 @@ foreach tread 13.8u 15.8u 17.8u 19.8u 21.8u
   meas tran vread find vod at=$tread
   meas tran mp5 find @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] at=$tread
   meas tran mp8 find @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat] at=$tread
-  meas tran mqp find @n.xs.xdut.xota.xmqp.nsg13_lv_nmos[vsat] at=$tread
-  meas tran mqn find @n.xs.xdut.xota.xmqn.nsg13_lv_nmos[vsat] at=$tread
+  meas tran mqp find @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] at=$tread
+  meas tran mqn find @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat] at=$tread
   let e = 1000*abs(vread - final)
   let errs[k] = e
   let k = k + 1
@@ -89,16 +100,91 @@ echo "margin_nmos_outp_mv = $&m_n_hi"
 echo "margin_pmos_outn_mv = $&m_p_lo"
 echo "margin_nmos_outn_mv = $&m_n_lo"
 
-* QFG drift per period, ends of ph1 in periods 7 and 9
-let dqp = v(xs.xdut.xota.qp) - v(xs.xdut.xota.x)
-let dqn = v(xs.xdut.xota.qn) - v(xs.xdut.xota.y)
-meas tran qpa find dqp at=14.95u
-meas tran qpb find dqp at=18.95u
-meas tran qna find dqn at=14.95u
-meas tran qnb find dqn at=18.95u
-let qfg_drift_p_uv = 1e6*(qpb - qpa)/2
-let qfg_drift_n_uv = 1e6*(qnb - qna)/2
-echo "qfg_drift_p_uv_per_period = $&qfg_drift_p_uv"
-echo "qfg_drift_n_uv_per_period = $&qfg_drift_n_uv"
+* net charge into each QFG island over period 10 (20 to 22 us)
+* side p: net conduction current into the island qp + hp: the push
+* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
+* GIDL (their channel currents stay inside the island). The model reports ids,
+* junction and GIDL currents in its own frame, which swaps drain and source
+* when q passes the other terminal.
+let fup = v(xs.xdut.xota.qp) lt v(vdd)
+let flp = v(xs.xdut.xota.qp) gt 0
+let iup = fup*(@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl]) + (1-fup)*(-@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl])
+let ilp = flp*(-@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl]) + (1-flp)*(@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl])
+let iwp = -@n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+let iqp = iup + ilp + iwp
+meas tran qnet_p integ iqp from=20u to=22u
+meas tran qlk_p integ iwp from=20u to=22u
+meas tran g_p find @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm] at=20.95u
+meas tran qp_min min v(xs.xdut.xota.qp) from=20u to=22u
+meas tran qp_max max v(xs.xdut.xota.qp) from=20u to=22u
+meas tran iup_max max iup from=20u to=22u
+meas tran ilp_min min ilp from=20u to=22u
+meas tran qp_read find v(xs.xdut.xota.qp) at=20.95u
+meas tran hp_read find v(xs.xdut.xota.hp) at=20.95u
+let qfg_dist_p_mv = 1000*qnet_p/(g_p*2u)
+let qfg_qnet_p_ac = 1e18*qnet_p
+let qfg_leak_p_ac = 1e18*qlk_p
+let g_restore_p_ns = 1e9*g_p
+let qp_min_v = qp_min
+let qp_max_v = qp_max
+let qp_read_v = qp_read
+let hp_read_v = hp_read
+let i_pushp_peak_pa = 1e12*iup_max
+let i_pullp_peak_pa = -1e12*ilp_min
+echo "qfg_qnet_p_ac = $&qfg_qnet_p_ac"
+echo "qfg_leak_p_ac = $&qfg_leak_p_ac"
+echo "g_restore_p_ns = $&g_restore_p_ns"
+echo "qfg_dist_p_mv = $&qfg_dist_p_mv"
+echo "qp_min_v = $&qp_min_v"
+echo "qp_max_v = $&qp_max_v"
+echo "qp_read_v = $&qp_read_v"
+echo "hp_read_v = $&hp_read_v"
+echo "i_pushp_peak_pa = $&i_pushp_peak_pa"
+echo "i_pullp_peak_pa = $&i_pullp_peak_pa"
+* side n: net conduction current into the island qn + hn: the push
+* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
+* GIDL (their channel currents stay inside the island). The model reports ids,
+* junction and GIDL currents in its own frame, which swaps drain and source
+* when q passes the other terminal.
+let fun = v(xs.xdut.xota.qn) lt v(vdd)
+let fln = v(xs.xdut.xota.qn) gt 0
+let iun = fun*(@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl]) + (1-fun)*(-@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl])
+let iln = fln*(-@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl]) + (1-fln)*(@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl])
+let iwn = -@n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+let iqn = iun + iln + iwn
+meas tran qnet_n integ iqn from=20u to=22u
+meas tran qlk_n integ iwn from=20u to=22u
+meas tran g_n find @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm] at=20.95u
+meas tran qn_min min v(xs.xdut.xota.qn) from=20u to=22u
+meas tran qn_max max v(xs.xdut.xota.qn) from=20u to=22u
+meas tran iun_max max iun from=20u to=22u
+meas tran iln_min min iln from=20u to=22u
+meas tran qn_read find v(xs.xdut.xota.qn) at=20.95u
+meas tran hn_read find v(xs.xdut.xota.hn) at=20.95u
+let qfg_dist_n_mv = 1000*qnet_n/(g_n*2u)
+let qfg_qnet_n_ac = 1e18*qnet_n
+let qfg_leak_n_ac = 1e18*qlk_n
+let g_restore_n_ns = 1e9*g_n
+let qn_min_v = qn_min
+let qn_max_v = qn_max
+let qn_read_v = qn_read
+let hn_read_v = hn_read
+let i_pushn_peak_pa = 1e12*iun_max
+let i_pulln_peak_pa = -1e12*iln_min
+echo "qfg_qnet_n_ac = $&qfg_qnet_n_ac"
+echo "qfg_leak_n_ac = $&qfg_leak_n_ac"
+echo "g_restore_n_ns = $&g_restore_n_ns"
+echo "qfg_dist_n_mv = $&qfg_dist_n_mv"
+echo "qn_min_v = $&qn_min_v"
+echo "qn_max_v = $&qn_max_v"
+echo "qn_read_v = $&qn_read_v"
+echo "hn_read_v = $&hn_read_v"
+echo "i_pushn_peak_pa = $&i_pushn_peak_pa"
+echo "i_pulln_peak_pa = $&i_pulln_peak_pa"
+let qfg_dist_mv = qfg_dist_p_mv
+if abs(qfg_dist_n_mv) > abs(qfg_dist_p_mv)
+  let qfg_dist_mv = qfg_dist_n_mv
+end
+echo "qfg_dist_mv = $&qfg_dist_mv"
 .endc
 .end

@@ -21,12 +21,14 @@ XMPREF vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u   l=1u  ; 5 uA diode, Vdsat abo
 XM1A   da    inn   sa    vss   sg13_lv_nmos w=20u  l=2u  ; follower, matched to the pair
 XMPA   da    vbp   vdd   vdd   sg13_lv_pmos w=16u  l=1u  ng=4 ; 10 uA follower + 5 uA shift
 XRLA   da    ga    vss   rppd  w=0.5u l=135u b=0     ; 70 kOhm, 0.35 V shift keeps M1A saturated at fast
+XCLA   da    ga    cap_cmim w=8.2u l=8.2u               ; 100 fF: damps the 110 MHz FVF ringing in slew
 XMLA   ga    ib    vss   vss   sg13_lv_nmos w=16u  l=4u  ; 5 uA through the level shift
 XM2A   sa    ga    vss   vss   sg13_lv_nmos w=10u  l=0.5u ; FVF shunt, sinks follower plus pair current
 
 XM1B   db    inp   sb    vss   sg13_lv_nmos w=20u  l=2u
 XMPB   db    vbp   vdd   vdd   sg13_lv_pmos w=16u  l=1u  ng=4
 XRLB   db    gb    vss   rppd  w=0.5u l=135u b=0
+XCLB   db    gb    cap_cmim w=8.2u l=8.2u
 XMLB   gb    ib    vss   vss   sg13_lv_nmos w=16u  l=4u
 XM2B   sb    gb    vss   vss   sg13_lv_nmos w=10u  l=0.5u
 
@@ -54,37 +56,100 @@ XMSHP  x     shb   y     vdd   sg13_lv_pmos w=2u   l=0.13u
 * Output stage
 *==============================================================================
 * PMOS mirrors of the load; x drives outp, y drives outn
-XM5    outp  x     vdd   vdd   sg13_lv_pmos w=1.2u l=1u  ; 0.6 uA, PMOS VA 20 V
-XM8    outn  y     vdd   vdd   sg13_lv_pmos w=1.2u l=1u
+XM5    outp  x     vdd   vdd   sg13_lv_pmos w=2.4u l=2u  ; 0.6 uA, 2 um: ro sets the gain at true DC
+XM8    outn  y     vdd   vdd   sg13_lv_pmos w=2.4u l=2u
 
-* quasi-floating-gate sinks, coupled to the same load node as the PMOS above
-XMQP   outp  qp    vss   vss   sg13_lv_nmos w=2.4u l=4u  ; 0.55 uA at vbn, long: lv NMOS VA
-XMQN   outn  qn    vss   vss   sg13_lv_nmos w=2.4u l=4u
-XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF, four times the gate
+* Quasi-floating-gate sinks, coupled to the same load node as the PMOS above.
+* Thick oxide: no gate tunnelling on q (a thin-oxide sink of this size leaks
+* 9 pA at 85 C), and q sits near 0.6 V, so its slewing swing stays above vss.
+XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.6u l=2u  ; 0.2 uA at href, under half the branch
+XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.6u l=2u
+XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF
 XCQN   y     qn    cap_cmim w=14.1u l=14.1u
+* Cq against Ca passes 0.55 of the load node's swing: x slews from about
+* 0.4 V below rest to vdd, and the whole swing on q would cross vdd at slow
+* and vss at fast, where the restoring element's outputs turn round; a
+* 0.25 V step on q still raises the sink's current a thousand times.
+XCAP   qp    vss   cap_cmim w=12.5u l=12.5u             ; Ca 235 fF
+XCAN   qn    vss   cap_cmim w=12.5u l=12.5u
 
-* common-mode control sinks
-XMCP   outp  cmfb  vss   vss   sg13_lv_nmos w=1.6u l=4u  ; 0.3 uA at vbcm, a third of the sink
-XMCN   outn  cmfb  vss   vss   sg13_lv_nmos w=1.6u l=4u
+* common-mode sinks, driven by the common-mode error amplifier
+XMCP   outp  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u  ; 0.3 uA at balance, the other half
+XMCN   outn  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u
 
 *==============================================================================
-* QFG bias: anti-series pseudo-resistors and preset
+* QFG reference
 *==============================================================================
-* Each pair has its gates on the middle node: whichever the polarity, one
-* device sits at VSG = 0 and limits the current, so a swing is not rectified.
-* PMOS in the vdd well keep their junctions reverse biased while the gate
-* swings below vss during slewing.
-XMRP1  qp    mp    mp    vdd   sg13_lv_pmos w=0.3u l=1u  ; about 100 GOhm at VSG = 0
-XMRP2  ib    mp    mp    vdd   sg13_lv_pmos w=0.3u l=1u
-XMRN1  qn    mn    mn    vdd   sg13_lv_pmos w=0.3u l=1u
-XMRN2  ib    mn    mn    vdd   sg13_lv_pmos w=0.3u l=1u
-* por high ties each gate to its bias. The gate swings 0.25 V below vss while
-* the OTA slews, which turns an off NMOS on: two long devices in series keep
-* that leakage small.
-XMSP1  qp    por   sp    vss   sg13_lv_nmos w=0.15u l=4u
-XMSP2  sp    por   ib    vss   sg13_lv_nmos w=0.15u l=4u
-XMSN1  qn    por   sn    vss   sg13_lv_nmos w=0.15u l=4u
-XMSN2  sn    por   ib    vss   sg13_lv_nmos w=0.15u l=4u
+XMHP   href  vbp   vdd   vdd   sg13_lv_pmos w=1.6u l=1u  ; 1 uA
+XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of its width
+
+*==============================================================================
+* QFG restoring elements
+*==============================================================================
+* A bounded transconductor returns each q to href: I = It tanh(dv / 2 n Ut),
+* G = It / 2 n Ut, set by the tail current It (about 80 pA: G near 1 nS,
+* (Cq + Ca + Ch) / G near 0.7 ms). Its input h samples q in ph1, when the load
+* nodes are shorted and q is at rest, so the 0.5 V slewing swings of q never
+* reach the pair (a follower input would be dragged along and pump its tail
+* capacitance from q). On q: the sampling switch, off in ph2 with each gate
+* 0.3 V or more beyond q, its channel current kept inside the island q + h,
+* and the push and pull mirror outputs, whose currents stay under It
+* whatever q does while q is inside the supplies.
+* side p
+XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.3u l=0.5u ; samples q in ph1: 1 MOhm class, 0.2 pF settles in 0.2 us
+XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.3u l=0.5u ; conducts while q is low in the preset at slow
+XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, 0.9 mV of charge injection
+XMGAP  lap   href  tp    vss   sg13_hv_nmos w=4u   l=1u  ; pair, weak inversion up to the preset current
+XMGBP  lbp   hp    tp    vss   sg13_hv_nmos w=4u   l=1u
+XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=2u   l=2u  ; diode loads, pass the 150 nA preset at slow
+XMLBP  lbp   lbp   vdd   vdd   sg13_hv_pmos w=2u   l=2u
+XMPUP  qp    lap   vdd   vdd   sg13_hv_pmos w=2u   l=2u  ; push: copy of the href side
+XMMBP  ndp   lbp   vdd   vdd   sg13_hv_pmos w=2u   l=2u  ; copy of the h side
+XMNDP  ndp   ndp   vss   vss   sg13_hv_nmos w=2u   l=2u
+XMPLP  qp    ndp   vss   vss   sg13_hv_nmos w=2u   l=2u  ; pull
+XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=12u ; It 60 pA, 1/40 of XMT4
+* side n
+XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.3u l=0.5u
+XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.3u l=0.5u
+XCHN   hn    vss   cap_cmim w=11.5u l=11.5u
+XMGAN  lan   href  tn    vss   sg13_hv_nmos w=4u   l=1u
+XMGBN  lbn   hn    tn    vss   sg13_hv_nmos w=4u   l=1u
+XMLAN  lan   lan   vdd   vdd   sg13_hv_pmos w=2u   l=2u
+XMLBN  lbn   lbn   vdd   vdd   sg13_hv_pmos w=2u   l=2u
+XMPUN  qn    lan   vdd   vdd   sg13_hv_pmos w=2u   l=2u
+XMMBN  ndn   lbn   vdd   vdd   sg13_hv_pmos w=2u   l=2u
+XMNDN  ndn   ndn   vss   vss   sg13_hv_nmos w=2u   l=2u
+XMPLN  qn    ndn   vss   vss   sg13_hv_nmos w=2u   l=2u
+XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.3u l=12u
+
+* Tail current: 1 uA divided about 16000 times in three mirrors. Thick oxide
+* throughout: a thin-oxide NMOS of this size carries 1 nA at VGS = 0 at 85 C.
+XMT1   t1    href  vss   vss   sg13_hv_nmos w=0.3u l=10u ; 7.5 nA, 1/133 of XMHD
+XMT2   t1    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; diode
+XMT3   t2    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=25u ; 0.3 nA
+XMT4   t2    t2    vss   vss   sg13_hv_nmos w=0.3u l=1u  ; diode
+
+* Preset: por adds 150 nA to each tail, G rises 2500 times, and q settles on
+* href within each ph1; once por falls the switches leave femtoamps.
+XMBP1  tp    href  bp    vss   sg13_hv_nmos w=0.6u l=1u  ; 150 nA
+XMBP2  bp    por   vss   vss   sg13_hv_nmos w=0.6u l=0.5u ; switch
+XMBN1  tn    href  bn    vss   sg13_hv_nmos w=0.6u l=1u
+XMBN2  bn    por   vss   vss   sg13_hv_nmos w=0.6u l=0.5u
+
+*==============================================================================
+* Common-mode error amplifier
+*==============================================================================
+* cmfb (vbcm plus the output common-mode error, from the SC CMFB) is compared
+* with ib, the replica of vbcm; the gain ahead of the sinks gives the loop DC
+* gain, so the error no longer equals the sink's current change over its gm.
+XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=3.2u l=1u  ; 2 uA tail
+XME1   ed    cmfb  et    vdd   sg13_lv_pmos w=4u   l=1u  ; sense side
+XME2   ncm   ib    et    vdd   sg13_lv_pmos w=4u   l=1u  ; reference side, output
+XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; 1 uA diode, 10/3 of a sink
+XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output, gain near 100
+* lead-lag: integrator on Ci, zero at 1/(Rz Ci) below the loop's crossover
+XRZ    ncm   cz    vss   rhigh w=0.5u l=77u b=0      ; 250 kOhm at tt
+XCI    cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF
 
 *==============================================================================
 * Wire load estimate
@@ -93,4 +158,8 @@ XCWX   x     vss   cparasitic c=10f
 XCWY   y     vss   cparasitic c=10f
 XCWO1  outp  vss   cparasitic c=15f
 XCWO2  outn  vss   cparasitic c=15f
+XCWQP  qp    vss   cparasitic c=3f
+XCWQN  qn    vss   cparasitic c=3f
+XCWNC  ncm   vss   cparasitic c=5f
+XCWCI  cz    vss   cparasitic c=50f                     ; Ci bottom plate
 .ends ota

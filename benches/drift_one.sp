@@ -1,0 +1,151 @@
+Jamsa drift_one: QFG net charge per period against a start offset, full-scale steps of one sign
+*----------------------------------------------------------------------
+* drift_one.sp  One point of the QFG drift map (make qfg-drift)
+*----------------------------------------------------------------------
+* dq: start offset of both QFG islands from the preset, set by the caller
+.param dq=0
+.include cells/jamsa.spice
+.include benches/parts/drivers.spice
+.include benches/parts/clocks.spice
+.include benches/parts/sarload.spice
+.include benches/parts/stagebench.spice
+.options method=gear reltol=1e-4
+
+*----------------------------------------------------------------------
+* supply, reference, power-on reset
+*----------------------------------------------------------------------
+VSUP   vsrc  0     pwl(0 0 100n {vdd})
+RSUP   vsrc  vdd   1
+CDEC   vdd   0     100p      ; on-chip supply decoupling
+VREF   vref  0     {vcm}
+XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0            ; 500 Ohm filtered reference
+XCREF  vcm   0     cap_cmim w=80u l=80u                   ; 10 pF
+VPOR   spor  0     pwl(0 0 1n {vdd} 2.4u {vdd} 2.402u 0)
+VINP   sinp  0     {vcm+0.2}
+VINN   sinn  0     {vcm-0.2}
+Xs     vdd vcm sinp sinn spor voutp voutn stagebench
+
+* The offset: a charge of dq times 0.75 pF (Cq + Ca + Ch, nominal) put on
+* each island in the ph1 of period 2, after the preset, with the sampling
+* switch closed. Bench current sources on the islands, outside the cells.
+IINJP  0     xs.xdut.xota.qp pwl(0 0 4.1u 0 4.102u {dq*1.5e-6} 4.6u {dq*1.5e-6} 4.602u 0)
+IINJN  0     xs.xdut.xota.qn pwl(0 0 4.1u 0 4.102u {dq*1.5e-6} 4.6u {dq*1.5e-6} 4.602u 0)
+
+*----------------------------------------------------------------------
+* measures
+*----------------------------------------------------------------------
+* net charge into each island over periods 8 to 12 (16 to 26 us), per
+* period; each gate at the preset's end and at the end of ph1 in period 10
+.control
+set num_threads=1
+save v(vdd)
+save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp)
+save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl]
+save @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm]
+save v(xs.xdut.xota.qn) v(xs.xdut.xota.hn)
+save @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl]
+save @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
+tran 1n 26u 0 2n
+meas tran qp_pre find v(xs.xdut.xota.qp) at=2.95u
+meas tran qn_pre find v(xs.xdut.xota.qn) at=2.95u
+let qp_preset_v = qp_pre
+let qn_preset_v = qn_pre
+echo "qp_preset_v = $&qp_preset_v"
+echo "qn_preset_v = $&qn_preset_v"
+* side p: net conduction current into the island qp + hp: the push
+* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
+* GIDL (their channel currents stay inside the island). The model reports ids,
+* junction and GIDL currents in its own frame, which swaps drain and source
+* when q passes the other terminal.
+let fup = v(xs.xdut.xota.qp) lt v(vdd)
+let flp = v(xs.xdut.xota.qp) gt 0
+let iup = fup*(@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl]) + (1-fup)*(-@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl])
+let ilp = flp*(-@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl]) + (1-flp)*(@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl])
+let iwp = -@n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+let iqp = iup + ilp + iwp
+meas tran qnet_p integ iqp from=16u to=26u
+meas tran qlk_p integ iwp from=16u to=26u
+meas tran g_p find @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm] at=20.95u
+meas tran qp_min min v(xs.xdut.xota.qp) from=16u to=26u
+meas tran qp_max max v(xs.xdut.xota.qp) from=16u to=26u
+meas tran iup_max max iup from=16u to=26u
+meas tran ilp_min min ilp from=16u to=26u
+meas tran qp_read find v(xs.xdut.xota.qp) at=20.95u
+meas tran hp_read find v(xs.xdut.xota.hp) at=20.95u
+let qfg_dist_p_mv = 1000*qnet_p/(g_p*10u)
+let qfg_qnet_p_ac = 1e18*qnet_p
+let qfg_leak_p_ac = 1e18*qlk_p
+let g_restore_p_ns = 1e9*g_p
+let qp_min_v = qp_min
+let qp_max_v = qp_max
+let qp_read_v = qp_read
+let hp_read_v = hp_read
+let i_pushp_peak_pa = 1e12*iup_max
+let i_pullp_peak_pa = -1e12*ilp_min
+echo "qfg_qnet_p_ac = $&qfg_qnet_p_ac"
+echo "qfg_leak_p_ac = $&qfg_leak_p_ac"
+echo "g_restore_p_ns = $&g_restore_p_ns"
+echo "qfg_dist_p_mv = $&qfg_dist_p_mv"
+echo "qp_min_v = $&qp_min_v"
+echo "qp_max_v = $&qp_max_v"
+echo "qp_read_v = $&qp_read_v"
+echo "hp_read_v = $&hp_read_v"
+echo "i_pushp_peak_pa = $&i_pushp_peak_pa"
+echo "i_pullp_peak_pa = $&i_pullp_peak_pa"
+* side n: net conduction current into the island qn + hn: the push
+* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
+* GIDL (their channel currents stay inside the island). The model reports ids,
+* junction and GIDL currents in its own frame, which swaps drain and source
+* when q passes the other terminal.
+let fun = v(xs.xdut.xota.qn) lt v(vdd)
+let fln = v(xs.xdut.xota.qn) gt 0
+let iun = fun*(@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl]) + (1-fun)*(-@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl])
+let iln = fln*(-@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl]) + (1-fln)*(@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl])
+let iwn = -@n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+let iqn = iun + iln + iwn
+meas tran qnet_n integ iqn from=16u to=26u
+meas tran qlk_n integ iwn from=16u to=26u
+meas tran g_n find @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm] at=20.95u
+meas tran qn_min min v(xs.xdut.xota.qn) from=16u to=26u
+meas tran qn_max max v(xs.xdut.xota.qn) from=16u to=26u
+meas tran iun_max max iun from=16u to=26u
+meas tran iln_min min iln from=16u to=26u
+meas tran qn_read find v(xs.xdut.xota.qn) at=20.95u
+meas tran hn_read find v(xs.xdut.xota.hn) at=20.95u
+let qfg_dist_n_mv = 1000*qnet_n/(g_n*10u)
+let qfg_qnet_n_ac = 1e18*qnet_n
+let qfg_leak_n_ac = 1e18*qlk_n
+let g_restore_n_ns = 1e9*g_n
+let qn_min_v = qn_min
+let qn_max_v = qn_max
+let qn_read_v = qn_read
+let hn_read_v = hn_read
+let i_pushn_peak_pa = 1e12*iun_max
+let i_pulln_peak_pa = -1e12*iln_min
+echo "qfg_qnet_n_ac = $&qfg_qnet_n_ac"
+echo "qfg_leak_n_ac = $&qfg_leak_n_ac"
+echo "g_restore_n_ns = $&g_restore_n_ns"
+echo "qfg_dist_n_mv = $&qfg_dist_n_mv"
+echo "qn_min_v = $&qn_min_v"
+echo "qn_max_v = $&qn_max_v"
+echo "qn_read_v = $&qn_read_v"
+echo "hn_read_v = $&hn_read_v"
+echo "i_pushn_peak_pa = $&i_pushn_peak_pa"
+echo "i_pulln_peak_pa = $&i_pulln_peak_pa"
+let qfg_dist_mv = qfg_dist_p_mv
+if abs(qfg_dist_n_mv) > abs(qfg_dist_p_mv)
+  let qfg_dist_mv = qfg_dist_n_mv
+end
+echo "qfg_dist_mv = $&qfg_dist_mv"
+let qfg_qper_p_ac = qfg_qnet_p_ac/5
+let qfg_qper_n_ac = qfg_qnet_n_ac/5
+echo "qfg_qper_p_ac = $&qfg_qper_p_ac"
+echo "qfg_qper_n_ac = $&qfg_qper_n_ac"
+.endc
+.end
