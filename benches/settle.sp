@@ -47,17 +47,25 @@ Xr     vddr vcmr sinp sinn spor routp routn stagebench thold=13.5u
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(routp) v(routn) v(vdd)
-save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp)
+save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp) v(xs.xdut.xota.href) v(xs.xdut.xota.tp)
 save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl]
-save @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igisl]
 save @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm]
-save v(xs.xdut.xota.qn) v(xs.xdut.xota.hn)
+save v(xs.xdut.xota.qn) v(xs.xdut.xota.hn) v(xs.xdut.xota.href) v(xs.xdut.xota.tn)
 save @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl]
-save @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl]
+save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igisl]
 save @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
 save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
 +    @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
@@ -102,15 +110,23 @@ echo "margin_nmos_outn_mv = $&m_n_lo"
 
 * net charge into each QFG island over period 10 (20 to 22 us)
 * side p: net conduction current into the island qp + hp: the push
-* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
-* GIDL (their channel currents stay inside the island). The model reports ids,
-* junction and GIDL currents in its own frame, which swaps drain and source
-* when q passes the other terminal.
-let fup = v(xs.xdut.xota.qp) lt v(vdd)
-let flp = v(xs.xdut.xota.qp) gt 0
+* (PMOS) and the pull (the follower's NMOS, gate and drain on h), the preset
+* switches from h to href,
+* and the q-h switches' junctions and GIDL (their channel currents stay
+* inside the island). The model
+* reports ids, junction and GIDL currents in its own frame, which swaps
+* drain and source when a terminal passes the other.
+let fup = v(xs.xdut.xota.hp) lt v(vdd)
+let flp = v(xs.xdut.xota.hp) gt v(xs.xdut.xota.tp)
 let iup = fup*(@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl]) + (1-fup)*(-@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl])
-let ilp = flp*(-@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igidl]) + (1-flp)*(@n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmplp.nsg13_hv_nmos[igisl])
+let ilp = flp*(-@n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igidl]) + (1-flp)*(@n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igisl])
 let iwp = -@n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+let iwp = iwp - @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igisl]
+* the preset switches from h to href (off after the preset)
+let frp = v(xs.xdut.xota.hp) gt v(xs.xdut.xota.href)
+let irp = frp*(-@n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijd] - @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igidl]) + (1-frp)*(@n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igisl])
+let irp = irp + (1-frp)*(@n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijd] + @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igidl]) + frp*(-@n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijs] - @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igisl])
+let iwp = iwp + irp
 let iqp = iup + ilp + iwp
 meas tran qnet_p integ iqp from=20u to=22u
 meas tran qlk_p integ iwp from=20u to=22u
@@ -142,15 +158,23 @@ echo "hp_read_v = $&hp_read_v"
 echo "i_pushp_peak_pa = $&i_pushp_peak_pa"
 echo "i_pullp_peak_pa = $&i_pullp_peak_pa"
 * side n: net conduction current into the island qn + hn: the push
-* (PMOS) and pull (NMOS) outputs and the sampling switches' junctions and
-* GIDL (their channel currents stay inside the island). The model reports ids,
-* junction and GIDL currents in its own frame, which swaps drain and source
-* when q passes the other terminal.
-let fun = v(xs.xdut.xota.qn) lt v(vdd)
-let fln = v(xs.xdut.xota.qn) gt 0
+* (PMOS) and the pull (the follower's NMOS, gate and drain on h), the preset
+* switches from h to href,
+* and the q-h switches' junctions and GIDL (their channel currents stay
+* inside the island). The model
+* reports ids, junction and GIDL currents in its own frame, which swaps
+* drain and source when a terminal passes the other.
+let fun = v(xs.xdut.xota.hn) lt v(vdd)
+let fln = v(xs.xdut.xota.hn) gt v(xs.xdut.xota.tn)
 let iun = fun*(@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl]) + (1-fun)*(-@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl])
-let iln = fln*(-@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igidl]) + (1-fln)*(@n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmpln.nsg13_hv_nmos[igisl])
+let iln = fln*(-@n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igidl]) + (1-fln)*(@n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igisl])
 let iwn = -@n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+let iwn = iwn - @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igisl]
+* the preset switches from h to href (off after the preset)
+let frn = v(xs.xdut.xota.hn) gt v(xs.xdut.xota.href)
+let irn = frn*(-@n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijd] - @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igidl]) + (1-frn)*(@n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igisl])
+let irn = irn + (1-frn)*(@n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijd] + @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igidl]) + frn*(-@n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijs] - @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igisl])
+let iwn = iwn + irn
 let iqn = iun + iln + iwn
 meas tran qnet_n integ iqn from=20u to=22u
 meas tran qlk_n integ iwn from=20u to=22u

@@ -86,55 +86,61 @@ XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of
 *==============================================================================
 * QFG restoring elements
 *==============================================================================
-* A bounded transconductor returns each q to href: I = It tanh(dv / 2 n Ut),
-* G = It / 2 n Ut, set by the tail current It (about 80 pA: G near 1 nS,
-* (Cq + Ca + Ch) / G near 0.7 ms). Its input h samples q in ph1, when the load
-* nodes are shorted and q is at rest, so the 0.5 V slewing swings of q never
-* reach the pair (a follower input would be dragged along and pump its tail
-* capacitance from q). On q: the sampling switch, off in ph2 with each gate
-* 0.3 V or more beyond q, its channel current kept inside the island q + h,
-* and the push and pull mirror outputs, whose currents stay under It
-* whatever q does while q is inside the supplies.
+* A bounded transconductor returns each island q + h to href:
+* I = It tanh(dv / 2 n Ut), G = It / 2 n Ut, set by the tail current It
+* (about 80 pA: G near 1 nS, (Cq + Ca + Ch) / G near 0.7 ms). It is a
+* five-transistor follower whose input and output are h, which samples q in
+* ph1, when the load nodes are shorted and q is at rest: the 0.3 V slewing
+* swings of q reach neither the pair (a follower input on q is dragged
+* along and pumps its tail capacitance from q) nor the mirror (drain-gate
+* kicks on a picoamp gate rectify in the exponential). In ph2 the element
+* charges h alone, and h shares that charge with q in the next ph1.
+* On q: only switches to h, the sampling switch (off in ph2 with each gate
+* 0.3 V or more beyond q) and the preset switch; their channel currents stay
+* inside the island. Picoamp nodes are kept small: each settles on C n Ut / I.
 * side p
-XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.3u l=0.5u ; samples q in ph1: 1 MOhm class, 0.2 pF settles in 0.2 us
-XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.3u l=0.5u ; conducts while q is low in the preset at slow
-XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, 0.9 mV of charge injection
-XMGAP  lap   href  tp    vss   sg13_hv_nmos w=4u   l=1u  ; pair, weak inversion up to the preset current
-XMGBP  lbp   hp    tp    vss   sg13_hv_nmos w=4u   l=1u
-XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=2u   l=2u  ; diode loads, pass the 150 nA preset at slow
-XMLBP  lbp   lbp   vdd   vdd   sg13_hv_pmos w=2u   l=2u
-XMPUP  qp    lap   vdd   vdd   sg13_hv_pmos w=2u   l=2u  ; push: copy of the href side
-XMMBP  ndp   lbp   vdd   vdd   sg13_hv_pmos w=2u   l=2u  ; copy of the h side
-XMNDP  ndp   ndp   vss   vss   sg13_hv_nmos w=2u   l=2u
-XMPLP  qp    ndp   vss   vss   sg13_hv_nmos w=2u   l=2u  ; pull
-XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=12u ; It 60 pA, 1/40 of XMT4
+XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.3u l=0.5u ; samples q in ph1: about 1 MOhm with Ch, 0.2 us,
+XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.3u l=0.5u ; so the transient at the start of ph1 barely reaches h
+XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=2u   l=0.13u ; preset: q and h on href while por is high
+XMPNP  qp    por   hp    vss   sg13_lv_nmos w=1u   l=0.13u
+XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=2u   l=0.13u
+XMRNP  hp    por   href  vss   sg13_lv_nmos w=1u   l=0.13u
+XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, about 1 mV of charge injection
+XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=1u  ; pair
+XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=1u  ; gate and drain on h: unity feedback
+XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge
+XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push
+XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=5u  ; It about 80 pA, small gate
 * side n
 XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.3u l=0.5u
 XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.3u l=0.5u
+XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=2u   l=0.13u
+XMPNN  qn    por   hn    vss   sg13_lv_nmos w=1u   l=0.13u
+XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=2u   l=0.13u
+XMRNN  hn    por   href  vss   sg13_lv_nmos w=1u   l=0.13u
 XCHN   hn    vss   cap_cmim w=11.5u l=11.5u
-XMGAN  lan   href  tn    vss   sg13_hv_nmos w=4u   l=1u
-XMGBN  lbn   hn    tn    vss   sg13_hv_nmos w=4u   l=1u
-XMLAN  lan   lan   vdd   vdd   sg13_hv_pmos w=2u   l=2u
-XMLBN  lbn   lbn   vdd   vdd   sg13_hv_pmos w=2u   l=2u
-XMPUN  qn    lan   vdd   vdd   sg13_hv_pmos w=2u   l=2u
-XMMBN  ndn   lbn   vdd   vdd   sg13_hv_pmos w=2u   l=2u
-XMNDN  ndn   ndn   vss   vss   sg13_hv_nmos w=2u   l=2u
-XMPLN  qn    ndn   vss   vss   sg13_hv_nmos w=2u   l=2u
-XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.3u l=12u
+XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=1u
+XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=1u
+XMLAN  lan   lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
+XMPUN  hn    lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
+XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.3u l=5u
 
-* Tail current: 1 uA divided about 16000 times in three mirrors. Thick oxide
+* Tail current: 1 uA divided about 12000 times in three mirrors. Thick oxide
 * throughout: a thin-oxide NMOS of this size carries 1 nA at VGS = 0 at 85 C.
+* The t2 gates are kept small: at slow, 0.3 nA into 20 fF of tail gates (tried)
+* took 25 us to start the tails.
 XMT1   t1    href  vss   vss   sg13_hv_nmos w=0.3u l=10u ; 7.5 nA, 1/133 of XMHD
 XMT2   t1    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; diode
-XMT3   t2    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=25u ; 0.3 nA
-XMT4   t2    t2    vss   vss   sg13_hv_nmos w=0.3u l=1u  ; diode
+XMT3   t2    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=2.5u ; 1 to 3 nA: charges the t2 gates within the preset
+XMT4   t2    t2    vss   vss   sg13_hv_nmos w=3u   l=1u  ; diode
 
-* Preset: por adds 150 nA to each tail, G rises 2500 times, and q settles on
-* href within each ph1; once por falls the switches leave femtoamps.
-XMBP1  tp    href  bp    vss   sg13_hv_nmos w=0.6u l=1u  ; 150 nA
-XMBP2  bp    por   vss   vss   sg13_hv_nmos w=0.6u l=0.5u ; switch
-XMBN1  tn    href  bn    vss   sg13_hv_nmos w=0.6u l=1u
-XMBN2  bn    por   vss   vss   sg13_hv_nmos w=0.6u l=0.5u
+* Preset: por ties each island to href through the switches above, in tens
+* of nanoseconds. The element's own currents are left alone: a tail boosted
+* to 600 nA (tried) leaves the mirror gates far off, and their charge drains
+* at C n Ut / t, some 40 aC a period 40 us later. Once por falls the h-href
+* switch holds the millivolts between h and href.
+XMIPP  porb  por   vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u ; por inverted for the preset switches
+XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 
 *==============================================================================
 * Common-mode error amplifier
