@@ -88,7 +88,7 @@ XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of
 *==============================================================================
 * A bounded transconductor returns each island q + h to href:
 * I = It tanh(dv / 2 n Ut), G = It / 2 n Ut, set by the tail current It
-* (about 80 pA: G near 1 nS, (Cq + Ca + Ch) / G near 0.7 ms). It is a
+* (about 150 pA at tt; with l = 5 um, G was 5.1 nS at fast, 0.14 ms). It is a
 * five-transistor follower whose input and output are h, which samples q in
 * ph1, when the load nodes are shorted and q is at rest: the 0.3 V slewing
 * swings of q reach neither the pair (a follower input on q is dragged
@@ -99,31 +99,31 @@ XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of
 * 0.3 V or more beyond q) and the preset switch; their channel currents stay
 * inside the island. Picoamp nodes are kept small: each settles on C n Ut / I.
 * side p
-XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.3u l=0.5u ; samples q in ph1: about 1 MOhm with Ch, 0.2 us,
-XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.3u l=0.5u ; so the transient at the start of ph1 barely reaches h
-XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=2u   l=0.13u ; preset: q and h on href while por is high
-XMPNP  qp    por   hp    vss   sg13_lv_nmos w=1u   l=0.13u
-XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=2u   l=0.13u
-XMRNP  hp    por   href  vss   sg13_lv_nmos w=1u   l=0.13u
+XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; samples q in ph1: about 1 MOhm with Ch, 0.2 us, least injection,
+XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; so the transient at the start of ph1 barely reaches h
+XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.3u l=0.13u ; preset: q and h on href while por is high; small
+XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.3u l=0.13u ; junctions: wider ones (2 um) leaked 27 pA at fast
+XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u
+XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u
 XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, about 1 mV of charge injection
-XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=1u  ; pair
-XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=1u  ; gate and drain on h: unity feedback
+XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V between the drains, DIBL
+XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
 XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge
-XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push
-XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=5u  ; It about 80 pA, small gate
+XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push; l = 4 um starts too slowly at slow
+XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u  ; It about 150 pA at tt, small gate
 * side n
-XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.3u l=0.5u
-XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.3u l=0.5u
-XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=2u   l=0.13u
-XMPNN  qn    por   hn    vss   sg13_lv_nmos w=1u   l=0.13u
-XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=2u   l=0.13u
-XMRNN  hn    por   href  vss   sg13_lv_nmos w=1u   l=0.13u
+XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.15u l=0.5u
+XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.3u l=0.13u
+XMPNN  qn    por   hn    vss   sg13_lv_nmos w=0.3u l=0.13u
+XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u
+XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u
 XCHN   hn    vss   cap_cmim w=11.5u l=11.5u
-XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=1u
-XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=1u
+XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=4u
+XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=4u
 XMLAN  lan   lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
 XMPUN  hn    lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
-XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.3u l=5u
+XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u
 
 * Tail current: 1 uA divided about 12000 times in three mirrors. Thick oxide
 * throughout: a thin-oxide NMOS of this size carries 1 nA at VGS = 0 at 85 C.
