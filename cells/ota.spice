@@ -21,12 +21,14 @@ XMPREF vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u   l=1u  ; 5 uA diode, Vdsat abo
 XM1A   da    inn   sa    vss   sg13_lv_nmos w=20u  l=2u  ; follower, matched to the pair
 XMPA   da    vbp   vdd   vdd   sg13_lv_pmos w=16u  l=1u  ng=4 ; 10 uA follower + 5 uA shift
 XRLA   da    ga    vss   rppd  w=0.5u l=135u b=0     ; 70 kOhm, 0.35 V shift keeps M1A saturated at fast
+XCLA   da    ga    cap_cmim w=8.2u l=8.2u               ; 100 fF: damps the 110 MHz FVF ringing in slew
 XMLA   ga    ib    vss   vss   sg13_lv_nmos w=16u  l=4u  ; 5 uA through the level shift
 XM2A   sa    ga    vss   vss   sg13_lv_nmos w=10u  l=0.5u ; FVF shunt, sinks follower plus pair current
 
 XM1B   db    inp   sb    vss   sg13_lv_nmos w=20u  l=2u
 XMPB   db    vbp   vdd   vdd   sg13_lv_pmos w=16u  l=1u  ng=4
 XRLB   db    gb    vss   rppd  w=0.5u l=135u b=0
+XCLB   db    gb    cap_cmim w=8.2u l=8.2u
 XMLB   gb    ib    vss   vss   sg13_lv_nmos w=16u  l=4u
 XM2B   sb    gb    vss   vss   sg13_lv_nmos w=10u  l=0.5u
 
@@ -54,37 +56,106 @@ XMSHP  x     shb   y     vdd   sg13_lv_pmos w=2u   l=0.13u
 * Output stage
 *==============================================================================
 * PMOS mirrors of the load; x drives outp, y drives outn
-XM5    outp  x     vdd   vdd   sg13_lv_pmos w=1.2u l=1u  ; 0.6 uA, PMOS VA 20 V
-XM8    outn  y     vdd   vdd   sg13_lv_pmos w=1.2u l=1u
+XM5    outp  x     vdd   vdd   sg13_lv_pmos w=2.4u l=2u  ; 0.6 uA, 2 um: ro sets the gain at true DC
+XM8    outn  y     vdd   vdd   sg13_lv_pmos w=2.4u l=2u
 
-* quasi-floating-gate sinks, coupled to the same load node as the PMOS above
-XMQP   outp  qp    vss   vss   sg13_lv_nmos w=2.4u l=4u  ; 0.55 uA at vbn, long: lv NMOS VA
-XMQN   outn  qn    vss   vss   sg13_lv_nmos w=2.4u l=4u
-XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF, four times the gate
+* Quasi-floating-gate sinks, coupled to the same load node as the PMOS above.
+* Thick oxide: no gate tunnelling on q (a thin-oxide sink of this size leaks
+* 9 pA at 85 C), and q sits near 0.6 V, so its slewing swing stays above vss.
+XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.6u l=2u  ; 0.2 uA at href, under half the branch
+XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.6u l=2u
+XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF
 XCQN   y     qn    cap_cmim w=14.1u l=14.1u
+* Cq against Ca passes 0.55 of the load node's swing: x slews from about
+* 0.4 V below rest to vdd, and the whole swing on q would cross vdd at slow
+* and vss at fast, where the restoring element's outputs turn round; a
+* 0.25 V step on q still raises the sink's current a thousand times.
+XCAP   qp    vss   cap_cmim w=12.5u l=12.5u             ; Ca 235 fF
+XCAN   qn    vss   cap_cmim w=12.5u l=12.5u
 
-* common-mode control sinks
-XMCP   outp  cmfb  vss   vss   sg13_lv_nmos w=1.6u l=4u  ; 0.3 uA at vbcm, a third of the sink
-XMCN   outn  cmfb  vss   vss   sg13_lv_nmos w=1.6u l=4u
+* common-mode sinks, driven by the common-mode error amplifier
+XMCP   outp  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u  ; 0.3 uA at balance, the other half
+XMCN   outn  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u
 
 *==============================================================================
-* QFG bias: anti-series pseudo-resistors and preset
+* QFG reference
 *==============================================================================
-* Each pair has its gates on the middle node: whichever the polarity, one
-* device sits at VSG = 0 and limits the current, so a swing is not rectified.
-* PMOS in the vdd well keep their junctions reverse biased while the gate
-* swings below vss during slewing.
-XMRP1  qp    mp    mp    vdd   sg13_lv_pmos w=0.3u l=1u  ; about 100 GOhm at VSG = 0
-XMRP2  ib    mp    mp    vdd   sg13_lv_pmos w=0.3u l=1u
-XMRN1  qn    mn    mn    vdd   sg13_lv_pmos w=0.3u l=1u
-XMRN2  ib    mn    mn    vdd   sg13_lv_pmos w=0.3u l=1u
-* por high ties each gate to its bias. The gate swings 0.25 V below vss while
-* the OTA slews, which turns an off NMOS on: two long devices in series keep
-* that leakage small.
-XMSP1  qp    por   sp    vss   sg13_lv_nmos w=0.15u l=4u
-XMSP2  sp    por   ib    vss   sg13_lv_nmos w=0.15u l=4u
-XMSN1  qn    por   sn    vss   sg13_lv_nmos w=0.15u l=4u
-XMSN2  sn    por   ib    vss   sg13_lv_nmos w=0.15u l=4u
+XMHP   href  vbp   vdd   vdd   sg13_lv_pmos w=1.6u l=1u  ; 1 uA
+XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of its width
+
+*==============================================================================
+* QFG restoring elements
+*==============================================================================
+* A bounded transconductor returns each island q + h to href:
+* I = It tanh(dv / 2 n Ut), G = It / 2 n Ut, set by the tail current It
+* (about 150 pA at tt; with l = 5 um, G was 5.1 nS at fast, 0.14 ms). It is a
+* five-transistor follower whose input and output are h, which samples q in
+* ph1, when the load nodes are shorted and q is at rest: the 0.3 V slewing
+* swings of q reach neither the pair (a follower input on q is dragged
+* along and pumps its tail capacitance from q) nor the mirror (drain-gate
+* kicks on a picoamp gate rectify in the exponential). In ph2 the element
+* charges h alone, and h shares that charge with q in the next ph1.
+* On q: only switches to h, the sampling switch (off in ph2 with each gate
+* 0.3 V or more beyond q) and the preset switch; their channel currents stay
+* inside the island. Picoamp nodes are kept small: each settles on C n Ut / I.
+* side p
+XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; samples q in ph1: about 1 MOhm with Ch, 0.2 us, least injection,
+XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; so the transient at the start of ph1 barely reaches h
+XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.3u l=0.13u ; preset: q and h on href while por is high; small
+XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.3u l=0.13u ; junctions: wider ones (2 um) leaked 27 pA at fast
+XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u
+XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u
+XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, about 1 mV of charge injection
+XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V between the drains, DIBL
+XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
+XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge
+XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push; l = 4 um starts too slowly at slow
+XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u  ; It about 150 pA at tt, small gate
+* side n
+XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.15u l=0.5u
+XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.3u l=0.13u
+XMPNN  qn    por   hn    vss   sg13_lv_nmos w=0.3u l=0.13u
+XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u
+XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u
+XCHN   hn    vss   cap_cmim w=11.5u l=11.5u
+XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=4u
+XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=4u
+XMLAN  lan   lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
+XMPUN  hn    lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
+XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u
+
+* Tail current: 1 uA divided about 12000 times in three mirrors. Thick oxide
+* throughout: a thin-oxide NMOS of this size carries 1 nA at VGS = 0 at 85 C.
+* The t2 gates are kept small: at slow, 0.3 nA into 20 fF of tail gates (tried)
+* took 25 us to start the tails.
+XMT1   t1    href  vss   vss   sg13_hv_nmos w=0.3u l=10u ; 7.5 nA, 1/133 of XMHD
+XMT2   t1    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; diode
+XMT3   t2    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=2.5u ; 1 to 3 nA: charges the t2 gates within the preset
+XMT4   t2    t2    vss   vss   sg13_hv_nmos w=3u   l=1u  ; diode
+
+* Preset: por ties each island to href through the switches above, in tens
+* of nanoseconds. The element's own currents are left alone: a tail boosted
+* to 600 nA (tried) leaves the mirror gates far off, and their charge drains
+* at C n Ut / t, some 40 aC a period 40 us later. Once por falls the h-href
+* switch holds the millivolts between h and href.
+XMIPP  porb  por   vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u ; por inverted for the preset switches
+XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
+
+*==============================================================================
+* Common-mode error amplifier
+*==============================================================================
+* cmfb (vbcm plus the output common-mode error, from the SC CMFB) is compared
+* with ib, the replica of vbcm; the gain ahead of the sinks gives the loop DC
+* gain, so the error no longer equals the sink's current change over its gm.
+XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=3.2u l=1u  ; 2 uA tail
+XME1   ed    cmfb  et    vdd   sg13_lv_pmos w=4u   l=1u  ; sense side
+XME2   ncm   ib    et    vdd   sg13_lv_pmos w=4u   l=1u  ; reference side, output
+XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; 1 uA diode, 10/3 of a sink
+XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output, gain near 100
+* lead-lag: integrator on Ci, zero at 1/(Rz Ci) below the loop's crossover
+XRZ    ncm   cz    vss   rhigh w=0.5u l=77u b=0      ; 250 kOhm at tt
+XCI    cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF
 
 *==============================================================================
 * Wire load estimate
@@ -93,4 +164,8 @@ XCWX   x     vss   cparasitic c=10f
 XCWY   y     vss   cparasitic c=10f
 XCWO1  outp  vss   cparasitic c=15f
 XCWO2  outn  vss   cparasitic c=15f
+XCWQP  qp    vss   cparasitic c=3f
+XCWQN  qn    vss   cparasitic c=3f
+XCWNC  ncm   vss   cparasitic c=5f
+XCWCI  cz    vss   cparasitic c=50f                     ; Ci bottom plate
 .ends ota
