@@ -8,6 +8,7 @@ VVP     := build/rtl/bist_seq.vvp
 PYTHON  ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ota.gds
+NAMED   := build/extracted/ota_named.spice
 
 .PHONY: all rtl layout layout-rules layout-plot extract sim unit signoff pending test clean \
         selftest-mc crossings qfg-drift
@@ -31,6 +32,14 @@ $(LAYOUT): layout/ota.tcl layout/resmark.py
 	    $(CURDIR)/layout/ota.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/resmark.py $@
 
+# Magic's extraction of the core with the schematic's transistor names, the
+# netlist that both configurations simulate
+extract: $(NAMED)
+
+$(NAMED): $(LAYOUT) cells/ota.spice layout/extract.toml scripts/names.tcl
+	$(SIGNOFF) extract layout/extract.toml ota
+	$(TCLSH) scripts/names.tcl cells/ota.spice build/extracted/ota.spice $@
+
 # own measures of LU.b and the wide-metal space rules on the drawn core
 layout-rules: $(LAYOUT)
 	$(PYTHON) layout/rules/measure.py $(LAYOUT) ota
@@ -49,7 +58,8 @@ unit:
 	$(TCLSH) tests/all.tcl
 
 # every row at every corner, faults, lock
-signoff: rtl
+signoff: rtl extract
+	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -57,8 +67,10 @@ pending:
 	@cat signoff/pending
 
 # the pending list is printed whatever the verdict
-test: unit rtl
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+test: unit rtl layout-rules extract
+	status=0; \
+	$(SIGNOFF) run signoff/ota.toml || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # recorded, not CI: the whole stage in self-test over 30 fixed mismatch seeds at tt

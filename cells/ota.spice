@@ -157,15 +157,4 @@ XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output, gain near 100
 XRZ    ncm   cz    vss   rhigh w=0.5u l=77u b=0      ; 250 kOhm at tt
 XCI    cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF
 
-*==============================================================================
-* Wire load estimate
-*==============================================================================
-XCWX   x     vss   cparasitic c=10f
-XCWY   y     vss   cparasitic c=10f
-XCWO1  outp  vss   cparasitic c=15f
-XCWO2  outn  vss   cparasitic c=15f
-XCWQP  qp    vss   cparasitic c=3f
-XCWQN  qn    vss   cparasitic c=3f
-XCWNC  ncm   vss   cparasitic c=5f
-XCWCI  cz    vss   cparasitic c=50f                     ; Ci bottom plate
 .ends ota

@@ -73,12 +73,19 @@ proc add_pin {net x y dir kind} {
 
 proc place_mos {inst type w l nf drain gate source x y {side top}} {
     set topc [expr {$side eq "top"}]
-    set args [list w $w l $l nf $nf topc $topc botc [expr {!$topc}] \
-                  conn_gates 1 viagate 0 guard 0]
+    # under 0.3 um the generator's dogbone contacts crowd its gate contact
+    # (M1.b): such a gate is contacted by hand, 0.75 um above the channel
+    set own_gate [expr {$w < 0.3}]
+    set args [list w $w l $l nf $nf topc [expr {$topc && !$own_gate}] \
+                  botc [expr {!$topc && !$own_gate}] conn_gates 1 viagate 0 guard 0]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$type $inst {*}$args
     set first [terminal $inst [expr {$nf == 1 ? "D" : "D0"}]]
-    set step [expr {$l + 0.38}]
+    if {$nf == 1} {
+        set step [expr {[lindex [terminal $inst S] 0] - [lindex $first 0]}]
+    } else {
+        set step [expr {$l + 0.38}]
+    }
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {[lindex $first 0] + $k * $step}]
         set sy [lindex $first 1]
@@ -90,7 +97,19 @@ proc place_mos {inst type w l nf drain gate source x y {side top}} {
                         [expr {$sx + 0.08}] [expr {max($sy, $sy + $ext)}]
         }
     }
+    if {$own_gate} {
+        set gx [expr {[lindex $first 0] + $step / 2.0}]
+        set gy [expr {[lindex $first 1] + 0.75}]
+        set hl [expr {$l / 2.0}]
+        rect poly [expr {$gx - $hl}] [expr {[lindex $first 1] + 0.2}] [expr {$gx + $hl}] [expr {$gy + 0.15}]
+        rect pc [expr {$gx - 0.08}] [expr {$gy - 0.08}] [expr {$gx + 0.08}] [expr {$gy + 0.08}]
+        rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.22}] [expr {$gx + 0.105}] [expr {$gy + 0.22}]
+        add_pin $gate $gx $gy up pad
+        return [lindex [bbox $inst] 2]
+    }
     lassign [terminal $inst G] gx gy
+    # the label may sit off the gate's centre line: take the centre between the first strips
+    set gx [expr {[lindex $first 0] + $step / 2.0}]
     if {!$topc} {
         # a short gate leaves no room for the via beside the strips: move it down
         rect metal1 [expr {$gx - 0.16}] [expr {$gy - 0.61}] [expr {$gx + 0.16}] $gy
@@ -415,42 +434,39 @@ set pair_row {
 
 # mirrors, FVF shunts, common-mode amplifier load and sinks, switches
 set nmos_row {
-    {mos mref sg13_lv_nmos 4   4    2 ib   ib  vss}
-    {mos mnb  sg13_lv_nmos 4   4    4 vbp  ib  vss}
-    {mos mla  sg13_lv_nmos 4   4    4 ga   ib  vss}
-    {mos mlb  sg13_lv_nmos 4   4    4 gb   ib  vss}
-    {mos m2a  sg13_lv_nmos 5   0.5  2 sa   ga  vss}
-    {mos m2b  sg13_lv_nmos 5   0.5  2 sb   gb  vss}
-    {mos mel1 sg13_lv_nmos 5.3 4    1 ed   ed  vss}
-    {mos mel2 sg13_lv_nmos 5.3 4    1 ncm  ed  vss}
-    {mos mcp  sg13_lv_nmos 1.6 4    1 outp ncm vss}
-    {mos mcn  sg13_lv_nmos 1.6 4    1 outn ncm vss}
-    {mos mshn sg13_lv_nmos 1   0.13 1 x    sh  y   bot}
-    {mos msnp sg13_lv_nmos 0.3 0.5  1 qp   sh  hp}
-    {mos msnn sg13_lv_nmos 0.3 0.5  1 qn   sh  hn}
+    {mos mref sg13_lv_nmos 4   4    2 ib   ib   vss}
+    {mos mnb  sg13_lv_nmos 4   4    4 vbp  ib   vss}
+    {mos mla  sg13_lv_nmos 4   4    4 ga   ib   vss}
+    {mos mlb  sg13_lv_nmos 4   4    4 gb   ib   vss}
+    {mos m2a  sg13_lv_nmos 5   0.5  2 sa   ga   vss}
+    {mos m2b  sg13_lv_nmos 5   0.5  2 sb   gb   vss}
+    {mos mel1 sg13_lv_nmos 5.3 4    1 ed   ed   vss}
+    {mos mel2 sg13_lv_nmos 5.3 4    1 ncm  ed   vss}
+    {mos mcp  sg13_lv_nmos 1.6 4    1 outp ncm  vss}
+    {mos mcn  sg13_lv_nmos 1.6 4    1 outn ncm  vss}
+    {mos mshn sg13_lv_nmos 1   0.13 1 x    sh   y    bot}
+    {mos msnp sg13_lv_nmos 0.15 0.5 1 qp   sh   hp}
+    {mos msnn sg13_lv_nmos 0.15 0.5 1 qn   sh   hn}
+    {mos mpnp sg13_lv_nmos 0.3 0.13 1 qp   por  hp   bot}
+    {mos mpnn sg13_lv_nmos 0.3 0.13 1 qn   por  hn   bot}
+    {mos mrnp sg13_lv_nmos 0.3 0.13 1 hp   por  href bot}
+    {mos mrnn sg13_lv_nmos 0.3 0.13 1 hn   por  href bot}
+    {mos mipn sg13_lv_nmos 0.3 0.13 1 porb por  vss  bot}
 }
 
 # thick-oxide NMOS: QFG sinks and their restoring transconductors
 set nmos_hv_row {
-    {mos mqp  sg13_hv_nmos 0.8 1    1 outp qp   vss}
-    {mos mqn  sg13_hv_nmos 0.8 1    1 outn qn   vss}
+    {mos mqp  sg13_hv_nmos 1.6 2    1 outp qp   vss}
+    {mos mqn  sg13_hv_nmos 1.6 2    1 outn qn   vss}
     {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
-    {mos mgap sg13_hv_nmos 4   1    1 lap  href tp}
-    {mos mgbp sg13_hv_nmos 4   1    1 lbp  hp   tp}
-    {mos mgan sg13_hv_nmos 4   1    1 lan  href tn}
-    {mos mgbn sg13_hv_nmos 4   1    1 lbn  hn   tn}
-    {mos mndp sg13_hv_nmos 2   2    1 ndp  ndp  vss}
-    {mos mplp sg13_hv_nmos 2   2    1 qp   ndp  vss}
-    {mos mndn sg13_hv_nmos 2   2    1 ndn  ndn  vss}
-    {mos mpln sg13_hv_nmos 2   2    1 qn   ndn  vss}
-    {mos mtp  sg13_hv_nmos 0.3 12   1 tp   t2   vss}
-    {mos mtn  sg13_hv_nmos 0.3 12   1 tn   t2   vss}
+    {mos mgap sg13_hv_nmos 1   4    1 lap  href tp}
+    {mos mgbp sg13_hv_nmos 1   4    1 hp   hp   tp}
+    {mos mgan sg13_hv_nmos 1   4    1 lan  href tn}
+    {mos mgbn sg13_hv_nmos 1   4    1 hn   hn   tn}
+    {mos mtp  sg13_hv_nmos 0.3 8    1 tp   t2   vss}
+    {mos mtn  sg13_hv_nmos 0.3 8    1 tn   t2   vss}
     {mos mt1  sg13_hv_nmos 0.3 10   1 t1   href vss}
-    {mos mt4  sg13_hv_nmos 0.3 1    1 t2   t2   vss}
-    {mos mbp1 sg13_hv_nmos 0.6 1    1 tp   href bp}
-    {mos mbp2 sg13_hv_nmos 0.6 0.5  1 bp   por  vss}
-    {mos mbn1 sg13_hv_nmos 0.6 1    1 tn   href bn}
-    {mos mbn2 sg13_hv_nmos 0.6 0.5  1 bn   por  vss}
+    {mos mt4  sg13_hv_nmos 3   1    1 t2   t2   vss}
 }
 
 # PMOS: reference, FVF sources, loads, output devices, amplifier
@@ -460,29 +476,30 @@ set pmos_row {
     {mos mpb   sg13_lv_pmos 4   1    4 db   vbp  vdd}
     {mos m6    sg13_lv_pmos 5   1    4 x    z    vdd}
     {mos m7    sg13_lv_pmos 5   1    4 y    z    vdd}
-    {mos m5    sg13_lv_pmos 1.2 1    1 outp x    vdd}
-    {mos m8    sg13_lv_pmos 1.2 1    1 outn y    vdd}
+    {mos m5    sg13_lv_pmos 2.4 2    1 outp x    vdd}
+    {mos m8    sg13_lv_pmos 2.4 2    1 outn y    vdd}
     {mos mhp   sg13_lv_pmos 1.6 1    1 href vbp  vdd}
     {mos met   sg13_lv_pmos 3.2 1    1 et   vbp  vdd}
     {mos me1   sg13_lv_pmos 4   1    1 ed   cmfb et}
     {mos me2   sg13_lv_pmos 4   1    1 ncm  ib   et}
     {mos mshp  sg13_lv_pmos 2   0.13 1 x    shb  y    bot}
-    {mos mswp  sg13_lv_pmos 0.3 0.5  1 qp   shb  hp}
-    {mos mswn  sg13_lv_pmos 0.3 0.5  1 qn   shb  hn}
+    {mos mswp  sg13_lv_pmos 0.15 0.5 1 qp   shb  hp}
+    {mos mswn  sg13_lv_pmos 0.15 0.5 1 qn   shb  hn}
+    {mos mppp  sg13_lv_pmos 0.3 0.13 1 qp   porb hp   bot}
+    {mos mppn  sg13_lv_pmos 0.3 0.13 1 qn   porb hn   bot}
+    {mos mrpp  sg13_lv_pmos 0.3 0.13 1 hp   porb href bot}
+    {mos mrpn  sg13_lv_pmos 0.3 0.13 1 hn   porb href bot}
+    {mos mipp  sg13_lv_pmos 0.3 0.13 1 porb por  vdd  bot}
 }
 
 # thick-oxide PMOS: transconductor loads and outputs, tail current mirror
 set pmos_hv_row {
-    {mos mlap sg13_hv_pmos 2   2    1 lap  lap  vdd}
-    {mos mlbp sg13_hv_pmos 2   2    1 lbp  lbp  vdd}
-    {mos mpup sg13_hv_pmos 2   2    1 qp   lap  vdd}
-    {mos mmbp sg13_hv_pmos 2   2    1 ndp  lbp  vdd}
-    {mos mlan sg13_hv_pmos 2   2    1 lan  lan  vdd}
-    {mos mlbn sg13_hv_pmos 2   2    1 lbn  lbn  vdd}
-    {mos mpun sg13_hv_pmos 2   2    1 qn   lan  vdd}
-    {mos mmbn sg13_hv_pmos 2   2    1 ndn  lbn  vdd}
+    {mos mlap sg13_hv_pmos 0.3 1    1 lap  lap  vdd}
+    {mos mpup sg13_hv_pmos 0.3 1    1 hp   lap  vdd}
+    {mos mlan sg13_hv_pmos 0.3 1    1 lan  lan  vdd}
+    {mos mpun sg13_hv_pmos 0.3 1    1 hn   lan  vdd}
     {mos mt2  sg13_hv_pmos 0.3 1    1 t1   t1   vdd}
-    {mos mt3  sg13_hv_pmos 0.3 25   1 t2   t1   vdd}
+    {mos mt3  sg13_hv_pmos 0.3 2.5  1 t2   t1   vdd}
 }
 
 # LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
