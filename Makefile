@@ -82,8 +82,8 @@ selftest-mc: rtl
 	    --out build/selftest-mc | tee build/selftest-mc.log
 
 # recorded, not CI: each block's shortest bench at the five crossing conditions
-# of signoff/crossings.toml; a log for each run, its figure lines and rows in a .txt
-CROSS_CONFIG  := signoff/crossings.toml
+# of benches/crossings.toml; a log for each run, its figure lines and rows in a .txt
+CROSS_CONFIG  := benches/crossings.toml
 CROSS_CORNERS := ss_cold ff_hot_1v08 ss_hot_1v32 ss_bcs ff_wcs
 # ota: ota_ac; CMFB: cmloop; bias: startup; switches, clocks, stage: main;
 # comparator and sequencer: selftest
