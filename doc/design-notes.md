@@ -187,3 +187,104 @@ flicker 67 at tt), the SAR's kT/C 35 uV. Causes: Cin + Cp is 781 / 705 / 851 fF 
 0.15 pF limit, and n is 2.60 / 2.43 / 2.85 against 2.2. The flicker term (about 65 uV, from the
 followers' current sources XMPA, XMPB and the loads XM6, XM7) was not in the budget. At 0.15 pF
 the island term would be about 146 uV at fast, and with n at 2.2 the total about 192 uV.
+
+## 19. A restoring follower with its input and output on q
+
+The first restoring element of the QFG gates was a five-transistor follower with a 150 pA tail
+in unity feedback on q. q's 0.5 V slewing swing dragged the tail node and pumped its capacitance
+from q (78 nA peaks; q moved -118 mV at tt and -561 mV at fast). Fix: q is sampled onto a node h
+during ph1 through a small switch, and the follower holds h; nothing else on q conducts.
+
+## 20. Sampled input, outputs still on q
+
+With the follower's input on h but its outputs on q through wide mirrors, the drain-gate kicks on
+the picoamp mirror gates were rectified by the exponential (-35 mV at slow). Fix: the outputs
+drive h as well.
+
+## 21. Preset by boosting the tail
+
+Presetting by raising the follower's tail to 600 nA left the mirror gates far from their working
+points; they drained back at C n Ut / t, about -46 aC a period 40 us later (-23.6 mV projected
+at tt). Fix: while por is high, switches tie q and h to href, and the follower's currents are
+not boosted.
+
+## 22. Thin-oxide devices on picoamp nodes
+
+At 85 C a thin-oxide 0.3/10 NMOS carries about 1 nA at VGS = 0, and a thin-oxide sink's gate
+leaks 9 pA. Fix: the QFG sinks and every device of the followers and their tail divider are
+thick-oxide; a 235 fF capacitor from q to vss passes 0.55 of the load node's swing, which keeps
+q between 0.31 and 1.00 V over the corners.
+
+## 23. QFG projected distance over 2 mV at slow and fast (rows steady_alt_qfg, steady_one_qfg)
+
+Schematic, `steady_alt` / `steady_one`, 20 full-scale periods from the preset:
+0.80 / 0.78 mV at tt, 2.08 / 2.13 at slow, 2.56 / 2.55 at fast.
+1. Tail length 1.2, 5, 8 um: tt -0.75 / -0.37 / 0.80 mV, slow -2.6 / -1.7 / 2.1 mV.
+2. Preset switch width 2 um to 0.3 um: fast 5.1 to 2.8 mV. At 2 um the switches' junctions
+   leaked 54 aC a period, at 0.3 um about 9 aC.
+3. Pair and mirror at 4 um: fast 2.8 mV, but the mirror did not start at slow; kept the pair at
+   4 um and the mirror at 1 um: fast 2.56 mV.
+At fast 8.8 of the 14.6 aC a period is the thin-oxide switches' junction leakage; at slow the
+likely cause is the sampling switch's charge injection (about 1.5 mV on h).
+
+## 24. The self-test judged a disturbed output
+
+The comparator's plates stayed on the outputs while its latch fired at the fall of ph2. The
+phase edges move the output by +5.5 mV (common mode +19 mV) within 1 ns, before cmp_clk can
+rise, and the latch kicked back into the stage. Fix: the plates follow the output through
+150 kOhm while ph2 is high, sample when cmp_clk rises, and only then switch to the threshold;
+the latch fires 7 ns later. The verdict then flipped within 0.2 to 0.7 mV of both thresholds at
+tt and slow (`selftest_flip`, on the stage before the ph1 reset).
+
+## 25. A flip search on the test level could not converge
+
+The test output drifts over a run and depends on the previous period's level (+7.5 mV apparent
+error at tt). Fix: the flip bench searches on the measured test output, one threshold at a time
+in consecutive periods.
+
+## 26. One self-test bench per case is not possible with the locked rows
+
+A row reads one bench's figures, and the locked row selftest_fail needs both outside levels, so
+the bench named `selftest` keeps all three runs. It was cut from 79.2 us to 45.2 us instead (a
+rerun by lowering and raising start, without a reset, and both thresholds in consecutive
+periods): 271 to 340 s at tt, 250 s at slow, 328 s at fast, all under eight minutes.
+
+## 27. Gate vias beside short channels
+
+The first drawing put a 0.3 um Metal2 pad on each gate contact. Beside an l = 0.5 um gate the
+pad came 0.19 um from the drain and source strips (M2.b, 0.21 um), beside an l = 0.13 um gate it
+overlapped them, and the generator's gate label is not always on the gate's centre line. Fix:
+gate pads are 0.21 um across and centred between the strips, the gates of the 0.13 um switches
+are contacted below the device with the via 0.45 um further down, and the 0.15 um wide devices,
+whose dogbone contacts crowd the generator's own gate contact (M1.b), get a poly extension and
+contact drawn by the script 0.75 um above the channel.
+
+## 28. Stubs from two rows crossed in one channel
+
+Each channel between two rows first held one track a net. Metal2 stubs coming up from the row
+below and down from the row above overlapped wherever their tracks interleaved (M2.b). Fix: a
+channel's lower tracks serve the row below and its upper tracks the row above; a net that both
+rows use gets a track in each half, joined on its Metal4 spine.
+
+## 29. Magic's resistors are no resistors in its GDS
+
+Magic writes no EXTBlock over its poly resistors and no nSD over an rhigh, so the kit's
+extraction found no resistor, and an rhigh, once marked, as an rppd. Fix: the layout script
+lists the rhigh areas beside the GDS, and the marker script draws EXTBlock over every
+resistor's pSD and nSD over the listed rhigh areas.
+
+## 30. Benches could not find the drawn core's transistors
+
+Magic numbers the transistors it extracts, so every bench that reads a current or saturation
+margin by its schematic name (the QFG charge, the output devices' margins, the FVF margins)
+lost its device on the drawn core. Fix: the core's netlist is Magic's extraction with each
+transistor renamed after the schematic transistor of the same model and nets, later fingers
+numbered (`make extract`, names script with tests), given to both configurations as the core's
+own extraction; signoff checks that it matches the schematic.
+
+## 31. A row on the drawn core may use no undrawn block
+
+The analog configuration's row ota_core_gain first ran the stage's `ota_ac` fixture, which holds
+the bias, CMFB and switch blocks; signoff measured nothing because those blocks are not drawn.
+Fix: the configuration's `ota_ac` bench is the core alone (`ota_core`), with its bias current
+from the bench, the common mode held as the SC CMFB holds it and the inputs fed back at DC only.
