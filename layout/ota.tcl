@@ -22,8 +22,8 @@ cellname rename ota ota
 #==============================================================================
 # Rules used by the drawing
 #==============================================================================
-set pitch     0.60     ;# Metal3 track pitch
-set spine_dx  0.80     ;# Metal4 spine pitch
+set pitch     0.80     ;# Metal3 track pitch
+set spine_dx  1.00     ;# Metal4 spine pitch
 set dev_gap   1.00     ;# between devices in a row
 set hv_gap    1.50     ;# between thick-oxide devices
 set ring_w    0.50     ;# tie ring width
@@ -136,6 +136,29 @@ proc place_res {inst type w l top bottom x y} {
 #==============================================================================
 # Channel bookkeeping
 #==============================================================================
+# Tracks and spines run p side first, shared nets next, n side last, so the
+# two halves of a differential pair never lie side by side.
+set p_side {x outp inp da ga sa qp hp lap tp}
+set n_side {y outn inn db gb sb qn hn lan tn}
+
+proc net_order {nets} {
+    global p_side n_side
+    set keyed {}
+    foreach net $nets {
+        if {$net in $p_side || [string match r1_* $net] || [string match rla_* $net]} {
+            set side 0
+        } elseif {$net in $n_side || [string match r2_* $net] || [string match rlb_* $net]} {
+            set side 2
+        } else {
+            set side 1
+        }
+        lappend keyed [list $side $net]
+    }
+    # lsort is stable: by name, then by side
+    set sorted {}
+    foreach item [lsort -integer -index 0 [lsort -index 1 $keyed]] { lappend sorted [lindex $item 1] }
+    return $sorted
+}
 # Channel k lies below row k; a pin going up from row k lands in channel k+1.
 proc row_nets {lines} {
     set up {}
@@ -184,8 +207,8 @@ proc draw_rows {rows} {
         lassign [row_nets $lines] up down
         set tie [tie_net $kind]
         if {$tie ne ""} { lappend up $tie }
-        set lo([expr {$r + 1}]) [lsort -unique $up]
-        set hi($r) [lsort -unique $down]
+        set lo([expr {$r + 1}]) [net_order [lsort -unique $up]]
+        set hi($r) [net_order [lsort -unique $down]]
         incr r
     }
 
@@ -326,7 +349,7 @@ proc draw_wiring {spine_x0 spine_nets} {
 # A capacitor further right takes lower bands, so no band crosses a drop.
 proc draw_caps {caps x0 yband} {
     global spine spine_y
-    set band 1.5
+    set band 3.0
     set nb [expr {2 * [llength $caps]}]
     set ycap [expr {$yband + $nb * $band + 2.0}]
     set x $x0
@@ -550,7 +573,7 @@ proc main {} {
         incr p
     }
     set spine_nets {}
-    foreach net [lsort [array names tracks]] {
+    foreach net [net_order [lsort [array names tracks]]] {
         if {[llength [lsort -unique $tracks($net)]] > 1 || $net in $ports} {
             lappend spine_nets $net
         }

@@ -288,3 +288,13 @@ The analog configuration's row ota_core_gain first ran the stage's `ota_ac` fixt
 the bias, CMFB and switch blocks; signoff measured nothing because those blocks are not drawn.
 Fix: the configuration's `ota_ac` bench is the core alone (`ota_core`), with its bias current
 from the bench, the common mode held as the SC CMFB holds it and the inputs fed back at DC only.
+
+## 32. Settling missed on the drawn core: the differential pair's wires side by side
+
+The first drawing sorted each channel's tracks and the Metal4 spines by name, so x and y, and
+the other halves of each differential pair, ran side by side over 100 um and more: 70.7 fF from
+x to y, 143 fF on x in all (the schematic estimate was 10 fF). `settle` at slow read 1.07 mV on
+the extracted core against 0.14 mV on the schematic (row settling, at most 0.8 mV). Fix: tracks
+and spines run p side first, shared nets between, n side last, at 0.8 um and 1.0 um pitch, and
+the capacitors' Metal5 bands at 3 um: x to y 6.4 fF, x 83.5 fF in all, and `settle` at slow
+0.37 mV on the extracted core.
