@@ -18,34 +18,37 @@ XMPREF vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u   l=1u  ; 5 uA diode, Vdsat abo
 * input less one VGS, so the pair sees twice the input and its current is not
 * limited by the bias (thesis, sections 2.2.2 and 2.2.3.1).
 * side a follows inn, side b follows inp
-XM1A   da    inn   sa    vss   sg13_lv_nmos w=20u  l=2u  ; follower, matched to the pair
-XMPA   da    vbp   vdd   vdd   sg13_lv_pmos w=16u  l=1u  ng=4 ; 10 uA follower + 5 uA shift
-XRLA   da    ga    vss   rppd  w=0.5u l=135u b=0     ; 70 kOhm, 0.35 V shift keeps M1A saturated at fast
+XM1A   da    inn   sa    vss   sg13_lv_nmos w=5u   l=0.5u ; follower, matched to the pair
+XMPA   da    vbp   vdd   vdd   sg13_lv_pmos w=12u  l=1u  ng=3 ; 10 uA follower + 2.5 uA shift
+XRLA   da    ga    vss   rppd  w=0.5u l=270u b=0     ; 140 kOhm, 0.35 V shift keeps M1A saturated at fast
 XCLA   da    ga    cap_cmim w=8.2u l=8.2u               ; 100 fF: damps the 110 MHz FVF ringing in slew
-XMLA   ga    ib    vss   vss   sg13_lv_nmos w=16u  l=4u  ; 5 uA through the level shift
+XMLA   ga    ib    vss   vss   sg13_lv_nmos w=8u   l=4u  ; 2.5 uA through the level shift: half its noise
 XM2A   sa    ga    vss   vss   sg13_lv_nmos w=10u  l=0.5u ; FVF shunt, sinks follower plus pair current
 
-XM1B   db    inp   sb    vss   sg13_lv_nmos w=20u  l=2u
-XMPB   db    vbp   vdd   vdd   sg13_lv_pmos w=16u  l=1u  ng=4
-XRLB   db    gb    vss   rppd  w=0.5u l=135u b=0
+XM1B   db    inp   sb    vss   sg13_lv_nmos w=5u   l=0.5u
+XMPB   db    vbp   vdd   vdd   sg13_lv_pmos w=12u  l=1u  ng=3
+XRLB   db    gb    vss   rppd  w=0.5u l=270u b=0
 XCLB   db    gb    cap_cmim w=8.2u l=8.2u
-XMLB   gb    ib    vss   vss   sg13_lv_nmos w=16u  l=4u
+XMLB   gb    ib    vss   vss   sg13_lv_nmos w=8u   l=4u
 XM2B   sb    gb    vss   vss   sg13_lv_nmos w=10u  l=0.5u
 
 *==============================================================================
 * Input pair
 *==============================================================================
-* gate inp, source held at inn - VGS: quiescent current equals the follower's
-XM1    x     inp   sa    vss   sg13_lv_nmos w=20u  l=2u  ; 10 uA, gm 200 uS, 2 um for ro
-XM2    y     inn   sb    vss   sg13_lv_nmos w=20u  l=2u
+* gate inp, source held at inn - VGS: quiescent current equals the follower's.
+* The source moves against the gate, so Cgs counts twice in Cin, and Cgd
+* once per unit of gain at x: the gate is kept near 2.5 um2 for Cin + Cp
+* under 0.15 pF (first cut, 20u/2u: Cin 0.76 pF).
+XM1    x     inp   sa    vss   sg13_lv_nmos w=5u   l=0.5u ; 10 uA, gm 170 uS, small gate for Cin
+XM2    y     inn   sb    vss   sg13_lv_nmos w=5u   l=0.5u
 
 *==============================================================================
 * Active load with local common-mode feedback
 *==============================================================================
 XM6    x     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ; 10 uA load, ro 1.5 MOhm
 XM7    y     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u
-XR1    x     z     vss   rppd  w=0.5u l=384u b=0     ; 200 kOhm: sets the gain at x, X pole near 16 MHz
-XR2    y     z     vss   rppd  w=0.5u l=384u b=0
+XR1    x     z     vss   rppd  w=0.5u l=480u b=0     ; 250 kOhm: gain at x with the short pair
+XR2    y     z     vss   rppd  w=0.5u l=480u b=0
 
 * In ph1 the OTA runs open loop with both inputs at vcm: shorting the load
 * nodes keeps them at balance instead of at the gain times the offset.

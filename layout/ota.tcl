@@ -420,24 +420,24 @@ proc interleave {first second} {
 # Input pair (M1, M2) and FVF followers (M1A, M1B) share one common-centroid
 # row, two units each, dummies at both ends.
 set pair_row {
-    {mos dum1 sg13_lv_nmos 5 2 2 vss vss vss}
-    {mos m1b1 sg13_lv_nmos 5 2 2 db  inp sb}
-    {mos m2_1 sg13_lv_nmos 5 2 2 y   inn sb}
-    {mos m1_1 sg13_lv_nmos 5 2 2 x   inp sa}
-    {mos m1a1 sg13_lv_nmos 5 2 2 da  inn sa}
-    {mos m1a2 sg13_lv_nmos 5 2 2 da  inn sa}
-    {mos m1_2 sg13_lv_nmos 5 2 2 x   inp sa}
-    {mos m2_2 sg13_lv_nmos 5 2 2 y   inn sb}
-    {mos m1b2 sg13_lv_nmos 5 2 2 db  inp sb}
-    {mos dum2 sg13_lv_nmos 5 2 2 vss vss vss}
+    {mos dum1 sg13_lv_nmos 2.5 0.5 1 vss vss vss}
+    {mos m1b1 sg13_lv_nmos 2.5 0.5 1 db  inp sb}
+    {mos m2_1 sg13_lv_nmos 2.5 0.5 1 y   inn sb}
+    {mos m1_1 sg13_lv_nmos 2.5 0.5 1 x   inp sa}
+    {mos m1a1 sg13_lv_nmos 2.5 0.5 1 da  inn sa}
+    {mos m1a2 sg13_lv_nmos 2.5 0.5 1 da  inn sa}
+    {mos m1_2 sg13_lv_nmos 2.5 0.5 1 x   inp sa}
+    {mos m2_2 sg13_lv_nmos 2.5 0.5 1 y   inn sb}
+    {mos m1b2 sg13_lv_nmos 2.5 0.5 1 db  inp sb}
+    {mos dum2 sg13_lv_nmos 2.5 0.5 1 vss vss vss}
 }
 
 # mirrors, FVF shunts, common-mode amplifier load and sinks, switches
 set nmos_row {
     {mos mref sg13_lv_nmos 4   4    2 ib   ib   vss}
     {mos mnb  sg13_lv_nmos 4   4    4 vbp  ib   vss}
-    {mos mla  sg13_lv_nmos 4   4    4 ga   ib   vss}
-    {mos mlb  sg13_lv_nmos 4   4    4 gb   ib   vss}
+    {mos mla  sg13_lv_nmos 4   4    2 ga   ib   vss}
+    {mos mlb  sg13_lv_nmos 4   4    2 gb   ib   vss}
     {mos m2a  sg13_lv_nmos 5   0.5  2 sa   ga   vss}
     {mos m2b  sg13_lv_nmos 5   0.5  2 sb   gb   vss}
     {mos mel1 sg13_lv_nmos 5.3 4    1 ed   ed   vss}
@@ -472,8 +472,8 @@ set nmos_hv_row {
 # PMOS: reference, FVF sources, loads, output devices, amplifier
 set pmos_row {
     {mos mpref sg13_lv_pmos 4   1    2 vbp  vbp  vdd}
-    {mos mpa   sg13_lv_pmos 4   1    4 da   vbp  vdd}
-    {mos mpb   sg13_lv_pmos 4   1    4 db   vbp  vdd}
+    {mos mpa   sg13_lv_pmos 4   1    3 da   vbp  vdd}
+    {mos mpb   sg13_lv_pmos 4   1    3 db   vbp  vdd}
     {mos m6    sg13_lv_pmos 5   1    4 x    z    vdd}
     {mos m7    sg13_lv_pmos 5   1    4 y    z    vdd}
     {mos m5    sg13_lv_pmos 2.4 2    1 outp x    vdd}
@@ -504,8 +504,8 @@ set pmos_hv_row {
 
 # LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
 set res_row [concat \
-    [interleave [series r1 rppd 0.5 48 8 x z] [series r2 rppd 0.5 48 8 y z]] \
-    [interleave [series rla rppd 0.5 45 3 da ga] [series rlb rppd 0.5 45 3 db gb]] \
+    [interleave [series r1 rppd 0.5 48 10 x z] [series r2 rppd 0.5 48 10 y z]] \
+    [interleave [series rla rppd 0.5 45 6 da ga] [series rlb rppd 0.5 45 6 db gb]] \
     [series rz rhigh 0.5 38.5 2 ncm cz]]
 
 set rows [list \

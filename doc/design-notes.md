@@ -187,3 +187,25 @@ flicker 67 at tt), the SAR's kT/C 35 uV. Causes: Cin + Cp is 781 / 705 / 851 fF 
 0.15 pF limit, and n is 2.60 / 2.43 / 2.85 against 2.2. The flicker term (about 65 uV, from the
 followers' current sources XMPA, XMPB and the loads XM6, XM7) was not in the budget. At 0.15 pF
 the island term would be about 146 uV at fast, and with n at 2.2 the total about 192 uV.
+
+## 19. Input-referred noise over 200 uVrms after the input resize (row noise), attempts 2 to 4
+
+Cause of the large Cin: the FVF drives the pair's source against its gate, so the pair's Cgs
+counts twice, and Cgd is multiplied by the gain at x (about 15); with 20u/2u devices that made
+Cin 0.76 pF. Figures from `noise` (85 C) and `ota_ac` of the core, schematic.
+- Attempt 2: pair and followers 5u/0.5u (Cin 104 fF at 27 C against 781), LCMFB resistors
+  300 kOhm for the gain at x. Cin + Cp 131 fF, n 2.08, 205.5 uVrms at tt (island 155.6,
+  hold 129.6, of which OTA flicker 91.4: the small pair's 1/f now leads).
+- Attempt 3: the same, and the level shift at half current (XMLA 8u/4u, 2.5 uA, XRLA 140 kOhm),
+  XMPA 12u/1u. Cin + Cp 133 / 139 fF, n 1.88 / 2.07, 203.0 / 208.2 uVrms at tt / fast,
+  196.9 at slow. The hold loop's margin fell from 76.7 to 60.4 deg at tt; LCMFB resistors at
+  250 kOhm bring it to 63.0 deg with a0 61.3 dB at fast: 202.1 / 207.2 uVrms at tt / fast,
+  Cin + Cp 129 / 135 fF, n 1.80 / 1.98 (the committed sizes). With the smaller Cin the
+  printed margin of the gap loop (beta 0.60) fell from 37.3 to 14.9 deg at tt.
+- Attempt 4: pair and followers 6u/0.6u for less 1/f: 199.9 uVrms at tt, but Cin + Cp 164 fF
+  (over 0.15 pF), and at fast the sampling fixture found no operating point.
+Within the 0.15 pF limit the pair's gate area is about 2.5 um2, and its flicker (with the
+followers', about 52 uV each at the output, 89 uV of the 124 uV hold term) keeps the row 2 to
+7 uV over; the sources XMPA, XM6 and XMLA cannot trade gm for area because they mirror shared
+gates (vbp, x for XM5, ib). Fix still open: cascode the pair's drains, so that Cgd no longer
+sees the gain at x and a pair of about 10 um2 fits in the same Cin (flicker about halved).
