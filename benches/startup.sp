@@ -40,7 +40,9 @@ XCRR   vbcmr 0     cap_cmim w=8u l=8u                      ; CMFB refresh load
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* iref_ratio: stage XMREF current tramp + 20 us, over the reference's.
+* iref_ratio: the stage's bias current (its ib source XM5, which feeds the
+* OTA's reference diode XMREF alone; the drawn XMREF has two fingers) at
+* tramp + 20 us, over the reference's.
 * The preset releases (porq falls) at the first ph1e fall after por;
 * QFG charge (gate less load node) at the ends of ph1 8 and 6 periods
 * after the release period (the last before the ratio read), drift per
@@ -53,10 +55,10 @@ set startoff = -1
 foreach ramp 10n 10u
   alterparam tramp=$ramp
   reset
-  save @n.xs.xdut.xota.xmref.nsg13_lv_nmos[ids] i(vibr) v(xbr.start) v(xbr.sense) v(vddr)
+  save @n.xs.xdut.xbias.xm5.nsg13_lv_pmos[ids] i(vibr) v(xbr.start) v(xbr.sense) v(vddr)
   + v(xs.xdut.porq) v(voutp) v(voutn) v(vcm)
   + v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y)
-  + @n.xs.xdut.xota.xmqp.nsg13_lv_nmos[ids]
+  + @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[ids]
   + @n.xs.xdut.xbias.xms1.nsg13_lv_nmos[ids] @n.xs.xdut.xbias.xms2.nsg13_lv_pmos[ids]
   + @n.xs.xdut.xbias.xms4.nsg13_lv_pmos[ids]
   let tend = $ramp + 20u
@@ -87,8 +89,9 @@ foreach ramp 10n 10u
   echo "iref_{$sfx}_ua = $&iref_ua"
 
   * stage bias current, settling and start-up leakage
+  let ibs = abs(@n.xs.xdut.xbias.xm5.nsg13_lv_pmos[ids])
   let iend = -1
-  meas tran iend find @n.xs.xdut.xota.xmref.nsg13_lv_nmos[ids] at=$tend
+  meas tran iend find ibs at=$tend
   let ratio = -1
   if iref > 0 & iend > 0
     let ratio = iend/iref
@@ -96,7 +99,7 @@ foreach ramp 10n 10u
   echo "iref_ratio_{$sfx} = $&ratio"
   let ithr = 0.95*iref
   let tset = -1
-  meas tran tset when @n.xs.xdut.xota.xmref.nsg13_lv_nmos[ids]=$&ithr rise=1
+  meas tran tset when ibs=$&ithr rise=1
   let tset_us = -1
   if tset > 0
     let tset_us = tset*1e6
@@ -132,12 +135,12 @@ foreach ramp 10n 10u
   meas tran qpb find qp at=$&tb
   meas tran qna find qn at=$&ta
   meas tran qnb find qn at=$&tb
-  meas tran iout find @n.xs.xdut.xota.xmqp.nsg13_lv_nmos[ids] at=$&tb
+  meas tran iout find @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[ids] at=$&tb
   let qp_mv = 1000*qpb
   let qn_mv = 1000*qnb
   let dp_uv = 1e6*(qpb - qpa)/2
   let dn_uv = 1e6*(qnb - qna)/2
-  let iout_ua = 1e6*iout
+  let iout_ua = 1e6*abs(iout)
   echo "qfg_p_{$sfx}_mv = $&qp_mv"
   echo "qfg_n_{$sfx}_mv = $&qn_mv"
   echo "qfg_drift_p_{$sfx}_uv_per_period = $&dp_uv"

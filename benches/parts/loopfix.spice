@@ -91,21 +91,6 @@ EQSP   qsp   0     vol='v(xp.xota.x) + v(dqp)'
 EQSN   qsn   0     vol='v(xp.xota.y) + v(dqn)'
 LQSP   qsp   xp.xota.qp 1e12
 LQSN   qsn   xp.xota.qn 1e12
-* midpoints of the QFG pseudo-resistors held half-way between the gate and
-* ib, where the two equal VSG = 0 devices balance when junction leakage is
-* negligible. Left free, the node has only femtoamps and about 40 fS at slow
-* (ss, -20 C): the model's current noise moves it 0.5 mV per Newton step, so
-* the DC operating point never converges. Open in AC like the holds above.
-* Against the free node: a0_db -0.003 dB at tt, +0.15 dB at fast (junction
-* leakage lifts the free node there), loop and cmloop figures unchanged.
-EMHP   mhp   0     vol='(v(xh.xota.qp) + v(xh.ib))/2'
-EMHN   mhn   0     vol='(v(xh.xota.qn) + v(xh.ib))/2'
-LMHP   mhp   xh.xota.mp 1e12
-LMHN   mhn   xh.xota.mn 1e12
-EMSP   msp   0     vol='(v(xp.xota.qp) + v(xp.ib))/2'
-EMSN   msn   0     vol='(v(xp.xota.qn) + v(xp.ib))/2'
-LMSP   msp   xp.xota.mp 1e12
-LMSN   msn   xp.xota.mn 1e12
 .nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
 .nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
 .nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
