@@ -16,7 +16,7 @@ Jamsa cmloop: phase margin of the common-mode loop in the hold phase
 * stopped the DC solution of the fixture.
 VDDF   vddf  0     {vdd}
 VCMF   vcmf  0     {vcm}
-Xh     ha hb hsp hsn hop hon hci hco vcmf 0 vddf 0 vddf vddf 0 vddf 0 holdfix
+Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf 0 vddf 0 vddf vddf 0 vddf 0 holdfix
 
 * voltage injection at the OTA inputs (differential) and at its cmfb pin;
 * the two loops are orthogonal in the symmetric stage

@@ -6,14 +6,17 @@
 *==============================================================================
 * Sense capacitors
 *==============================================================================
-* cmfb follows vbcm + (output common mode - vcm)
+* cmfb follows vbcm + (output common mode - vcm). Reset in ph1, when the
+* stage clamps its outputs to vcm: each capacitor leaves ph1 holding
+* (vcm - vbcm), so a disturbance (outputs pulled below vss, which forward
+* biases the junctions on cmfb) is gone at the next ph1, not 25 % a period.
 XCCP   outp  cmfb  cap_cmim w=10u  l=10u                 ; 150 fF
 XCCN   outn  cmfb  cap_cmim w=10u  l=10u                 ; matches XCCP
 
 *==============================================================================
 * Refresh capacitors
 *==============================================================================
-* Cr/(Cc+Cr) = 0.25 of the error is corrected each period
+* ph1: Cr holds (vcm - vbcm), as Cc does; ph2: Cr adds to the sense
 XCRP   rtp   rbp   cap_cmim w=5.8u l=5.8u                ; 50 fF
 XCRN   rtn   rbn   cap_cmim w=5.8u l=5.8u                ; matches XCRP
 
@@ -32,6 +35,9 @@ XNS3N  rtn   ph2   outn  vss   sg13_lv_nmos w=0.5u l=0.13u
 XPS3N  rtn   ph2b  outn  vdd   sg13_lv_pmos w=1u   l=0.13u
 XNS4P  rbp   ph2   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ; cmfb near vbcm: NMOS alone conducts
 XNS4N  rbn   ph2   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u
+
+* ph1: cmfb on vbcm, the outputs on vcm through the stage's clamps
+XNS5   cmfb  ph1   vbcm  vss   sg13_lv_nmos w=0.3u l=0.13u ; 450 fF in 3 ns; small: 0.5 mV of injection at cmfb
 
 *==============================================================================
 * Preset
