@@ -134,6 +134,15 @@ XMT2   t1    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; diode
 XMT3   t2    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=2.5u ; 1 to 3 nA: charges the t2 gates within the preset
 XMT4   t2    t2    vss   vss   sg13_hv_nmos w=3u   l=1u  ; diode
 
+* Wake-up: while por is high a bounded current charges the t2 gates in
+* tens of nanoseconds and runs the tails some twenty times over, so each
+* mirror gate (lap, lan) is pulled below its working level during the
+* preset instead of slewing down to it at It/2 afterwards (at slow, 16 mV/us
+* over 0.3 V: the follower woke 15 to 20 us after power-up). From below,
+* the overdriven diode returns it within a few C n Ut / (It/2).
+XMWK   wk    vbp   vdd   vdd   sg13_lv_pmos w=0.3u l=4u  ; 50 nA, a hundredth of the reference
+XMWS   t2    porb  wk    vdd   sg13_hv_pmos w=0.3u l=1u  ; thick oxide: off, it leaks nothing into t2
+
 * Preset: por ties each island to href through the switches above, in tens
 * of nanoseconds. The element's own currents are left alone: a tail boosted
 * to 600 nA (tried) leaves the mirror gates far off, and their charge drains

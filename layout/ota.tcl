@@ -490,6 +490,7 @@ set pmos_row {
     {mos mrpp  sg13_lv_pmos 0.3 0.13 1 hp   porb href bot}
     {mos mrpn  sg13_lv_pmos 0.3 0.13 1 hn   porb href bot}
     {mos mipp  sg13_lv_pmos 0.3 0.13 1 porb por  vdd  bot}
+    {mos mwk   sg13_lv_pmos 0.3 4    1 wk   vbp  vdd}
 }
 
 # thick-oxide PMOS: transconductor loads and outputs, tail current mirror
@@ -500,6 +501,7 @@ set pmos_hv_row {
     {mos mpun sg13_hv_pmos 0.3 1    1 hn   lan  vdd}
     {mos mt2  sg13_hv_pmos 0.3 1    1 t1   t1   vdd}
     {mos mt3  sg13_hv_pmos 0.3 2.5  1 t2   t1   vdd}
+    {mos mws  sg13_hv_pmos 0.3 1    1 t2   porb wk}
 }
 
 # LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
