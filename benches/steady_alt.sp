@@ -45,6 +45,8 @@ save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmo
 save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igisl]
 save @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm]
@@ -53,6 +55,8 @@ save @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpun.nsg13_hv_pmo
 save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igisl]
 save @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+save @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igisl]
+save @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
@@ -122,6 +126,7 @@ let flp = v(xs.xdut.xota.hp) gt v(xs.xdut.xota.tp)
 let iup = fup*(@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl]) + (1-fup)*(-@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl])
 let ilp = flp*(-@n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igidl]) + (1-flp)*(@n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igisl])
 let iwp = -@n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+let iwp = iwp - @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igisl]
 * the preset switches from h to href (off after the preset)
 let frp = v(xs.xdut.xota.hp) gt v(xs.xdut.xota.href)
 let irp = frp*(-@n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijd] - @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igidl]) + (1-frp)*(@n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igisl])
@@ -169,6 +174,7 @@ let fln = v(xs.xdut.xota.hn) gt v(xs.xdut.xota.tn)
 let iun = fun*(@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl]) + (1-fun)*(-@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl])
 let iln = fln*(-@n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igidl]) + (1-fln)*(@n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igisl])
 let iwn = -@n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+let iwn = iwn - @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igisl]
 * the preset switches from h to href (off after the preset)
 let frn = v(xs.xdut.xota.hn) gt v(xs.xdut.xota.href)
 let irn = frn*(-@n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijd] - @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igidl]) + (1-frn)*(@n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igisl])

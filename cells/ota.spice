@@ -95,18 +95,22 @@ XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of
 * along and pumps its tail capacitance from q) nor the mirror (drain-gate
 * kicks on a picoamp gate rectify in the exponential). In ph2 the element
 * charges h alone, and h shares that charge with q in the next ph1.
-* On q: only the sampling switch to h (off in ph2 with each gate 0.3 V or
-* more beyond q); its channel current stays inside the island. No q-h preset
-* switch: the clocks run under por, and the sampling switch (about 100 kOhm,
-* 50 ns on q) ties q to the preset h in every ph1, the preset's release
-* included. Thin-oxide PMOS junctions leak 3 pA each at fast, from the well
-* at vdd into the island: every one left off moves the fixed point towards
-* the preset. Picoamp nodes are kept small: each settles on C n Ut / I.
+* On q: only switches to h, the sampling switch (off in ph2 with each gate
+* 0.3 V or more beyond q) and the preset switch; their channel currents stay
+* inside the island. The preset switches are of least width: a thin-oxide
+* PMOS junction leaks about 1.6 pA a 0.3 um side at fast, from the well at
+* vdd into the island, and moves the fixed point away from the preset (at
+* 0.3 um: 2.0 mV after 20 periods at fast). Without a q-h preset, q floats
+* while the OTA saturates under por and dumps 0.4 pC on href at the last
+* ph1 before the release (5.98 mV at slow). Picoamp nodes are kept small:
+* each settles on C n Ut / I.
 * side p
 XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; samples q in ph1: about 100 kOhm, least injection,
 XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; so the transient at the start of ph1 barely reaches h
-XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u ; preset: h on href while por is high; small
-XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u ; junctions: wider ones (2 um) leaked 27 pA at fast
+XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.15u l=0.13u ; preset: q and h on href while por is high; least
+XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.15u l=0.13u ; width: 70 kOhm at slow, 40 ns on q
+XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.13u
+XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.15u l=0.13u
 XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, about 1 mV of charge injection
 XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V between the drains, DIBL
 XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
@@ -116,8 +120,10 @@ XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u  ; It about 150 pA at tt
 * side n
 XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
 XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.15u l=0.5u
-XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u
-XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u
+XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.15u l=0.13u
+XMPNN  qn    por   hn    vss   sg13_lv_nmos w=0.15u l=0.13u
+XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.13u
+XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.15u l=0.13u
 XCHN   hn    vss   cap_cmim w=11.5u l=11.5u
 XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=4u
 XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=4u
