@@ -107,10 +107,10 @@ XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of
 * side p
 XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; samples q in ph1: about 100 kOhm, least injection,
 XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; so the transient at the start of ph1 barely reaches h
-XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.15u l=0.13u ; preset: q and h on href while por is high; least
-XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.15u l=0.13u ; width: 70 kOhm at slow, 40 ns on q
-XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.13u
-XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.15u l=0.13u
+XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; preset: q and h on href while por is high; least
+XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; width, l as the sampling switch (a hand gate contact): 100 kOhm at slow
+XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.15u l=0.5u
 XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, about 1 mV of charge injection
 XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V between the drains, DIBL
 XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
@@ -120,10 +120,10 @@ XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u  ; It about 150 pA at tt
 * side n
 XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
 XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.15u l=0.5u
-XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.15u l=0.13u
-XMPNN  qn    por   hn    vss   sg13_lv_nmos w=0.15u l=0.13u
-XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.13u
-XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.15u l=0.13u
+XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMPNN  qn    por   hn    vss   sg13_lv_nmos w=0.15u l=0.5u
+XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.15u l=0.5u
 XCHN   hn    vss   cap_cmim w=11.5u l=11.5u
 XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=4u
 XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=4u

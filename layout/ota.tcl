@@ -447,10 +447,10 @@ set nmos_row {
     {mos mshn sg13_lv_nmos 1   0.13 1 x    sh   y    bot}
     {mos msnp sg13_lv_nmos 0.15 0.5 1 qp   sh   hp}
     {mos msnn sg13_lv_nmos 0.15 0.5 1 qn   sh   hn}
-    {mos mpnp sg13_lv_nmos 0.15 0.13 1 qp  por  hp   bot}
-    {mos mpnn sg13_lv_nmos 0.15 0.13 1 qn  por  hn   bot}
-    {mos mrnp sg13_lv_nmos 0.15 0.13 1 hp  por  href bot}
-    {mos mrnn sg13_lv_nmos 0.15 0.13 1 hn  por  href bot}
+    {mos mpnp sg13_lv_nmos 0.15 0.5  1 qp  por  hp}
+    {mos mpnn sg13_lv_nmos 0.15 0.5  1 qn  por  hn}
+    {mos mrnp sg13_lv_nmos 0.15 0.5  1 hp  por  href}
+    {mos mrnn sg13_lv_nmos 0.15 0.5  1 hn  por  href}
     {mos mipn sg13_lv_nmos 0.3 0.13 1 porb por  vss  bot}
 }
 
@@ -485,10 +485,10 @@ set pmos_row {
     {mos mshp  sg13_lv_pmos 2   0.13 1 x    shb  y    bot}
     {mos mswp  sg13_lv_pmos 0.15 0.5 1 qp   shb  hp}
     {mos mswn  sg13_lv_pmos 0.15 0.5 1 qn   shb  hn}
-    {mos mppp  sg13_lv_pmos 0.15 0.13 1 qp  porb hp   bot}
-    {mos mppn  sg13_lv_pmos 0.15 0.13 1 qn  porb hn   bot}
-    {mos mrpp  sg13_lv_pmos 0.15 0.13 1 hp  porb href bot}
-    {mos mrpn  sg13_lv_pmos 0.15 0.13 1 hn  porb href bot}
+    {mos mppp  sg13_lv_pmos 0.15 0.5  1 qp  porb hp}
+    {mos mppn  sg13_lv_pmos 0.15 0.5  1 qn  porb hn}
+    {mos mrpp  sg13_lv_pmos 0.15 0.5  1 hp  porb href}
+    {mos mrpn  sg13_lv_pmos 0.15 0.5  1 hn  porb href}
     {mos mipp  sg13_lv_pmos 0.3 0.13 1 porb por  vdd  bot}
     {mos mwk   sg13_lv_pmos 0.3 4    1 wk   vbp  vdd}
 }
