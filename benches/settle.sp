@@ -51,22 +51,22 @@ save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp) v(xs.xdut.xota.href) v(xs.xdut.xota.t
 save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl]
 save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igisl]
 save @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl]
-save @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm]
+save @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igd] @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igs] @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcs] @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcd] @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igisl]
 save v(xs.xdut.xota.qn) v(xs.xdut.xota.hn) v(xs.xdut.xota.href) v(xs.xdut.xota.tn)
 save @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl]
 save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igisl]
 save @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl]
-save @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijd] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijs] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igidl] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igisl]
 save @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
+save @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
 +    @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
 tran 1n 23.5u 0 2n
@@ -120,13 +120,16 @@ let fup = v(xs.xdut.xota.hp) lt v(vdd)
 let flp = v(xs.xdut.xota.hp) gt v(xs.xdut.xota.tp)
 let iup = fup*(@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl]) + (1-fup)*(-@n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl])
 let ilp = flp*(-@n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igidl]) + (1-flp)*(@n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igisl])
-let iwp = -@n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnp.nsg13_lv_nmos[igisl]
+let iwp = -@n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswp.nsg13_lv_pmos[igisl]
 let iwp = iwp - @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmppp.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmpnp.nsg13_lv_nmos[igisl]
 * the preset switches from h to href (off after the preset)
 let frp = v(xs.xdut.xota.hp) gt v(xs.xdut.xota.href)
 let irp = frp*(-@n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijd] - @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igidl]) + (1-frp)*(@n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmrnp.nsg13_lv_nmos[igisl])
 let irp = irp + (1-frp)*(@n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijd] + @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igidl]) + frp*(-@n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[ijs] - @n.xs.xdut.xota.xmrpp.nsg13_lv_pmos[igisl])
 let iwp = iwp + irp
+* the balance NMOS on h (source and drain there: junctions, gate overlaps
+* and channel tunnelling)
+let iwp = iwp + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igd] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcd] - @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igisl]
 let iqp = iup + ilp + iwp
 meas tran qnet_p integ iqp from=20u to=22u
 meas tran qlk_p integ iwp from=20u to=22u
@@ -168,13 +171,16 @@ let fun = v(xs.xdut.xota.hn) lt v(vdd)
 let fln = v(xs.xdut.xota.hn) gt v(xs.xdut.xota.tn)
 let iun = fun*(@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijd] + @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igidl]) + (1-fun)*(-@n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ids] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[ijs] - @n.xs.xdut.xota.xmpun.nsg13_hv_pmos[igisl])
 let iln = fln*(-@n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijd] - @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igidl]) + (1-fln)*(@n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ids] + @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[ijs] - @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[igisl])
-let iwn = -@n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmsnn.nsg13_lv_nmos[igisl]
+let iwn = -@n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmswn.nsg13_lv_pmos[igisl]
 let iwn = iwn - @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijd] - @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[ijs] + @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igidl] + @n.xs.xdut.xota.xmppn.nsg13_lv_pmos[igisl] + @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmpnn.nsg13_lv_nmos[igisl]
 * the preset switches from h to href (off after the preset)
 let frn = v(xs.xdut.xota.hn) gt v(xs.xdut.xota.href)
 let irn = frn*(-@n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijd] - @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igidl]) + (1-frn)*(@n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] + @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijs] - @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igisl])
 let irn = irn + (1-frn)*(@n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijd] + @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igidl]) + frn*(-@n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] - @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ijs] - @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[igisl])
 let iwn = iwn + irn
+* the balance NMOS on h (source and drain there: junctions, gate overlaps
+* and channel tunnelling)
+let iwn = iwn + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] - @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
 let iqn = iun + iln + iwn
 meas tran qnet_n integ iqn from=20u to=22u
 meas tran qlk_n integ iwn from=20u to=22u

@@ -445,12 +445,12 @@ set nmos_row {
     {mos mcp  sg13_lv_nmos 1.6 4    1 outp ncm  vss}
     {mos mcn  sg13_lv_nmos 1.6 4    1 outn ncm  vss}
     {mos mshn sg13_lv_nmos 1   0.13 1 x    sh   y    bot}
-    {mos msnp sg13_lv_nmos 0.15 0.5 1 qp   sh   hp}
-    {mos msnn sg13_lv_nmos 0.15 0.5 1 qn   sh   hn}
     {mos mpnp sg13_lv_nmos 0.15 0.5  1 qp  por  hp}
     {mos mpnn sg13_lv_nmos 0.15 0.5  1 qn  por  hn}
     {mos mrnp sg13_lv_nmos 0.15 0.5  1 hp  por  href}
     {mos mrnn sg13_lv_nmos 0.15 0.5  1 hn  por  href}
+    {mos mdp  sg13_lv_nmos 2   0.5  1 hp   vss  hp}
+    {mos mdn  sg13_lv_nmos 2   0.5  1 hn   vss  hn}
     {mos mipn sg13_lv_nmos 0.3 0.13 1 porb por  vss  bot}
 }
 
