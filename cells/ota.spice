@@ -97,27 +97,25 @@ XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of
 * charges h alone, and h shares that charge with q in the next ph1.
 * On q: only switches to h, the sampling switch (off in ph2 with its gate
 * 0.3 V or more above q) and the preset switch; their channel currents stay
-* inside the island. The sampling switch is a PMOS alone: an lv NMOS beside
-* it, on in ph1 with its gate at vdd, tunnels 20 pA into the island at fast
-* (0.15/0.5 um), and it is off at slow. The preset switches are of least width: a thin-oxide
-* PMOS junction leaks about 1.6 pA a 0.3 um side at fast, from the well at
-* vdd into the island, and moves the fixed point away from the preset (at
-* 0.3 um: 2.0 mV after 20 periods at fast). Without a q-h preset, q floats
-* while the OTA saturates under por and dumps 0.4 pC on href at the last
-* ph1 before the release (5.98 mV at slow). Picoamp nodes are kept small:
-* each settles on C n Ut / I. The PMOS switches' junctions and gate overlaps
-* give the island about 3 pA at fast (from the well and the gate at vdd);
-* an NMOS whose source and drain are both on h, gate at vss, draws as much
-* through its gate overlaps (0.4 pA at tt, 0.06 pA at slow, where the
-* PMOS give almost none), so the fixed point stays near the preset.
+* inside the island. Picoamp nodes are kept small: each settles on C n Ut / I.
+* The sampling switch is a PMOS alone: an lv NMOS beside it, on in ph1 with
+* its gate at vdd, tunnels 20 pA into the island at fast, and is off at slow.
+* The preset switches are of least width: a thin-oxide PMOS gives the island
+* about 1.6 pA a 0.3 um side at fast (junction from the well at vdd, gate
+* overlap from porb), which moves the fixed point away from the preset.
+* Without a q-h preset, q floats while the OTA saturates under por and
+* dumps 0.4 pC on href at the last ph1 before the release (5.98 mV at slow).
+* An NMOS with source and drain on h and gate at vss draws about what the
+* PMOS give (3 pA at fast, 0.4 pA at tt, 0.04 pA at slow), mostly through its
+* gate overlaps, so the fixed point stays near the preset.
 * side p
 XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; samples q in ph1: about 100 kOhm at every corner, least injection
-XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; preset: q and h on href while por is high; least
-XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; width, l as the sampling switch (a hand gate contact): 100 kOhm at slow
+XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; preset: q and h on href while por is high
+XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; least w; l as the sampling switch, for the drawn gate contact
 XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.5u
 XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.15u l=0.5u
 XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, about 1 mV of charge injection
-XMDP   hp    vss   hp    vss   sg13_lv_nmos w=2u   l=0.5u ; leakage balance: its gate overlaps draw 3 pA from h at fast, what the PMOS switches give
+XMDP   hp    vss   hp    vss   sg13_lv_nmos w=2u   l=0.5u ; leakage balance, 3 pA out of h at fast
 XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V between the drains, DIBL
 XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
 XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge

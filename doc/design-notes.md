@@ -187,3 +187,72 @@ flicker 67 at tt), the SAR's kT/C 35 uV. Causes: Cin + Cp is 781 / 705 / 851 fF 
 0.15 pF limit, and n is 2.60 / 2.43 / 2.85 against 2.2. The flicker term (about 65 uV, from the
 followers' current sources XMPA, XMPB and the loads XM6, XM7) was not in the budget. At 0.15 pF
 the island term would be about 146 uV at fast, and with n at 2.2 the total about 192 uV.
+
+## 19. Output common mode held off after both outputs were pulled to vss (row steady_kick_cm)
+
+`steady_kick` pulls both outputs to vss through 1 kOhm for 300 ns in a hold phase; three periods
+later the common-mode error was -33.8 / -1.2 / -126 mV at tt / slow / fast (limit 10 mV). Cause:
+the kick drives cmfb below vss through the sense capacitors, the junctions and the preset switch on
+cmfb conduct, and the sense capacitors Cc keep the lost charge. The refresh capacitors Cr returned
+only Cr/(Cc + Cr) = 25 % of it a period, and the integrating amplifier then holds the output
+common mode wherever the corrupted sense puts it. Fix (cmfb cell): cmfb is tied to vbcm in every
+ph1 (XNS5), when the stage clamps its outputs to vcm, so Cc and Cr leave each ph1 holding
+(vcm - vbcm) and a disturbance ends at the next ph1. Schematic, `steady_kick`: -1.83 / -2.41 /
+-2.27 mV at tt / slow / fast, gain 1.994 / 1.994 / 1.993; `cmloop` phase margin 63.4 / 71.4 /
+56.8 deg (63.4 / 70.9 / 57.2 before: unchanged, the switch is off in the hold phase). With
+note 21's last circuit: -2.43 mV slow, -2.33 mV fast, the same margins. The `cmloop` fixture
+had stopped printing: its holdfix instance lacked the two summing-node reset ends that the
+fixture gained for the noise bench (`ota_ac` has the same fault).
+
+## 20. The QFG restoring followers woke 15 to 20 us after power-up at slow (row qfg_main)
+
+`main` at slow printed a projected distance of -26.8 mV over its period 7. Cause: the followers'
+tail mirror (XMT3 into the t2 diode, 1 to 3 nA) charged the t2 gates only after `por` had fallen,
+and each mirror gate (lap, lan) then slewed about 0.2 V down to its working level at It/2, some
+16 mV/us at slow, so the push current into h stayed short of the pull until about 20 us. Fix
+(OTA): while `por` is high a 50 nA source (XMWK from vbp, switched by the thick-oxide XMWS) feeds
+t2; the tails run some twenty times over, t2 and the mirror gates reach their levels within the
+preset, the mirror gates from below (lap 80 mV under its level at the release at slow), whence
+the overdriven diode returns them within a few C n Ut / (It/2). Schematic, `main`, period 7:
+lap settles by 12 us at slow; qfg_dist_mv 0.23 tt, 1.53 slow, 2.79 fast with the preset switches
+of the first drawing (the fast figure is note 21's leakage; with note 21's last circuit -0.52 tt,
+1.34 slow, 0.92 fast).
+
+## 21. QFG projected distance over 2 mV after 20 periods at slow and fast (rows steady_*_qfg)
+
+Schematic, `steady_alt` / `steady_one`, period 21. The distance is the island's remaining way to
+its fixed point, so it is set by how far the preset (h and q on href at the release) lies from
+that point: the 20 periods are 40 us against a restoring time constant of 0.26 to 0.7 ms.
+At fast the thin-oxide switch junctions on the island move the fixed point: a 0.3 um lv PMOS
+leaks 3.2 pA at 0.62 V and 85 C from its well at vdd (an lv NMOS 0.5 pA out, a thick-oxide PMOS
+0.06 pA, but one at 0.3/0.45 um is 20 MOhm at slow and cannot preset). At slow a preset that has
+not settled at the release moves the start.
+1. Restoring tail l 1.2 -> 5 -> 8 um: 2.08 / 2.13 mV slow, 2.56 / 2.55 mV fast.
+2. Preset switch width 2 -> 0.3 um: within the figures of 1.
+3. Pair and mirror lengths: within the figures of 1.
+4. Wake-up of note 20 and the CMFB reset of note 19: `steady_alt` 1.88 mV slow, 2.02 mV fast.
+5. q-h preset switches removed (the sampling switch ties q to the preset h in each ph1):
+   `steady_alt` and `steady_one` 1.21 / 1.20 mV fast, but 5.98 mV at slow: without them q
+   follows the OTA's saturated load node under `por` down to 0.02 V and dumps 0.4 pC on href at
+   the last ph1 before the release; href and the island are 3.8 mV low when the preset opens.
+6. q-h and h-href preset switches at the least width, 0.15/0.13 um: `steady_alt` 1.85 mV slow,
+   1.37 mV fast. Not drawable: the generator's hand gate contact on a 0.13 um gate fails Cnt.d
+   and M2.b.
+7. The same at 0.15/0.5 um, the sampling switch's drawn geometry (DRC and LVS clean):
+   `steady_alt` -1.17 mV slow (side p 0.27), 1.78 mV fast; `steady_one` -0.96 mV slow, 1.78 mV
+   fast; `main` 0.17 tt, -0.79 slow, but 2.50 mV fast (missed).
+8. Leakage balance: an lv NMOS 2/0.5 um with source and drain on h and gate at vss draws
+   2.97 pA from h at fast (0.40 pA tt, 0.04 pA slow), almost all through its gate overlaps;
+   `main` at fast 1.55 mV.
+9. While checking 8, the probes were found blind to gate tunnelling: an lv NMOS sampling switch
+   0.15/0.5 um, on in ph1 with its gate at vdd, puts 20.5 pA into the island at fast (a 0 V
+   probe on a single device, `op`), some 20 aC a period that no bench counted. The sampling
+   switch is now the PMOS alone (about 100 kOhm at every corner; the NMOS was 27 MOhm at slow
+   anyway; the PMOS on tunnels 0.15 pA). Met at every corner read: `main` -0.52 tt,
+   1.34 slow, 0.92 fast; `steady_alt` 1.49 slow, 0.81 fast; `steady_one` 1.47 slow, 0.81 fast
+   (mV; tt of the steady benches not rerun).
+Still not in the probes: the off switches' gate-overlap tunnelling (a 0.15 um PMOS with its gate
+at vdd 0.41 pA into the island at fast, an NMOS with its gate at vss 0.24 pA out), some +0.2 to
++0.4 mV at fast by estimate. The model's reported igd, igs, igcs and igcd of an on device add up
+to twice the terminal current, so the probes read the balance device (off, source and drain
+tied) and leave the switches to a 0 V probe test.
