@@ -200,7 +200,7 @@ ph1 (XNS5), when the stage clamps its outputs to vcm, so Cc and Cr leave each ph
 (vcm - vbcm) and a disturbance ends at the next ph1. Schematic, `steady_kick`: -1.83 / -2.41 /
 -2.27 mV at tt / slow / fast, gain 1.994 / 1.994 / 1.993; `cmloop` phase margin 63.4 / 71.4 /
 56.8 deg (63.4 / 70.9 / 57.2 before: unchanged, the switch is off in the hold phase). With
-note 21's last circuit: -2.43 mV slow, -2.33 mV fast, the same margins. The `cmloop` fixture
+note 21's last circuit: -1.86 mV tt, -2.43 mV slow, -2.33 mV fast, the same margins. The `cmloop` fixture
 had stopped printing: its holdfix instance lacked the two summing-node reset ends that the
 fixture gained for the noise bench (`ota_ac` has the same fault).
 
@@ -250,7 +250,7 @@ not settled at the release moves the start.
    switch is now the PMOS alone (about 100 kOhm at every corner; the NMOS was 27 MOhm at slow
    anyway; the PMOS on tunnels 0.15 pA). Met at every corner read: `main` -0.52 tt,
    1.34 slow, 0.92 fast; `steady_alt` 1.49 slow, 0.81 fast; `steady_one` 1.47 slow, 0.81 fast
-   (mV; tt of the steady benches not rerun).
+   (mV); `steady_alt` -0.51 mV tt (`steady_one` tt not rerun).
 Still not in the probes: the off switches' gate-overlap tunnelling (a 0.15 um PMOS with its gate
 at vdd 0.41 pA into the island at fast, an NMOS with its gate at vss 0.24 pA out), some +0.2 to
 +0.4 mV at fast by estimate. The model's reported igd, igs, igcs and igcd of an on device add up
