@@ -98,17 +98,27 @@ XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of
 * along and pumps its tail capacitance from q) nor the mirror (drain-gate
 * kicks on a picoamp gate rectify in the exponential). In ph2 the element
 * charges h alone, and h shares that charge with q in the next ph1.
-* On q: only switches to h, the sampling switch (off in ph2 with each gate
-* 0.3 V or more beyond q) and the preset switch; their channel currents stay
+* On q: only switches to h, the sampling switch (off in ph2 with its gate
+* 0.3 V or more above q) and the preset switch; their channel currents stay
 * inside the island. Picoamp nodes are kept small: each settles on C n Ut / I.
+* The sampling switch is a PMOS alone: an lv NMOS beside it, on in ph1 with
+* its gate at vdd, tunnels 20 pA into the island at fast, and is off at slow.
+* The preset switches are of least width: a thin-oxide PMOS gives the island
+* about 1.6 pA a 0.3 um side at fast (junction from the well at vdd, gate
+* overlap from porb), which moves the fixed point away from the preset.
+* Without a q-h preset, q floats while the OTA saturates under por and
+* dumps 0.4 pC on href at the last ph1 before the release (5.98 mV at slow).
+* An NMOS with source and drain on h and gate at vss draws about what the
+* PMOS give (3 pA at fast, 0.4 pA at tt, 0.04 pA at slow), mostly through its
+* gate overlaps, so the fixed point stays near the preset.
 * side p
-XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; samples q in ph1: about 1 MOhm with Ch, 0.2 us, least injection,
-XMSNP  qp    sh    hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; so the transient at the start of ph1 barely reaches h
-XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.3u l=0.13u ; preset: q and h on href while por is high; small
-XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.3u l=0.13u ; junctions: wider ones (2 um) leaked 27 pA at fast
-XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u
-XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u
+XMSWP  qp    shb   hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; samples q in ph1: about 100 kOhm at every corner, least injection
+XMPPP  qp    porb  hp    vdd   sg13_lv_pmos w=0.15u l=0.5u ; preset: q and h on href while por is high
+XMPNP  qp    por   hp    vss   sg13_lv_nmos w=0.15u l=0.5u ; least w; l as the sampling switch, for the drawn gate contact
+XMRPP  hp    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMRNP  hp    por   href  vss   sg13_lv_nmos w=0.15u l=0.5u
 XCHP   hp    vss   cap_cmim w=11.5u l=11.5u             ; Ch 200 fF: holds h in ph2, about 1 mV of charge injection
+XMDP   hp    vss   hp    vss   sg13_lv_nmos w=2u   l=0.5u ; leakage balance, 3 pA out of h at fast
 XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V between the drains, DIBL
 XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
 XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge
@@ -116,12 +126,12 @@ XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push; l = 4 um starts
 XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u  ; It about 150 pA at tt, small gate
 * side n
 XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
-XMSNN  qn    sh    hn    vss   sg13_lv_nmos w=0.15u l=0.5u
-XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.3u l=0.13u
-XMPNN  qn    por   hn    vss   sg13_lv_nmos w=0.3u l=0.13u
-XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.3u l=0.13u
-XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.3u l=0.13u
+XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMPNN  qn    por   hn    vss   sg13_lv_nmos w=0.15u l=0.5u
+XMRPN  hn    porb  href  vdd   sg13_lv_pmos w=0.15u l=0.5u
+XMRNN  hn    por   href  vss   sg13_lv_nmos w=0.15u l=0.5u
 XCHN   hn    vss   cap_cmim w=11.5u l=11.5u
+XMDN   hn    vss   hn    vss   sg13_lv_nmos w=2u   l=0.5u
 XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=4u
 XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=4u
 XMLAN  lan   lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
@@ -137,11 +147,20 @@ XMT2   t1    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; diode
 XMT3   t2    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=2.5u ; 1 to 3 nA: charges the t2 gates within the preset
 XMT4   t2    t2    vss   vss   sg13_hv_nmos w=3u   l=1u  ; diode
 
+* Wake-up: while por is high a bounded current charges the t2 gates in
+* tens of nanoseconds and runs the tails some twenty times over, so each
+* mirror gate (lap, lan) is pulled below its working level during the
+* preset instead of slewing down to it at It/2 afterwards (at slow, 16 mV/us
+* over 0.3 V: the follower woke 15 to 20 us after power-up). From below,
+* the overdriven diode returns it within a few C n Ut / (It/2).
+XMWK   wk    vbp   vdd   vdd   sg13_lv_pmos w=0.3u l=4u  ; 50 nA, a hundredth of the reference
+XMWS   t2    porb  wk    vdd   sg13_hv_pmos w=0.3u l=1u  ; thick oxide: off, it leaks nothing into t2
+
 * Preset: por ties each island to href through the switches above, in tens
-* of nanoseconds. The element's own currents are left alone: a tail boosted
-* to 600 nA (tried) leaves the mirror gates far off, and their charge drains
-* at C n Ut / t, some 40 aC a period 40 us later. Once por falls the h-href
-* switch holds the millivolts between h and href.
+* of nanoseconds. A tail boosted to 600 nA (tried) left the mirror gates far
+* off, and their charge drained at C n Ut / t, some 40 aC a period 40 us
+* later; the wake-up above runs the tails only some twenty times over. Once
+* por falls the h-href switch holds the millivolts between h and href.
 XMIPP  porb  por   vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u ; por inverted for the preset switches
 XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 
