@@ -106,7 +106,7 @@ QFG_OFFSETS := -0.02 -0.01 0 0.01 0.02
 qfg-drift:
 	rm -rf build/qfg-drift && mkdir -p build/qfg-drift
 	for c in tt slow fast; do for p in alt one; do for d in $(QFG_OFFSETS); do \
-	  $(SIGNOFF) sim $(CONFIG) drift_$$p --corner $$c --at dq=$$d \
+	  $(SIGNOFF) sim benches/drift.toml drift_$$p --corner $$c --at dq=$$d \
 	    --out build/qfg-drift/$$c-$$p-$$d > build/qfg-drift/$$c-$$p-$$d.txt || exit 1; \
 	done; done; done
 	$(TCLSH) scripts/qfg_drift.tcl build/qfg-drift | tee build/qfg-drift/map.txt
