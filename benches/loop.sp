@@ -1,6 +1,6 @@
 Jamsa loop: phase margin of the differential loop in the hold phase and the gap
 *----------------------------------------------------------------------
-* loop.sp  Hold-phase and gap differential loop gain, QFG held from a transient
+* loop.sp  Hold-phase and gap differential loop gain, QFG gates held at href
 *----------------------------------------------------------------------
 * hold: Cs on vcm, SAR tracking (beta about 0.26). Gap between ph1 and
 * ph2: Cs floating, SAR off, so only Ct, the OTA input and the wiring
@@ -8,50 +8,111 @@ Jamsa loop: phase margin of the differential loop in the hold phase and the gap
 * higher; the OTA is closed-loop there for 30 ns at every period.
 * The injection sits between the summing node and the OTA gate, so its
 * source drives the gate: beta_hold and beta_gap leave Cin out, and the
-* crossovers read high by Cin over the rest of the summing node (with
-* Cin = 0.15 pF about 8 % in hold, 19 % in the gap).
-.include benches/parts/loopfix.spice
-.include benches/parts/gapfix.spice
+* crossovers read high by Cin over the rest of the summing node.
+* No clocked stage: as in ota_ac, the restoring elements hold each QFG
+* gate and its sampled copy h at href (steady_alt and steady_one print the
+* fixed points within about 2 mV of it). With the clocked stage in the
+* deck, or with h free, the fixtures found no operating point at slow.
+.include benches/parts/holdfix.spice
+.include benches/parts/sarload.spice
 .options method=gear reltol=1e-4
+
+*----------------------------------------------------------------------
+* the two fixtures, each with its own supply, solved one at a time
+*----------------------------------------------------------------------
+VDDF   vddf  0     {vdd}               ; hold fixture Xh
+VDDG   vddg  0     {vdd}               ; gap fixture Xg
+VCMF   vcmf  0     {vcm}
+Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
++      0 vddf 0 vddf vddf 0 vddf 0 holdfix
+Xg     ga gb gsp gsn gop gon gci gco vcmf vcmf vcmf
++      0 vddg 0 vddg 0 vddg vddg 0 holdfix
+
+* voltage injection at the OTA inputs (differential) and at the cmfb pins
+VIHA   ha    hsn   dc 0 ac 0.5
+VIHB   hb    hsp   dc 0 ac 0.5 180
+VHC    hci   hco   dc 0
+VIGA   ga    gsn   dc 0 ac 0.5
+VIGB   gb    gsp   dc 0 ac 0.5 180
+VGC    gci   gco   dc 0
+
+*----------------------------------------------------------------------
+* DC operating point only (open above 1 mHz)
+*----------------------------------------------------------------------
+* floating summing nodes at vcm plus half the differential output (the
+* stage's own DC loop, inputs crossed); common mode held as the SC CMFB
+* holds it; QFG gates and h at href; in the gap the floating plates are
+* held where the phase before left them
+EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
+EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
+LDHP   dhp   hsp   1e12
+LDHN   dhn   hsn   1e12
+ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
+LCMH   cmh   hco   1e12
+EQH    qh    0     vol='v(xh.xota.href)'
+LQHP   qh    xh.xota.qp 1e12
+LQHN   qh    xh.xota.qn 1e12
+LHHP   qh    xh.xota.hp 1e12
+LHHN   qh    xh.xota.hn 1e12
+
+EDGP   dgp   0     vol='v(vcmf) + (v(gop)-v(gon))/2'
+EDGN   dgn   0     vol='v(vcmf) - (v(gop)-v(gon))/2'
+LDGP   dgp   gsp   1e12
+LDGN   dgn   gsn   1e12
+ECMG   cmg   0     vol='v(xg.vbcm) + (v(gop)+v(gon))/2 - v(vcmf)'
+LCMG   cmg   gco   1e12
+EQG    qg    0     vol='v(xg.xota.href)'
+LQGP   qg    xg.xota.qp 1e12
+LQGN   qg    xg.xota.qn 1e12
+LHGP   qg    xg.xota.hp 1e12
+LHGN   qg    xg.xota.hn 1e12
+LGBP   vcmf  xg.xnet.bsp    1e12
+LGBN   vcmf  xg.xnet.bsn    1e12
+LGSP   vcmf  xg.xsar.sampp  1e12
+LGSN   vcmf  xg.xsar.sampn  1e12
+LGRTP  vcmf  xg.xcmfb.rtp   1e12
+LGRTN  vcmf  xg.xcmfb.rtn   1e12
+LGRBP  xg.vbcm xg.xcmfb.rbp 1e12
+LGRBN  xg.vbcm xg.xcmfb.rbn 1e12
+
+.nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
+.nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
+.nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
+.nodeset v(gop)={vcm} v(gon)={vcm} v(gsp)={vcm} v(gsn)={vcm} v(ga)={vcm} v(gb)={vcm}
+.nodeset v(xg.xota.sa)={vcm/2} v(xg.xota.sb)={vcm/2} v(xg.xota.x)={vdd-0.45} v(xg.xota.y)={vdd-0.45}
+.nodeset v(xg.xota.z)={vdd-0.45} v(gco)=0.3 v(gci)=0.3
+
+* the fixtures' constant-gm cores at their intended state, not the
+* zero-current one
+.nodeset v(xh.xbias.vn)=0.35 v(xh.xbias.vc)=0.7 v(xh.xbias.vp)={vdd-0.55}
+.nodeset v(xh.xbias.sense)={vdd} v(xh.xbias.start)=0 v(xh.ib)=0.35 v(xh.vbcm)=0.35
+.nodeset v(xg.xbias.vn)=0.35 v(xg.xbias.vc)=0.7 v(xg.xbias.vp)={vdd-0.55}
+.nodeset v(xg.xbias.sense)={vdd} v(xg.xbias.start)=0 v(xg.ib)=0.35 v(xg.vbcm)=0.35
 
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
+* A failed operating point falls back to a transient one, which ignores
+* the holds: a fixture prints its margin only if its outputs sit within
+* 20 mV of vcm and q at href.
 .control
 set num_threads=1
-save v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y) v(vdd)
-tran 1n 10u 0 2n uic
-let dp = v(xs.xdut.xota.qp) - v(xs.xdut.xota.x)
-let dn = v(xs.xdut.xota.qn) - v(xs.xdut.xota.y)
-meas tran qfg_tran_p find dp at=8.95u
-meas tran qfg_tran_n find dn at=8.95u
-meas tran vdd_run find v(vdd) at=8.95u
-set vdd_set = "$&vdd_run"
-let qfg_tran_p_mv = 1000*qfg_tran_p
-let qfg_tran_n_mv = 1000*qfg_tran_n
-echo "qfg_tran_p_mv = $&qfg_tran_p_mv"
-echo "qfg_tran_n_mv = $&qfg_tran_n_mv"
-set tp = "$&qfg_tran_p_mv"
-set tn = "$&qfg_tran_n_mv"
-alter vdqp dc = $&qfg_tran_p
-alter vdqn dc = $&qfg_tran_n
+save all
 
 * hold phase: its fixture alone
-alter vddf dc = $vdd_set
-save all
+alter vddg dc = 0
 op
-let qfg_held_p_mv = 1000*(v(xh.xota.qp) - v(xh.xota.x))
-let qfg_held_n_mv = 1000*(v(xh.xota.qn) - v(xh.xota.y))
-echo "qfg_held_p_mv = $&qfg_held_p_mv"
-echo "qfg_held_n_mv = $&qfg_held_n_mv"
-* a failed operating point falls back to a transient one, which ignores
-* the holds: no margin is printed unless the QFG charge was held
-let herr = abs(qfg_held_p_mv - $tp) + abs(qfg_held_n_mv - $tn)
+let vsup = v(vddf)
+set vsup_s = "$&vsup"
+let hold_cm_mv = 1000*((v(hop) + v(hon))/2 - v(vcmf))
+let hold_q_mv = 1000*(v(xh.xota.qp) - v(xh.xota.href))
+echo "hold_out_cm_mv = $&hold_cm_mv"
 set hold_ok = 0
-if herr < 1
-  set hold_ok = 1
+if abs(hold_cm_mv) < 20
+  if abs(hold_q_mv) < 1
+    set hold_ok = 1
+  end
 end
-echo "qfg_hold_err_mv = $&herr"
 ac dec 20 1k 1g
 let th = -(v(hsn) - v(hsp))/(v(ha) - v(hb))
 let thdb = db(th)
@@ -71,24 +132,22 @@ if $hold_ok > 0
   echo "ugf_mhz = $&ugf_mhz"
   echo "beta_hold = $&beta_hold"
 else
-  echo "hold fixture: QFG charge not held, operating point failed"
+  echo "hold fixture: operating point failed"
 end
 
 * gap: its fixture alone, the hold fixture unpowered
 alter vddf dc = 0
-alter vddg dc = $vdd_set
-alter evcg gain = 1
+alter vddg dc = $vsup_s
 op
-let qfg_gap_p_mv = 1000*(v(xg.xota.qp) - v(xg.xota.x))
-let qfg_gap_n_mv = 1000*(v(xg.xota.qn) - v(xg.xota.y))
-echo "qfg_gap_p_mv = $&qfg_gap_p_mv"
-echo "qfg_gap_n_mv = $&qfg_gap_n_mv"
-let gerr = abs(qfg_gap_p_mv - $tp) + abs(qfg_gap_n_mv - $tn)
+let gap_cm_mv = 1000*((v(gop) + v(gon))/2 - v(vcmf))
+let gap_q_mv = 1000*(v(xg.xota.qp) - v(xg.xota.href))
+echo "gap_out_cm_mv = $&gap_cm_mv"
 set gap_ok = 0
-if gerr < 1
-  set gap_ok = 1
+if abs(gap_cm_mv) < 20
+  if abs(gap_q_mv) < 1
+    set gap_ok = 1
+  end
 end
-echo "qfg_gap_err_mv = $&gerr"
 ac dec 20 1k 1g
 let tg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
 let tgdb = db(tg)
@@ -105,7 +164,7 @@ if $gap_ok > 0
   echo "ugf_gap_mhz = $&ugf_gap_mhz"
   echo "beta_gap = $&beta_gap"
 else
-  echo "gap fixture: QFG charge not held, operating point failed"
+  echo "gap fixture: operating point failed"
 end
 .endc
 .end

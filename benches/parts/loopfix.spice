@@ -1,10 +1,9 @@
 *----------------------------------------------------------------------
 * loopfix.spice  Clocked stage and opened-loop fixtures for AC
 *----------------------------------------------------------------------
-* Shared by the loop, cmloop, noise and ota_ac decks. The clocked stage
-* (Xs) gives the QFG charge; fixtures Xh (hold phase) and Xp (sampling
-* phase) carry the injections. Both hold the stage's own network cell;
-* the gap fixture is in gapfix.spice, for the loop deck alone.
+* Used by the noise deck. The clocked stage (Xs) gives the QFG charge;
+* fixtures Xh (hold phase) and Xp (sampling phase) carry the injections.
+* Both hold the stage's own network cell.
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -72,7 +71,8 @@ VSC    sci   sco   dc 0 ac 1
 * vcm that the reset left (a common-mode path here would admit a dead
 * state); in the sampling phase the resets hold them. Common mode held as
 * the SC CMFB holds it; QFG gates held at the charge the clocked stage
-* reached
+* reached, and their sampled copies h with them, as each ph1 leaves them
+* (free, the picoamp followers on h find no operating point at slow)
 EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
 EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
 LDHP   dhp   hsp   1e12
@@ -87,10 +87,14 @@ EQHP   qhp   0     vol='v(xh.xota.x) + v(dqp)'
 EQHN   qhn   0     vol='v(xh.xota.y) + v(dqn)'
 LQHP   qhp   xh.xota.qp 1e12
 LQHN   qhn   xh.xota.qn 1e12
+LHHP   qhp   xh.xota.hp 1e12
+LHHN   qhn   xh.xota.hn 1e12
 EQSP   qsp   0     vol='v(xp.xota.x) + v(dqp)'
 EQSN   qsn   0     vol='v(xp.xota.y) + v(dqn)'
 LQSP   qsp   xp.xota.qp 1e12
 LQSN   qsn   xp.xota.qn 1e12
+LHSP   qsp   xp.xota.hp 1e12
+LHSN   qsn   xp.xota.hn 1e12
 .nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
 .nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
 .nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3
