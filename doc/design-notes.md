@@ -389,3 +389,19 @@ at vdd 0.41 pA into the island at fast, an NMOS with its gate at vss 0.24 pA out
 +0.4 mV at fast by estimate. The model's reported igd, igs, igcs and igcd of an on device add up
 to twice the terminal current, so the probes read the balance device (off, source and drain
 tied) and leave the switches to a 0 V probe test.
+
+## 37. Crossings (recorded, `make crossings`, commit 6b20d4a)
+
+Each block's shortest bench ran once at five conditions outside the three corners, on the stage
+of commit 6b20d4a (extracted core of that time, before the layout's pair separation, the
+CMFB's ph1 reset, the followers' wake-up current and the input resize): ss at -20 C; ff at
+85 C and 1.08 V; ss at 85 C and 1.32 V; ss with bcs passives; ff with wcs passives.
+- `main`: gain 1.9871 to 1.9908, met at all five; qfg_main far outside 2 mV at all five (the
+  restoring followers had not woken by the read, which the wake-up current of note 35 addresses).
+- `ota_ac`: 63.6 to 66.2 dB, met at all five.
+- `cmloop`: 56.1, 57.0 and 54.3 deg at ff 1.08 V, ff wcs and ss cold; missed at ss with bcs
+  passives (44.3 deg) and at ss, 85 C, 1.32 V (48.5 deg); the limit is 50 deg.
+- `selftest`: every verdict right at all five (pass, fail, verdict and rerun rows met).
+- `startup`: no value at any of the five (the bench still read the thin-oxide sink then; mended
+  since).
+Not rerun on the final circuit; the two cmloop misses and the QFG row stay on the pending list.
