@@ -405,3 +405,15 @@ CMFB's ph1 reset, the followers' wake-up current and the input resize): ss at -2
 - `startup`: no value at any of the five (the bench still read the thin-oxide sink then; mended
   since).
 Not rerun on the final circuit; the two cmloop misses and the QFG row stay on the pending list.
+
+## 38. QFG distance on the drawn core (rows qfg_main, steady_*_qfg, steady_*_cm, qfg_por_timing_*)
+
+With the drawn core in the stage, the islands q + h take 30 to 100 aC a period more than on the
+schematic: `main` reads -36.4 / -46.0 / +38.5 mV at tt / slow / fast (schematic -0.52 / 1.34 /
+0.92), `steady_alt` -42.3 / -46.6 / -43.8 mV, and the common mode follows (10.9 / 12.7 / 8.7 mV
+in `steady_alt`, against 5), because the common-mode sinks make up for the QFG sinks' current
+off its fixed point. The gain rows hold (1.987 to 1.995) and settling at slow is 0.25 mV. The
+cause is not traced yet. The drawn switches on the islands have larger drain and source areas
+than the schematic's computed ones (the 0.15 um devices' dogbone contacts), which changes
+their junction leakage, and the leakage-balance NMOS was set on the schematic. Runs:
+`signoff sim signoff/jamsa.toml BENCH --corner C`, extracted core, commit before the final CI run.
