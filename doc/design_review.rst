@@ -5,8 +5,9 @@ The plan was reviewed twice before and during the first circuits, by reading and
 calculation. Each reading worked concrete cases through the plan (headroom, range, stability
 and start-up at the worst corner, with real loads; the sequencer's steps; run times) and kept
 only the faults it could show with a failing case. The tables below hold the result. Where a
-case is closed, the last column names the bench or make target that shows it; the figures and
-runs are in the project's review table (docs, section "Review table").
+case is closed, the last column names the bench or make target that shows it. The first two
+rounds' figures and runs are in the project's review table (doc/review.md); the third and fourth
+rounds carry theirs in the table itself.
 
 1. First review
 ---------------
@@ -122,3 +123,131 @@ corner where that could show it.
      - Open. The drift itself exceeds the bound today at typical and fast (0.8 and 7.4 mV
        per period in ``main``), so the QFG gates are not settled by the transients.
      - ``qfg-drift`` (not built)
+
+
+3. Third and fourth review
+--------------------------
+
+The third reading held the first cut against the plan, ran it longer than its benches and found
+five faults (D1 to D5); the fourth read the plan's second revision and found five more (E1 to
+E5). Both are closed or open as the table below says. Every figure names its run: ``signoff sim
+signoff/jamsa.toml BENCH --corner C`` on commit d9bcc95 of this revision, with the drawn and
+extracted OTA core unless marked schematic; the last column gives the state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 24 14
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by, figure
+     - State
+   * - D1
+     - Full-scale inputs of alternating sign walk the QFG charge 0.66 mV a period at tt and
+       7.4 mV at fast; no fixed point exists and the stage latches at vss.
+     - serious
+     - thick-oxide sinks; q sampled onto h in ph1, h held at href by a picoamp follower whose
+       conductance a bias current sets; preset switches to href; Ca from q to vss
+     - ``steady_alt``, ``steady_one``: gain 1.987 to 1.995 at every corner; projected distance
+       -0.51 / 1.49 / 0.81 mV on the schematic, -42.3 / -46.6 / -43.8 mV extracted
+     - open on the drawn core (pending)
+   * - D2
+     - The CMFB drives a third of the sink, one way, and runs out of range as the QFG current
+       rises.
+     - serious
+     - integrating common-mode amplifier driving sinks of half the output branch
+     - ``steady_kick``: common mode after both outputs at vss, -1.9 / -2.4 / -2.3 mV schematic,
+       10.3 / 11.8 / 8.1 mV extracted (limit 10)
+     - open on the drawn core at tt and slow (pending)
+   * - D3
+     - The auto-zero leaves a dead state with both outputs at vss that only ``por`` clears.
+     - serious
+     - ph1 resets the summing nodes and clamps the outputs to vcm; no auto-zero
+     - ``steady_kick``: gain 1.992 / 1.992 / 1.991 three periods after the kick
+     - closed
+   * - D4
+     - The noise estimate counted the sampled charge three times; counted once it is 278 uV
+       at tt, over the limit.
+     - serious
+     - the island charge measured once at the ph1e opening; ph1 reset; input pair 5u/0.5u
+     - ``noise`` at 85 C: 202.1 / 196.0 / 207.2 uVrms schematic, 205.2 at fast extracted;
+       Cin + Cp 129 to 135 fF, n 1.5 to 2.0
+     - open at tt and fast by 2 to 7 uV (pending, four attempts)
+   * - D5
+     - The DC gain row read 10 Hz, on the QFG corner's slope (55.5 dB at 1 Hz at tt).
+     - serious
+     - a0 read at 1 mHz with the QFG gates held; output devices lengthened
+     - ``ota_ac``: a0 61.98 / 62.76 / 61.31 dB schematic; core alone extracted 64.24 / 68.06 /
+       62.28 dB (``signoff/ota.toml``)
+     - closed
+   * - E1
+     - A proportional CMFB leaves the sink's current change over its gm, 28 mV hot.
+     - serious
+     - integrating amplifier ahead of the sinks; sense capacitors reset in every ph1
+     - ``steady_alt`` common mode -1.9 to -2.4 mV schematic; 8.7 to 12.7 mV extracted
+     - open on the drawn core (pending)
+   * - E2
+     - The QFG rules were set at 85 C only, and no bench resolved them cold.
+     - serious
+     - restoring conductance from a bias current (1.1 to 2.9 nS, time constant 250 to 750 us);
+       net charge integrated from device currents in every transient bench
+     - projected distance printed by ``main``, ``settle``, ``steady_*``; ``qfg-drift`` built,
+       two tt points recorded (G 1.85 nS against gm 1.84 nS)
+     - open: the drift map not run (pending)
+   * - E3
+     - The noise budget was typical and too kind to the OTA.
+     - serious
+     - budget at fast, Cin + Cp at most 0.15 pF, n at most 2.2
+     - ``noise`` prints n and Cin + Cp: met; the total is not (D4)
+     - open (D4)
+   * - E4
+     - One-sign steps rectify after the reset; an expansive element latches the stage.
+     - serious
+     - bounded element (follower's tail current), a fixed point for each pattern
+     - ``steady_one`` as ``steady_alt`` (D1)
+     - open on the drawn core (pending)
+   * - E5
+     - In ph1 the OTA runs open loop; its load nodes sit at the gain times its offset, and the
+       self-test output moves.
+     - serious
+     - load-node short in ph1, output clamps 0.60 kOhm at slow; the comparator samples a
+       settled output
+     - ``selftest``: verdicts right at every corner and at the five crossings; flips 0.21 to
+       0.67 mV from the thresholds
+     - closed; ``selftest-mc`` built, not run
+
+4. Later findings
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Shown by, figure, state
+   * - F1
+     - Differential wires side by side in the drawn core put 70.7 fF between x and y; settling
+       at slow read 1.07 mV on the extracted core.
+     - serious
+     - channels and spines ordered p side, shared, n side; wider pitches
+     - ``settle`` at slow, extracted: 0.25 mV; closed
+   * - F2
+     - The loop in the non-overlap gap keeps little margin once Cin is small.
+     - moderate
+     - none yet; the gap lasts 30 ns and no row covers it
+     - ``loop``: 11.0 / 22.9 / 9.1 deg at tt / slow / fast; open (pending)
+   * - F3
+     - The islands of the drawn core take 30 to 100 aC a period more than the schematic's.
+     - serious
+     - not traced yet (design notes, QFG distance on the drawn core)
+     - ``main``: -36.4 / -46.0 / +38.5 mV; open (pending)
+   * - F4
+     - At two crossings the CM loop margin falls under 50 deg.
+     - moderate
+     - not mended; the run predates the last CMFB change
+     - ``make crossings``: 44.3 deg (ss, bcs passives), 48.5 deg (ss, 85 C, 1.32 V); open

@@ -21,12 +21,15 @@ the sign-off run `signoff run signoff/jamsa.toml` repeats them at every corner.
 | R9 anti-series pseudo-resistor | drift per period printed by every transient; `qfg-drift` | main: 818 / 1.2 / 7386 uV per period (bound 100) | main, tt slow fast | open: drift above the bound at tt and fast; `qfg-drift` not built |
 | R10 QFG held in AC | `ota_ac`, `loop`, `cmloop`, `noise` print held and transient values | held equals transient at every corner, e.g. -500.78 / -291.07 / -699.46 mV (p side) in `loop` | ota_ac, loop, cmloop, noise, tt slow fast | closed for holding; the transient values are not settled (S3) |
 | S1 QFG latched before the bias is ready | `startup`, row qfg_ramp | bias at 95 % after 0.73 / 1.46 / 0.54 us, preset released at 2.96 us; QFG charge after the 10 ns and 10 us ramps differs by 0.0002 / 0.0004 / 0.203 mV | startup, tt slow fast | closed |
-| S2 `por` falling while the OTA slews | `porsweep`, row qfg_por_timing | QFG charge spread over five por times 0.002 / 0.047 / 0.027 mV | porsweep, tt slow fast | closed |
+| S2 `por` falling while the OTA slews | `porsweep` (since split into `porsweep_a` and `porsweep_b`, rows qfg_por_timing_a and qfg_por_timing_b) | QFG charge spread over five por times 0.002 / 0.047 / 0.027 mV | porsweep, tt slow fast | closed |
 | S3 drift bound accepts unsettled QFG nodes | `qfg-drift`, zero-drift start | none | none | open, not built |
 
 ## 2. Open
 
-The following stay open and are on the pending list.
+The figures above are of the first cut (commit 614821f). The second revision's state, with its
+own figures and runs, is in the design review (third and fourth rounds, later findings). Of the
+points below, written against the first cut, the make targets now exist (`qfg-drift`,
+`selftest-mc`, `crossings`); the first two have not been run.
 
 - R2 and R9 are shown only in part: the make targets `selftest-mc` (self-test with comparator
   mismatch samples) and `qfg-drift` (200 alternating full-scale periods at slow and fast) are not
