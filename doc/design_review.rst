@@ -130,9 +130,11 @@ corner where that could show it.
 
 The third reading held the first cut against the plan, ran it longer than its benches and found
 five faults (D1 to D5); the fourth read the plan's second revision and found five more (E1 to
-E5). Both are closed or open as the table below says. Every figure names its run: ``signoff sim
-signoff/jamsa.toml BENCH --corner C`` on commit d9bcc95 of this revision, with the drawn and
-extracted OTA core unless marked schematic; the last column gives the state.
+E5). Both are closed or open as the table below says. Figures marked extracted come from
+``signoff sim signoff/jamsa.toml BENCH --corner C`` on commit d9bcc95, with the drawn and
+extracted OTA core and the other blocks schematic; figures marked schematic come from the same
+command with ``--schematic`` on the circuits merged into that commit, just before their merge.
+The last column gives the state.
 
 .. list-table::
    :header-rows: 1
