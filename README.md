@@ -5,13 +5,15 @@ SAR converter of a wearable ECG and bioimpedance front end: 1.2 V (1.08 to 1.32 
 500 kS/s with a 2 us period, phases from outside. Its main figure is settling to 0.1 % (0.8 mV)
 800 ns into the hold phase beside a 10 mV, 1.1 MHz supply ripple. Inside: a super class-AB OTA
 with flipped-voltage-follower adaptive biasing, local common-mode feedback resistors and
-quasi-floating-gate (QFG) output devices; a switched-capacitor common-mode feedback; a
-constant-gm bias with a start-up that turns itself off; transmission-gate switches; a StrongARM
-comparator and a self-test sequencer in SystemVerilog. The OTA follows *Low-voltage low-power
-amplifier techniques*, sections 2.1.2, 2.2.2, 2.2.3, 5.1 and 5.3.
+quasi-floating-gate (QFG) output devices; a switched-capacitor common-mode feedback driving an
+integrating common-mode amplifier; a constant-gm bias with a start-up that turns itself off;
+transmission-gate switches; a StrongARM comparator and a self-test sequencer in SystemVerilog.
+The OTA follows *Low-voltage low-power amplifier techniques*, sections 2.1.2, 2.2.2, 2.2.3, 5.1
+and 5.3.
 
-Everything here is at transistor level on the kit's sg13_lv devices, cap_cmim and rppd, with
-estimated wire loads; nothing is drawn yet.
+Every block is at transistor level on the kit's sg13_lv and sg13_hv devices, cap_cmim, rppd and
+rhigh. The OTA core is drawn (`layout/ota.tcl`, below), and the stage is simulated with its
+extracted netlist; the other blocks are schematics with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -21,12 +23,13 @@ The signal path of one side is shown below; the n side mirrors it.
              ph1            Cs 1 pF                      super class-AB QFG OTA
  vinp --[TG]--+--||---------+--------------- in- +------------------+ outp -+-- voutp --[SAR 2 pF]
  vcm  --[TG]--+ ph2         |                    |  FVF input pair  |       |
-                            +--||  Cf 0.5 pF ||--+  LCMFB load      |  [TG ph1]--|| Cz 2 pF ||-- vcm in ph2
+                            +--||  Cf 0.5 pF ||--+  LCMFB load      |   [TG ph1] -- vcm (clamp)
  tstp/tstn -[TG]-|| Ct 0.25 pF ||--+             |  QFG outputs     |
-                            +--[TG ph1e: reset, unity gain]---------+
+ vcm --[TG ph1e: summing-node reset]-+           +------------------+
 
- SC CMFB (sense Cc, refresh Cr) --> OTA cmfb        bias: constant-gm + start-up --> OTA, CMFB
- por --> preset flip-flop (released at the ph1e fall) --> QFG gates, CMFB capacitors, outputs at vcm
+ SC CMFB (sense Cc, refresh Cr, reset in ph1) --> cmfb --> integrating CM amplifier --> CM sinks
+ QFG gates: Cq from the load node, sampled in ph1 onto h, held at href by a picoamp follower
+ por --> preset flip-flop (released at the ph1e fall) --> QFG gates and h at href, CMFB, outputs
  self-test: Ct, threshold capacitors, StrongARM + SR latch <--> bist_seq (SystemVerilog)
 ```
 
@@ -34,7 +37,8 @@ The blocks are kept one to a file.
 
 | file | block |
 |---|---|
-| `cells/ota.spice` | super class-AB QFG OTA |
+| `cells/ota.spice` | super class-AB QFG OTA (drawn) |
+| `cells/scnet.spice` | switched-capacitor network: Cs, Cf, Ct and their switches |
 | `cells/cmfb.spice` | switched-capacitor common-mode feedback |
 | `cells/bias.spice` | constant-gm bias with start-up |
 | `cells/tgate.spice` | transmission gate |
@@ -42,56 +46,69 @@ The blocks are kept one to a file.
 | `cells/comparator.spice` | threshold capacitors, one-pair StrongARM, SR latch |
 | `cells/jamsa.spice` | the stage |
 | `rtl/bist_seq.sv` | self-test sequencer |
+| `layout/ota.tcl` | the OTA core's layout, a Magic script on the kit's device generators |
+| `layout/rules/` | the project's own LU.b and wide-metal space measures |
 | `benches/*.sp`, `benches/parts/` | plain ngspice decks, one for each bench, and their parts |
 | `scripts/` | the project's own measurement code (Tcl), tested under `tests/` |
 
 ## 2. Results
 
-All figures below are from the schematic (transistors with estimated wire loads), made by
-`signoff sim signoff/jamsa.toml BENCH --corner C` on the circuits of commit 614821f. The
-corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistor and capacitor wcs) and fast (ff,
-1.32 V, 85 C, bcs). The noise row is read at 85 C at every corner, and psr is the worst of ten
-fixed-seed mismatch samples at tt. The last two rows are the project's own. "open" marks a row on
-the pending list (`signoff/pending`); the settling and supply-rejection rows ask for the
-extracted OTA core, which is not drawn yet.
+The rows of the specification and the project's own rows are listed below, at tt (1.2 V,
+27 C), slow (ss, 1.08 V, -20 C, resistor and capacitor wcs) and fast (ff, 1.32 V, 85 C, bcs).
+The "extracted" columns are from `signoff sim signoff/jamsa.toml BENCH --corner C` on commit
+d9bcc95: the drawn and extracted OTA core in the stage, the other blocks schematic. The
+"schematic" column is the same bench with `--schematic`, on the circuits merged into that
+commit, just before their merge. Noise is read at 85 C at every corner; psr is the worst of ten
+fixed-seed mismatch samples at tt. "open" marks a row on the pending list (`signoff/pending`).
+The whole sign-off run of that commit (`make test`) was the last check of this revision.
 
-| row | figure | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|---|
-| main_tt, main | main.gain | 1.98 to 2.02 | 1.9919 | 1.9930 | 1.9843 | met |
-| settling | settle.err_mv | at most 0.8 mV | 0.050 | 0.317 | 0.622 | met, schematic |
-| ota_gain | ota_ac.a0_db | at least 60 dB | 60.41 | 62.91 | 55.35 | open at fast |
-| hold_pm | loop.pm_deg | at least 55 deg | 87.2 | 123.3 | 85.0 | met |
-| cmfb_pm | cmloop.pm_deg | at least 50 deg | 102.8 | 100.7 | 102.6 | met |
-| startup_10ns | startup.iref_ratio_10ns | 0.95 to 1.05 | 0.9999 | 0.9999 | 0.9999 | met |
-| startup_10us | startup.iref_ratio_10us | 0.95 to 1.05 | 1.0000 | 1.0000 | 0.9999 | met |
-| psr | psr.psr_db | at least 40 dB | 46.9 (worst of 10; 46.9 to 68.1) | | | met, schematic |
-| psr_stretch | psr.psr_db | at least 50 dB (stretch) | 46.9 (2 of 10 under 50) | | | stretch, not met |
-| noise | noise.vin_uvrms | at most 200 uVrms | 372.9 | 369.3 | 410.5 | open |
-| power | power.pq_uw | at most 150 uW | 83.4 | | | met |
-| selftest_pass | selftest.healthy_pass | 1 | 1 | 1 | 1 | met |
-| selftest_fail | selftest.outside_fail | 1 | 1 | 1 | 1 | met |
-| model, sfdr_stretch | model.err_mv, model.sfdr_db | 2 mV, 70 dB | | | | open, not built |
-| logic_bench, logic_reset | logic.failures, reset.unknowns | 0 | | | | open, not built |
-| flow_route, flow_setup/hold | flow.* | 0 | | | | open, not built |
-| qfg_ramp | startup.qfg_ramp_diff_mv | at most 5 mV | 0.0002 | 0.0004 | 0.203 | met |
-| qfg_por_timing | porsweep.qfg_spread_mv | at most 5 mV | 0.002 | 0.047 | 0.027 | met |
+| row | figure | limit | extracted tt | extracted slow | extracted fast | schematic tt / slow / fast | state |
+|---|---|---|---|---|---|---|---|
+| main_tt, main | main.gain | 1.98 to 2.02 | 1.9919 | 1.9924 | 1.9907 | 1.9946 / 1.9947 / 1.9944 | met |
+| settling | settle.err_mv | at most 0.8 mV | | 0.253 | | 0.091 (slow) | met at slow |
+| ota_gain | ota_ac.a0_db | at least 60 dB | | | | 61.98 / 62.76 / 61.31 | met on the schematic |
+| ota_core_gain (core alone, `signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | | | | | met (sign-off run) |
+| hold_pm | loop.pm_deg | at least 55 deg | 60.9 | 75.3 | 60.1 | | met |
+| cmfb_pm | cmloop.pm_deg | at least 50 deg | | | 51.8 | 63.4 / 71.4 / 56.8 | met |
+| startup_10ns, startup_10us | startup.iref_ratio_* | 0.95 to 1.05 | 0.9997 | | 0.9998 | | met |
+| psr | psr.psr_db | at least 40 dB | 47.97 (worst of 10, before the last QFG change) | | | | met |
+| noise | noise.vin_uvrms | at most 200 uVrms | 201.7 | | 205.2 | 202.1 / 196.0 / 207.2 | open |
+| power | power.pq_uw | at most 150 uW | 63.7 | | | 83.1 | met |
+| selftest_pass, selftest_fail | selftest.* | 1 | 1 | 1 | 1 | | met (before the last QFG change) |
+| model, logic, flow rows | | | | | | | open, not built |
+| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -36.4 | -46.0 | +38.5 | -0.52 / 1.34 / 0.92 | open |
+| steady_alt_gain, steady_one_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9898 | 1.9922 | 1.9875 | 1.993 to 1.994 | met |
+| steady_alt_cm (own) | steady_alt.cm_err_mv | -5 to 5 mV | 10.9 | 12.7 | 8.7 | -1.9 to -2.4 | open |
+| steady_alt_qfg (own) | steady_alt.qfg_dist_mv | -2 to 2 mV | -42.3 | -46.6 | -43.8 | -0.51 / 1.49 / 0.81 | open |
+| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | 10.3 | 11.8 | 8.1 | -1.9 / -2.4 / -2.3 | open |
+| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 3.20 | | 0.24 | | met |
+| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 1.62 | 3.38 | 0.05 | | open at slow |
 
-The benches print more than their row. The figures a design review looks for are these.
+The drawn core's own sign-off (`signoff run signoff/ota.toml`) passes: zero DRC errors in the
+kit's deck, an LVS match, the core-alone gain above, and the planted layout fault caught.
+
+Beyond its row, a design review looks for these figures.
 
 | bench | printed figure | tt | slow | fast |
 |---|---|---|---|---|
-| main | output common mode less vcm, mV | -0.4 | -2.0 | -104.3 |
-| main | QFG drift, uV per period | 818 | 1.2 | 7386 |
-| settle | least Vds - Vdsat of the output devices, mV | 29.2 | 8.8 | 15.8 |
-| ota_ac | least FVF saturation margin, mV | 207.6 | 134.1 | 199.4 |
-| loop | ph1 unity-gain loop phase margin, deg | 46.2 | 78.9 | 40.7 |
-| noise | auto-zero OTA term, uV | 325.2 | 326.7 | 357.5 |
-| noise | hold-phase OTA term, uV | 139.8 | 131.1 | 159.6 |
-| startup | bias at 95 % after the 10 ns ramp, us | 0.73 | 1.46 | 0.54 |
-| startup | preset release after the 10 ns ramp, us | 2.96 | 2.96 | 2.96 |
-| selftest | test output for 0.50 V, mV | 499.3 | 499.4 | 498.6 |
+| noise | Cin + Cp, fF (limit 150, schematic) | 129.3 | 123.6 | 135.3 |
+| noise | OTA excess factor n (target 2.2, schematic) | 1.80 | 1.54 | 1.98 |
+| loop | margin of the loop in the non-overlap gap, deg (extracted) | 11.0 | 22.9 | 9.1 |
+| steady_alt | restoring conductance, nS (schematic) | 1.84 | 1.14 | 2.87 |
+| selftest_flip | flip distance from 0.45 / 0.55 V, mV (extracted, before the last OTA change) | 0.41 / 0.67 | 0.21 / 0.36 | 0.21 / 0.22 |
 
-## 3. Signals
+## 3. Layout
+
+The OTA core is drawn by `layout/ota.tcl` from the kit's Magic device generators: the input
+pair and the FVF followers in one common-centroid row with dummies at both ends, the LCMFB
+resistors interdigitated segment by segment, the QFG capacitors side by side, every NMOS row in
+a ring of substrate ties and every PMOS row in its own N-well with a ring of well ties, and every
+port labelled on Metal4. Tracks run in Metal3 channels between the rows, p side, shared nets
+and n side apart; Metal4 spines join them; the capacitors join the spines in Metal5. The core
+is 300 um by 160 um. `layout/rules/measure.py` measures LU.b and the wide-metal space rules on it
+(clean); `tests/rules.test` checks both on clean and violating cases drawn by script.
+
+## 4. Signals
 
 The stage's ports are listed below.
 
@@ -107,23 +124,43 @@ The stage's ports are listed below.
 | tstp, tstn, thlp, thln, thhp, thhn | in | self-test levels and the two thresholds |
 | vdd, vss | supply | 1.2 V |
 
-## 4. Use
+## 5. Views
 
-Two commands serve.
+The state of each view is given below.
 
-    make sim     # the stage at typical: its gain and settling error
-    make test    # what CI runs: measurement-code tests, the sequencer build, signoff run
+| view | state |
+|---|---|
+| schematics, every block | done |
+| OTA core layout (`make layout`) | done: kit DRC clean, LVS match, own LU.b and wide-metal measures clean |
+| OTA core extracted, in the stage | done: every bench of `signoff/jamsa.toml` simulates it |
+| other blocks' layout | not drawn |
+| real-number model, logic bench, reset test, flow | not built |
 
-`make test` needs ngspice 45, Icarus Verilog, tclsh with tcltest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the machine's sign-off command, which this project needs and does not
-contain. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything failing is on the pending list, which `make test` prints after the verdict.
-A whole run takes about 40 minutes on 8 cores.
+![OTA core](doc/ota_layout.png)
 
-## 5. Documents
+## 6. Use
+
+The make targets are these.
+
+    make sim           # the stage at typical: its gain and settling error
+    make layout        # the OTA core's GDS from layout/ota.tcl (build/layout/ota.gds)
+    make extract       # its extraction with the schematic's transistor names
+    make layout-rules  # the own LU.b and wide-metal space measures on the drawn core
+    make layout-plot   # doc/ota_layout.png
+    make test          # what CI runs: tests, sequencer build, layout, both sign-off runs
+    make qfg-drift     # recorded: the QFG drift map (about 45 minutes on two cores)
+    make selftest-mc   # recorded: 30 mismatch seeds of the stage in self-test
+    make crossings     # recorded: each block's shortest bench at five crossing conditions
+
+`make test` needs ngspice 45, Magic, Icarus Verilog, tclsh with tcltest, Python with KLayout's
+module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the machine's
+sign-off command, which this project needs and does not contain. signoff's last line is its
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on
+the pending list (`signoff/pending`), which `make test` prints after the verdict.
+
+## 7. Documents
 
 - `doc/design-notes.md` holds each design failure met, with its cause and fix, and the attempts
   on each row still missed.
-- `doc/review.md` is the review table: each finding with the bench that shows it, its figure
-  and run.
-- `doc/design_review.rst` holds the review's findings and the second review's cases.
+- `doc/design_review.rst` holds the review's findings, each with the bench that shows it, its
+  figure and its run; `doc/review.md` holds the first two rounds' figures.
