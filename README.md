@@ -60,7 +60,13 @@ d9bcc95: the drawn and extracted OTA core in the stage, the other blocks schemat
 "schematic" column is the same bench with `--schematic`, on the circuits merged into that
 commit, just before their merge. Noise is read at 85 C at every corner; psr is the worst of ten
 fixed-seed mismatch samples at tt. "open" marks a row on the pending list (`signoff/pending`).
-The whole sign-off run of that commit (`make test`) was the last check of this revision.
+The whole sign-off run of that commit (`make test`, 51.9 minutes on 8 cores) passed the drawn
+core's configuration and failed the stage's on two items outside the pending list: the
+reversed-CMFB fault's patch no longer applied to the rebuilt OTA, and the self-test mismatch row
+judged the outside levels pass in 2 of 5 samples. The fault was mended (it now swaps the
+common-mode amplifier's inputs in the schematic and the drawing alike, and fails main_tt at
+1.119 on one run at tt) and the mismatch row was listed as pending, after that run; the whole
+run was not repeated.
 
 | row | figure | limit | extracted tt | extracted slow | extracted fast | schematic tt / slow / fast | state |
 |---|---|---|---|---|---|---|---|
