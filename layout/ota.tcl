@@ -60,11 +60,13 @@ proc bbox {inst} {
 #==============================================================================
 # Rows
 #==============================================================================
-# A device line: instance type w l nf drain gate source [gate side]. w is per
+# A device line: instance type w l nf drain gate source [side]: the gate
+# contacted on top (default) or at the bottom (bot), or every pin brought
+# down (down, gate contacted at the bottom). w is per
 # finger; strips alternate drain (even) and source (odd). Resistors: instance
 # type w l top bottom. Every pin is recorded as {net x y up|down}.
 set pins {}
-set rhigh_boxes {}
+set rhigh_insts {}
 
 proc add_pin {net x y dir kind} {
     global pins
@@ -89,7 +91,7 @@ proc place_mos {inst type w l nf drain gate source x y {side top}} {
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {[lindex $first 0] + $k * $step}]
         set sy [lindex $first 1]
-        add_pin [expr {$k % 2 ? $source : $drain}] $sx $sy up strip
+        add_pin [expr {$k % 2 ? $source : $drain}] $sx $sy [expr {$side eq "down" ? "down" : "up"}] strip
         if {$w < 0.6} {
             # a narrow strip is under Metal1's least area: lengthen it away from the gate
             set ext [expr {$topc ? -0.45 : 0.45}]
@@ -123,8 +125,8 @@ proc place_res {inst type w l top bottom x y} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$type $inst w $w l $l bar 0 guard 0 vias 0
     if {$type eq "rhigh"} {
-        global rhigh_boxes
-        lappend rhigh_boxes [bbox $inst]
+        global rhigh_insts
+        lappend rhigh_insts $inst
     }
     set t [terminal $inst R1]
     set b [terminal $inst R2]
@@ -137,28 +139,94 @@ proc place_res {inst type w l top bottom x y} {
 # Channel bookkeeping
 #==============================================================================
 # Tracks and spines run p side first, shared nets next, n side last, so the
-# two halves of a differential pair never lie side by side.
-set p_side {x outp inp da ga sa qp hp lap tp}
-set n_side {y outn inn db gb sb qn hn lan tn}
+# two halves of a differential pair never lie side by side. The QFG islands
+# (q, h) and their restoring transconductors' nodes (la, t) carry picoamps
+# over microseconds: a swinging neighbour moves their charge every period.
+# They run in a middle block between quiet nets (supplies, href, biases,
+# the power-on reset), and where no quiet net is at hand a Metal3 shield
+# at vss (a track named shield*) or a Metal4 shield spine (sspine*) lies
+# between them and anything else.
+set p_side {x outp inp da ga sa}
+set n_side {sb gb db inn outn y}
+set island {qp hp lap tp tn lan hn qn}
+set quiet  {href vbp ib t1 t2 wk por porb vdd vss}
 
 proc net_order {nets} {
-    global p_side n_side
+    global p_side n_side island quiet
     set keyed {}
     foreach net $nets {
-        if {$net in $p_side || [string match r1_* $net] || [string match rla_* $net]} {
+        if {[set k [lsearch $p_side $net]] >= 0 || [string match r1_* $net] || [string match rla_* $net]} {
             set side 0
-        } elseif {$net in $n_side || [string match r2_* $net] || [string match rlb_* $net]} {
+        } elseif {[set k [lsearch $n_side $net]] >= 0 || [string match r2_* $net] || [string match rlb_* $net]} {
+            set side 4
+        } elseif {[set k [lsearch $island $net]] >= 0} {
             set side 2
+        } elseif {[set k [lsearch $quiet $net]] >= 0} {
+            set side 3
         } else {
+            set k 0
             set side 1
         }
-        lappend keyed [list $side $net]
+        lappend keyed [list $side $k $net]
     }
-    # lsort is stable: by name, then by side
     set sorted {}
-    foreach item [lsort -integer -index 0 [lsort -index 1 $keyed]] { lappend sorted [lindex $item 1] }
-    return $sorted
+    foreach item [lsort -integer -index 0 [lsort -integer -index 1 [lsort -index 2 $keyed]]] {
+        lappend sorted [lindex $item 2]
+    }
+    # interleave the quiet nets with the island's nets, then shield the rest
+    set isl {}
+    set qui {}
+    set before {}
+    set after {}
+    foreach net $sorted {
+        if {$net in $island} {
+            lappend isl $net
+        } elseif {$net in $quiet} {
+            lappend qui $net
+        } elseif {[llength $isl] == 0 && [llength $qui] == 0} {
+            lappend before $net
+        } else {
+            lappend after $net
+        }
+    }
+    set mid {}
+    foreach net $isl {
+        if {[llength $qui]} {
+            lappend mid [lindex $qui 0]
+            set qui [lrange $qui 1 end]
+        }
+        lappend mid $net
+    }
+    if {[llength $qui]} {
+        lappend mid [lindex $qui 0]
+        set qui [lrange $qui 1 end]
+    }
+    concat $before $mid $qui $after
 }
+
+# a shield between an island net and any neighbour but a quiet net or a shield
+proc needs_shield {a b} {
+    global island quiet
+    if {$a eq "" || $b eq ""} { return 0 }
+    if {!($a in $island || $b in $island)} { return 0 }
+    foreach n [list $a $b] {
+        if {$n in $quiet || [string match shield* $n] || [string match sspine* $n]} { return 0 }
+    }
+    return 1
+}
+
+proc shielded {nets prefix} {
+    set out {}
+    set prev ""
+    set k 0
+    foreach net $nets {
+        if {[needs_shield $prev $net]} { lappend out $prefix[incr k] }
+        lappend out $net
+        set prev $net
+    }
+    return $out
+}
+
 # Channel k lies below row k; a pin going up from row k lands in channel k+1.
 proc row_nets {lines} {
     set up {}
@@ -169,7 +237,7 @@ proc row_nets {lines} {
             mos {
                 lassign $line - inst type w l nf drain gate source side
                 if {$side eq ""} { set side top }
-                lappend up $drain $source
+                lappend [expr {$side eq "down" ? "down" : "up"}] $drain $source
                 lappend [expr {$side eq "top" ? "up" : "down"}] $gate
             }
             res {
@@ -192,8 +260,10 @@ proc tie_net {kind} {
 }
 
 proc draw_rows {rows} {
-    global pins pitch dev_gap hv_gap ring_w ring_gap chan_gap track chan_y row_of
+    global pins pitch dev_gap hv_gap ring_w ring_gap chan_gap track chan_y row_of shields
     set count [llength $rows]
+    set shields {}
+    set nshield 0
 
     # nets of every channel: the lower tracks take the row below, the upper
     # tracks the row above, so no two stubs overlap in a channel
@@ -218,12 +288,25 @@ proc draw_rows {rows} {
         # channel c
         set base [expr {$y + $chan_gap}]
         set i 0
+        set prev ""
         foreach side {lo hi} {
             foreach net [set ${side}($c)] {
+                if {[needs_shield $prev $net]} {
+                    set sname shield[incr nshield]
+                    set track($c,$sname,sh) [expr {$base + $i * $pitch}]
+                    lappend shields [list $c $sname]
+                    incr i
+                }
                 set track($c,$net,$side) [expr {$base + $i * $pitch}]
+                set prev $net
                 incr i
             }
         }
+        set names {}
+        foreach k [lsort [array names track $c,*]] {
+            lappend names [list $track($k) [lindex [split $k ,] 1]]
+        }
+        puts "ota.tcl: channel $c: [join [lmap item [lsort -real -index 0 $names] {lindex $item 1}]]"
         set chan_y($c) [list $y [expr {$base + max(0, $i - 1) * $pitch + $chan_gap}]]
         set y [lindex $chan_y($c) 1]
         if {$c == $count} { break }
@@ -265,7 +348,34 @@ proc draw_rows {rows} {
             set row_of($p) $c
         }
         set width [expr {max($width, $right + $inset)}]
+        set row_span($c) [list [expr {$x0 - $inset}] $y [expr {$right + $inset}] $ytop]
         set y $ytop
+    }
+
+    # every row flush right, against the spines: the nets that stay in one
+    # channel (the QFG followers' nodes) run short
+    for {set c 0} {$c < $count} {incr c} {
+        lassign $row_span($c) xa ya xb yb
+        set delta [expr {round(($width - $xb) / 0.01) * 0.01}]
+        if {$delta < 0.01} { continue }
+        select clear
+        box [expr {$xa - 0.6}]um [expr {$ya - 0.45}]um [expr {$xb + 0.6}]um [expr {$yb + 0.45}]um
+        select area
+        move e ${delta}um
+        # the area selection takes paint and labels; the devices one by one
+        foreach line [lindex $rows $c 2] {
+            select clear
+            select cell [lindex $line 1]
+            move e ${delta}um
+        }
+        select clear
+        puts "ota.tcl: row $c moved [format %.2f $delta] um ([format %.2f $xa] to [format %.2f $xb], y [format %.2f $ya] to [format %.2f $yb])"
+        select clear
+        for {set p 0} {$p < [llength $pins]} {incr p} {
+            if {$row_of($p) != $c} { continue }
+            set pin [lindex $pins $p]
+            lset pins $p 1 [expr {[lindex $pin 1] + $delta}]
+        }
     }
     return $width
 }
@@ -299,8 +409,9 @@ proc draw_ring {kind x0 y0 x1 y1} {
 # Wiring
 #==============================================================================
 # Each pin goes in Metal2 to its net's track; tracks run to the net's spine.
-proc draw_wiring {spine_x0 spine_nets} {
-    global pins track row_of spine_dx spine spine_y
+proc draw_wiring {spine_x0 spine_nets jumpers} {
+    global pins track row_of spine_dx spine spine_y shields sspines
+    set vss_tracks {}
     set p 0
     foreach pin $pins {
         lassign $pin net x y dir kind
@@ -325,11 +436,39 @@ proc draw_wiring {spine_x0 spine_nets} {
         lappend xs($key) $x
     }
 
-    # spines
+    # spines, and the shield spines between them
     set j 0
+    set sspines {}
     foreach net $spine_nets {
-        set spine($net) [expr {$spine_x0 + $j * $spine_dx}]
+        set sx [expr {$spine_x0 + $j * $spine_dx}]
+        if {[string match sspine* $net]} {
+            lappend sspines [list $net $sx [lindex $spine_nets [expr {$j - 1}]] [lindex $spine_nets [expr {$j + 1}]]]
+        } else {
+            set spine($net) $sx
+        }
         incr j
+    }
+    # jumpers: both tracks run on to the net's last pin, or a little past it
+    # where another jumper stands
+    set taken {}
+    foreach key [lsort [array names xs]] {
+        lassign [split $key ,] c net side
+        if {$net ni $jumpers || $side ne "lo"} { continue }
+        set other $c,$net,hi
+        set jx [tcl::mathfunc::max {*}$xs($key) {*}$xs($other)]
+        while {[lsearch -real -sorted [lsort -real $taken] $jx] >= 0 ||
+               [llength [lmap u $taken {expr {abs($u - $jx) < 0.8 ? 1 : [continue]}}]]} {
+            set jx [expr {$jx + 0.8}]
+        }
+        if {$jx > $spine_x0 - 1.0} { error "jumper of $net at $jx reaches the spines" }
+        lappend taken $jx
+        lappend xs($key) $jx
+        lappend xs($other) $jx
+        set ya $track($key)
+        set yb $track($other)
+        cut via3 $jx $ya
+        cut via3 $jx $yb
+        rect metal4 [expr {$jx - 0.15}] [expr {min($ya, $yb) - 0.25}] [expr {$jx + 0.15}] [expr {max($ya, $yb) + 0.25}]
     }
     foreach key [array names xs] {
         lassign [split $key ,] c net side
@@ -341,7 +480,72 @@ proc draw_wiring {spine_x0 spine_nets} {
             cut via3 $xb $ty
             lappend spine_y($net) $ty
         }
+        set span($c,$ty) [list $xa $xb]
         rect metal3 [expr {$xa - 0.17}] [expr {$ty - 0.12}] [expr {$xb + 0.17}] [expr {$ty + 0.12}]
+    }
+
+    # Metal3 shields at vss: over their neighbours' length, on to the vss spine
+    global pitch
+    foreach sh $shields {
+        lassign $sh c name
+        set ty $track($c,$name,sh)
+        set xa $spine(vss)
+        set xb $spine(vss)
+        foreach dy [list -$pitch $pitch] {
+            foreach k [array names span $c,*] {
+                lassign [split $k ,] - y
+                if {abs($y - ($ty + $dy)) < 0.01} {
+                    lassign $span($k) a b
+                    set xa [expr {min($xa, $a)}]
+                    set xb [expr {max($xb, $b)}]
+                }
+            }
+        }
+        rect metal3 [expr {$xa - 0.17}] [expr {$ty - 0.12}] [expr {$xb + 0.17}] [expr {$ty + 0.12}]
+        cut via3 $spine(vss) $ty
+        lappend spine_y(vss) $ty
+        set span($c,$ty) [list $xa $xb]
+        lappend vss_tracks [list $ty $xa $xb]
+    }
+    foreach key [array names xs] {
+        lassign [split $key ,] c net side
+        if {$net eq "vss"} {
+            lappend vss_tracks [list $track($key) {*}$span($c,$track($key))]
+        }
+    }
+    global vss_rails
+    set vss_rails $vss_tracks
+}
+
+# Metal4 shield spines, tied to every vss track that passes them; they reach
+# at least one
+proc draw_shield_spines {} {
+    global sspines spine spine_y vss_rails
+    foreach ss $sspines {
+        lassign $ss name sx left right
+        set ys {}
+        foreach n [list $left $right] {
+            if {[info exists spine_y($n)]} { lappend ys {*}$spine_y($n) }
+        }
+        set ya [tcl::mathfunc::min {*}$ys]
+        set yb [tcl::mathfunc::max {*}$ys]
+        set taps {}
+        set nearest {}
+        foreach rail $vss_rails {
+            lassign $rail ty xa xb
+            if {$xa > $sx || $xb < $sx} { continue }
+            lappend nearest [list [expr {$ty < $ya ? $ya - $ty : ($ty > $yb ? $ty - $yb : 0)}] $ty]
+        }
+        if {![llength $nearest]} { error "shield spine $name crosses no vss track" }
+        foreach item $nearest {
+            lassign $item d ty
+            if {$d == 0} { lappend taps $ty }
+        }
+        if {![llength $taps]} { lappend taps [lindex [lsort -real -index 0 $nearest] 0 1] }
+        set ya [tcl::mathfunc::min $ya {*}$taps]
+        set yb [tcl::mathfunc::max $yb {*}$taps]
+        rect metal4 [expr {$sx - 0.15}] [expr {$ya - 0.25}] [expr {$sx + 0.15}] [expr {$yb + 0.25}]
+        foreach ty $taps { cut via3 $sx $ty }
     }
 }
 
@@ -468,28 +672,28 @@ set nmos_row {
     {mos mcp  sg13_lv_nmos 1.6 4    1 outp ncm  vss}
     {mos mcn  sg13_lv_nmos 1.6 4    1 outn ncm  vss}
     {mos mshn sg13_lv_nmos 1   0.13 1 x    sh   y    bot}
+    {mos mipn sg13_lv_nmos 0.3 0.13 1 porb por  vss  bot}
     {mos mpnp sg13_lv_nmos 0.15 0.5  1 qp  por  hp}
     {mos mpnn sg13_lv_nmos 0.15 0.5  1 qn  por  hn}
     {mos mrnp sg13_lv_nmos 0.15 0.5  1 hp  por  href}
     {mos mrnn sg13_lv_nmos 0.15 0.5  1 hn  por  href}
     {mos mdp  sg13_lv_nmos 2   0.5  1 hp   vss  hp}
     {mos mdn  sg13_lv_nmos 2   0.5  1 hn   vss  hn}
-    {mos mipn sg13_lv_nmos 0.3 0.13 1 porb por  vss  bot}
 }
 
 # thick-oxide NMOS: QFG sinks and their restoring transconductors
 set nmos_hv_row {
-    {mos mqp  sg13_hv_nmos 1.6 2    1 outp qp   vss}
-    {mos mqn  sg13_hv_nmos 1.6 2    1 outn qn   vss}
-    {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
-    {mos mgap sg13_hv_nmos 1   4    1 lap  href tp}
-    {mos mgbp sg13_hv_nmos 1   4    1 hp   hp   tp}
-    {mos mgan sg13_hv_nmos 1   4    1 lan  href tn}
-    {mos mgbn sg13_hv_nmos 1   4    1 hn   hn   tn}
-    {mos mtp  sg13_hv_nmos 0.3 8    1 tp   t2   vss}
-    {mos mtn  sg13_hv_nmos 0.3 8    1 tn   t2   vss}
     {mos mt1  sg13_hv_nmos 0.3 10   1 t1   href vss}
     {mos mt4  sg13_hv_nmos 3   1    1 t2   t2   vss}
+    {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
+    {mos mqp  sg13_hv_nmos 1.6 2    1 outp qp   vss}
+    {mos mqn  sg13_hv_nmos 1.6 2    1 outn qn   vss}
+    {mos mtp  sg13_hv_nmos 0.3 8    1 tp   t2   vss}
+    {mos mgbp sg13_hv_nmos 1   4    1 hp   hp   tp}
+    {mos mgap sg13_hv_nmos 1   4    1 lap  href tp}
+    {mos mgan sg13_hv_nmos 1   4    1 lan  href tn}
+    {mos mgbn sg13_hv_nmos 1   4    1 hn   hn   tn}
+    {mos mtn  sg13_hv_nmos 0.3 8    1 tn   t2   vss}
 }
 
 # PMOS: reference, FVF sources, loads, output devices, amplifier
@@ -505,6 +709,8 @@ set pmos_row {
     {mos met   sg13_lv_pmos 3.2 1    1 et   vbp  vdd}
     {mos me1   sg13_lv_pmos 4   1    1 ed   cmfb et}
     {mos me2   sg13_lv_pmos 4   1    1 ncm  ib   et}
+    {mos mipp  sg13_lv_pmos 0.3 0.13 1 porb por  vdd  bot}
+    {mos mwk   sg13_lv_pmos 0.3 4    1 wk   vbp  vdd}
     {mos mshp  sg13_lv_pmos 2   0.13 1 x    shb  y    bot}
     {mos mswp  sg13_lv_pmos 0.15 0.5 1 qp   shb  hp}
     {mos mswn  sg13_lv_pmos 0.15 0.5 1 qn   shb  hn}
@@ -512,19 +718,19 @@ set pmos_row {
     {mos mppn  sg13_lv_pmos 0.15 0.5  1 qn  porb hn}
     {mos mrpp  sg13_lv_pmos 0.15 0.5  1 hp  porb href}
     {mos mrpn  sg13_lv_pmos 0.15 0.5  1 hn  porb href}
-    {mos mipp  sg13_lv_pmos 0.3 0.13 1 porb por  vdd  bot}
-    {mos mwk   sg13_lv_pmos 0.3 4    1 wk   vbp  vdd}
 }
 
 # thick-oxide PMOS: transconductor loads and outputs, tail current mirror
+# every pin down to the channel it shares with the row below, so that the
+# mirror gates (la) stay within one channel: a few fF on them
 set pmos_hv_row {
-    {mos mlap sg13_hv_pmos 0.3 1    1 lap  lap  vdd}
-    {mos mpup sg13_hv_pmos 0.3 1    1 hp   lap  vdd}
-    {mos mlan sg13_hv_pmos 0.3 1    1 lan  lan  vdd}
-    {mos mpun sg13_hv_pmos 0.3 1    1 hn   lan  vdd}
-    {mos mt2  sg13_hv_pmos 0.3 1    1 t1   t1   vdd}
-    {mos mt3  sg13_hv_pmos 0.3 2.5  1 t2   t1   vdd}
-    {mos mws  sg13_hv_pmos 0.3 1    1 t2   porb wk}
+    {mos mt2  sg13_hv_pmos 0.3 1    1 t1   t1   vdd  down}
+    {mos mt3  sg13_hv_pmos 0.3 2.5  1 t2   t1   vdd  down}
+    {mos mws  sg13_hv_pmos 0.3 1    1 t2   porb wk   down}
+    {mos mlap sg13_hv_pmos 0.3 1    1 lap  lap  vdd  down}
+    {mos mpup sg13_hv_pmos 0.3 1    1 hp   lap  vdd  down}
+    {mos mpun sg13_hv_pmos 0.3 1    1 hn   lan  vdd  down}
+    {mos mlan sg13_hv_pmos 0.3 1    1 lan  lan  vdd  down}
 }
 
 # LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
@@ -536,8 +742,8 @@ set res_row [concat \
 set rows [list \
     [list nmos    pair   $pair_row] \
     [list nmos    mirror $nmos_row] \
-    [list nmos_hv qfg    $nmos_hv_row] \
     [list pmos    load   $pmos_row] \
+    [list nmos_hv qfg    $nmos_hv_row] \
     [list pmos_hv qfgp   $pmos_hv_row] \
     [list res     res    $res_row]]
 
@@ -574,25 +780,44 @@ proc main {} {
         }
         incr p
     }
+    # a net on two tracks of one channel, reaching no port and no capacitor,
+    # is joined where its pins end instead (a Metal4 jumper)
+    set cap_nets {}
+    foreach cap $caps { lappend cap_nets {*}[lrange $cap 3 4] }
     set spine_nets {}
-    foreach net [net_order [lsort [array names tracks]]] {
-        if {[llength [lsort -unique $tracks($net)]] > 1 || $net in $ports} {
+    set jumpers {}
+    foreach net [lsort [array names tracks]] {
+        set used [lsort -unique $tracks($net)]
+        if {[llength $used] == 2 && [string trimright [lindex $used 0] hilo] eq [string trimright [lindex $used 1] hilo]
+            && $net ni $ports && $net ni $cap_nets} {
+            lappend jumpers $net
+        } elseif {[llength $used] > 1 || $net in $ports} {
             lappend spine_nets $net
         }
     }
-    foreach cap $caps {
-        foreach net [lrange $cap 3 4] {
-            if {$net ni $spine_nets} { lappend spine_nets $net }
-        }
+    foreach net $cap_nets {
+        if {$net ni $spine_nets} { lappend spine_nets $net }
     }
+    # vss last, so every vss track passes every shield spine
+    set spine_nets [lsearch -all -inline -not -exact [net_order $spine_nets] vss]
+    # the island's block first, nearest the rows: its tracks run short
+    global island quiet
+    set head {}
+    set tail {}
+    foreach net $spine_nets {
+        if {$net in $island || $net in $quiet} { lappend head $net } else { lappend tail $net }
+    }
+    set spine_nets [concat [shielded [concat $head $tail] sspine] vss]
+    puts "ota.tcl: spines $spine_nets"
     foreach net $ports {
         if {$net ni $spine_nets} { error "port $net has no device" }
     }
 
     set spine_x0 [expr {$width + 2.0}]
-    draw_wiring $spine_x0 $spine_nets
+    draw_wiring $spine_x0 $spine_nets $jumpers
     draw_caps $caps [expr {$spine_x0 + [llength $spine_nets] * $spine_dx + 3.0}] 2.0
     draw_spines $ports
+    draw_shield_spines
 
     select top cell
     drc on
@@ -605,9 +830,9 @@ proc main {} {
     gds write $out
 
     # rhigh areas for the marker script: Magic writes no nSD over them
-    global rhigh_boxes
+    global rhigh_insts
     set file [open $out.rhigh w]
-    foreach b $rhigh_boxes { puts $file $b }
+    foreach inst $rhigh_insts { puts $file [bbox $inst] }
     close $file
     puts "ota.tcl: wrote $out, Magic DRC count $errors"
 }
