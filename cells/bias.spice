@@ -23,7 +23,7 @@ XM4   vp    vp    vdd   vdd  sg13_lv_pmos w=8u    l=4u         ; mirror diode
 *----------------------------------------------------------------------
 XM5   ib    vp    vdd   vdd  sg13_lv_pmos w=8u    l=4u         ; ib source, 0.5 V over Vdsat at slow
 XM6   vbcm  vp    vdd   vdd  sg13_lv_pmos w=8u    l=4u         ; vbcm leg
-XM7   vbcm  vbcm  vss   vss  sg13_lv_nmos w=8u    l=4u         ; replica of the OTA reference diode
+XM7   vbcm  vbcm  vss   vss  sg13_lv_nmos w=8u    l=4u   ng=2  ; replica of the OTA reference diode, its two fingers
 
 *----------------------------------------------------------------------
 * Start-up

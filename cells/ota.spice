@@ -7,9 +7,9 @@
 * Bias references
 *==============================================================================
 * ib carries 2.5 uA from the bias block; vbn and vbp serve every mirror below
-XMREF  ib    ib    vss   vss   sg13_lv_nmos w=8u   l=4u  ; 2.5 uA reference diode, long: lv NMOS VA is 1.5 V at 1 um
-XMNB   vbp   ib    vss   vss   sg13_lv_nmos w=16u  l=4u  ; 5 uA into the PMOS reference
-XMPREF vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u   l=1u  ; 5 uA diode, Vdsat about 0.1 V
+XMREF  ib    ib    vss   vss   sg13_lv_nmos w=8u   l=4u  ng=2 ; 2.5 uA reference diode, long: lv NMOS VA is 1.5 V at 1 um
+XMNB   vbp   ib    vss   vss   sg13_lv_nmos w=16u  l=4u  ng=4 ; 5 uA into the PMOS reference
+XMPREF vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u   l=1u  ng=2 ; 5 uA diode, Vdsat about 0.1 V
 
 *==============================================================================
 * FVF level shifters, cross-coupled adaptive bias
@@ -22,15 +22,15 @@ XM1A   da    inn   sa    vss   sg13_lv_nmos w=5u   l=0.5u ; follower, matched to
 XMPA   da    vbp   vdd   vdd   sg13_lv_pmos w=12u  l=1u  ng=3 ; 10 uA follower + 2.5 uA shift
 XRLA   da    ga    vss   rppd  w=0.5u l=270u b=0     ; 140 kOhm, 0.35 V shift keeps M1A saturated at fast
 XCLA   da    ga    cap_cmim w=8.2u l=8.2u               ; 100 fF: damps the 110 MHz FVF ringing in slew
-XMLA   ga    ib    vss   vss   sg13_lv_nmos w=8u   l=4u  ; 2.5 uA through the level shift: half its noise
-XM2A   sa    ga    vss   vss   sg13_lv_nmos w=10u  l=0.5u ; FVF shunt, sinks follower plus pair current
+XMLA   ga    ib    vss   vss   sg13_lv_nmos w=8u   l=4u  ng=2 ; 2.5 uA through the level shift: half its noise
+XM2A   sa    ga    vss   vss   sg13_lv_nmos w=10u  l=0.5u  ng=2 ; FVF shunt, sinks follower plus pair current
 
 XM1B   db    inp   sb    vss   sg13_lv_nmos w=5u   l=0.5u
 XMPB   db    vbp   vdd   vdd   sg13_lv_pmos w=12u  l=1u  ng=3
 XRLB   db    gb    vss   rppd  w=0.5u l=270u b=0
 XCLB   db    gb    cap_cmim w=8.2u l=8.2u
-XMLB   gb    ib    vss   vss   sg13_lv_nmos w=8u   l=4u
-XM2B   sb    gb    vss   vss   sg13_lv_nmos w=10u  l=0.5u
+XMLB   gb    ib    vss   vss   sg13_lv_nmos w=8u   l=4u  ng=2
+XM2B   sb    gb    vss   vss   sg13_lv_nmos w=10u  l=0.5u  ng=2
 
 *==============================================================================
 * Input pair
@@ -45,8 +45,8 @@ XM2    y     inn   sb    vss   sg13_lv_nmos w=5u   l=0.5u
 *==============================================================================
 * Active load with local common-mode feedback
 *==============================================================================
-XM6    x     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ; 10 uA load, ro 1.5 MOhm
-XM7    y     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u
+XM6    x     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ng=4 ; 10 uA load, ro 1.5 MOhm
+XM7    y     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ng=4
 XR1    x     z     vss   rppd  w=0.5u l=480u b=0     ; 250 kOhm: gain at x with the short pair
 XR2    y     z     vss   rppd  w=0.5u l=480u b=0
 

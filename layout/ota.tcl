@@ -4,12 +4,15 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #       layout/ota.tcl            (writes build/layout/ota.gds, or $OTA_GDS)
 #
-# Devices stand in rows. Every source, drain and gate is brought up or down
-# in Metal2 to a Metal3 track of its net in the channel between two rows;
-# nets that reach more than one channel, and the ports, run on Metal4 spines
-# at the right. The capacitors sit right of the spines and join them in
-# Metal5. NMOS rows sit in rings of substrate ties, PMOS rows in one N-well
-# each with a ring of well ties.
+# Devices stand in rows, flush right against the spines. Every source, drain
+# and gate is brought up or down in Metal2 to a Metal3 track of its net in
+# the channel between two rows; nets that reach more than one channel, and
+# the ports, run on Metal4 spines at the right, and a net on two tracks of
+# one channel is joined by a Metal4 jumper where its pins end. The QFG
+# islands and their followers' nodes lie between quiet nets or vss shields.
+# The capacitors sit right of the spines and join them in Metal5. NMOS rows
+# sit in rings of substrate ties, PMOS rows in one N-well each with a ring
+# of well ties.
 
 set out [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/layout/ota.gds"}]
 file mkdir [file dirname $out]

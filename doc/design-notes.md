@@ -417,3 +417,37 @@ cause is not traced yet. The drawn switches on the islands have larger drain and
 than the schematic's computed ones (the 0.15 um devices' dogbone contacts), which changes
 their junction leakage, and the leakage-balance NMOS was set on the schematic. Runs:
 `signoff sim signoff/jamsa.toml BENCH --corner C`, extracted core, commit before the final CI run.
+
+## 39. QFG distance on the drawn core traced to wiring on the picoamp nodes (rows qfg_main, steady_*_qfg, steady_*_cm)
+
+Cause of note 38, found by editing the extracted netlist of a `main` run at tt (commit 7ee5aec)
+and rerunning it: with every extracted wiring capacitance removed the distance was -0.18 /
+-0.19 mV (sides p / n); with the junction areas stripped instead, -11.8 / -35.9 mV (no change);
+with the couplings of q and h moved to vss, -11.2 / -30.4 mV; with those of the followers'
+mirror gates and tails (la, t) moved to vss, +63.8 / +59.2 mV. The restoring followers' mirror
+gates carried 36 to 38 fF of wiring (8 to 10 fF of it from the outputs and 14 to 17 fF from h,
+on tracks side by side for some 100 um and on neighbouring spines) against about 4 fF of gate:
+each settles on C n Ut / (It/2), 9 us at tt and some 20 us at slow for 13 fF, so the push
+current was still far off the pull in the read period, and each output step kicked it.
+Attempt 1 (layout, this commit): rows flush right against the spines; the island and follower
+nets in a middle block between quiet nets (supplies, href, biases, por) or vss shields (Metal3
+tracks and Metal4 spines); the thick PMOS row brings its pins down into the channel it shares
+with the thick NMOS row, and a net on two tracks of one channel is joined by a Metal4 jumper
+where its pins end. Mirror gates 9 fF each, couplings of h and q to any swinging net under
+2.3 fF. `main`, extracted: +5.2 / -1.7 mV at tt, -17.9 / -5.9 mV at slow, -1.7 / -8.3 mV at fast
+(qfg_main missed; it was -36 / -46 / +38). `steady_alt` tt: -10.7 / -15.2 mV, cm -9.9 mV.
+At slow the mirror gates start above their level: the wake-up's tail current (some 200 pA a
+side) cannot slew them the 0.6 V down from vdd within the 2.5 us preset, and afterwards they
+slew at It/2. Removing all remaining wiring capacitance of the followers (la, t) from the
+extracted `steady_alt` at tt gives -6.5 / -8.9 mV, of q and h -4.1 / -5.2 mV, of both -0.2 mV:
+the island's own 55 to 75 fF to vss and quiet nets still moves the fixed point.
+Attempt 2 (finger widths, this commit): the reference diode was drawn as two 4 um fingers
+and the bias cell's replica of it was one 8 um device: the kit model gives the 4 um finger a
+14 mV higher VGS at 2.5 uA (an own deck: 0.2559 V for 8 um, 0.2700 V for 8 um as two fingers
+or as two 4 um devices), so the common-mode amplifier's reference sat 14 mV off vbcm. The
+schematic now gives every device drawn in fingers its finger count (reference diode, mirrors,
+shunts, PMOS reference and loads), and the replica in the bias cell has the same two fingers.
+Schematic `steady_alt` tt: cm -3.1 mV, qfg -0.43 mV (met); extracted: ib and vbcm agree
+within 0.01 mV, cm -10.5 mV, qfg -15.2 mV (missed).
+Still open: the fixed point's dependence on the islands' own capacitance to quiet nets; the
+follower's start at slow.
