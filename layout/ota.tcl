@@ -154,7 +154,7 @@ set n_side {sb gb db inn outn y}
 set island {qp hp lap tp tn lan hn qn}
 set quiet  {href vbp ib t1 t2 wk por porb vdd vss}
 
-proc net_order {nets} {
+proc net_order {nets {near ""}} {
     global p_side n_side island quiet
     set keyed {}
     foreach net $nets {
@@ -204,7 +204,14 @@ proc net_order {nets} {
         lappend mid [lindex $qui 0]
         set qui [lrange $qui 1 end]
     }
-    concat $before $mid $qui $after
+    # in a channel the middle block lies nearest the row its pins come from
+    # (near: below for the lower tracks, above for the upper), so their
+    # Metal2 stubs run short beside their devices' other stubs
+    switch -- $near {
+        below   { return [concat $mid $qui $before $after] }
+        above   { return [concat $before $after $qui $mid] }
+        default { return [concat $before $mid $qui $after] }
+    }
 }
 
 # a shield between an island net and any neighbour but a quiet net or a shield
@@ -280,8 +287,8 @@ proc draw_rows {rows} {
         lassign [row_nets $lines] up down
         set tie [tie_net $kind]
         if {$tie ne ""} { lappend up $tie }
-        set lo([expr {$r + 1}]) [net_order [lsort -unique $up]]
-        set hi($r) [net_order [lsort -unique $down]]
+        set lo([expr {$r + 1}]) [net_order [lsort -unique $up] below]
+        set hi($r) [net_order [lsort -unique $down] above]
         incr r
     }
 

@@ -451,3 +451,10 @@ Schematic `steady_alt` tt: cm -3.1 mV, qfg -0.43 mV (met); extracted: ib and vbc
 within 0.01 mV, cm -10.5 mV, qfg -15.2 mV (missed).
 Still open: the fixed point's dependence on the islands' own capacitance to quiet nets; the
 follower's start at slow.
+Attempt 3 (layout, this commit): the sampling switch's gate (shb) coupled 2.3 fF into each h
+and q; removing those five capacitances alone from the extracted `steady_alt` at tt moved the
+distance from -10.6 / -15.2 to -4.7 / -9.9 mV. The island and quiet nets now take the tracks
+nearest the row their pins come from, so their Metal2 stubs run short beside the switches'
+gate stubs: shb to h 1.7 / 2.0 fF, to q 1.6 / 2.4 fF. Extracted, tt: `steady_alt` -4.6 / -9.4 mV,
+cm -8.6 mV; `main` +9.2 / +1.1 mV (all missed). The rest is the followers' own wiring and the
+stubs inside the switch cells; three attempts recorded, the rows stay pending.
