@@ -66,11 +66,17 @@ pending:
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
-# the pending list is printed whatever the verdict
+# the pending list is printed whatever the verdict. The core's sign-off
+# (DRC, LVS, three short runs: mostly one core at a time) runs on two cores
+# beside the stage's, which keeps the rest busy; its log is printed after.
+OTA_JOBS ?= 2
 test: unit rtl layout-rules extract
+	mkdir -p build
 	status=0; \
-	$(SIGNOFF) run signoff/ota.toml || status=$$?; \
+	$(SIGNOFF) run signoff/ota.toml -j $(OTA_JOBS) > build/signoff-ota.log 2>&1 & ota=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$ota || status=$$?; \
+	echo "---- signoff/ota.toml"; cat build/signoff-ota.log; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # recorded, not CI: the whole stage in self-test over 30 fixed mismatch seeds at tt

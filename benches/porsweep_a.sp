@@ -42,7 +42,8 @@ foreach tp 2.5u 2.96u 3.03u
   end
   let tstop = t0 + 9u
   set tstop = "$&tstop"
-  tran 1n $tstop 0 2n
+  * steps of at most 10 ns: each figure within a tenth of its margin of a 2 ns run
+  tran 10n $tstop 0 10n
   let k = $k + 1
   set k = "$&k"
   let tp_us = $tp*1e6

@@ -51,7 +51,8 @@ Xsar   voutp voutn vcm trk trkb rst rstb vdd 0 sarload
 .control
 set num_threads=1
 save i(vam) v(vdut) v(xdut.xota.qp) v(xdut.xota.x)
-tran 1n 34u 0 2n
+* steps of at most 10 ns: each figure within a tenth of its margin of a 2 ns run
+tran 10n 34u 0 10n
 let pin = i(vam)*v(vdut)
 meas tran pavg avg pin from=14u to=34u
 meas tran iavg avg i(vam) from=14u to=34u

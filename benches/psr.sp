@@ -45,7 +45,8 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 set num_threads=1
 save v(voutp) v(voutn) v(sinp) v(sinn) v(vdd)
 save v(xs.xdut.xota.qp) v(xs.xdut.xota.x) v(xs.xdut.xota.qn) v(xs.xdut.xota.y)
-tran 1n 50u 0 2n
+* steps of at most 10 ns: each figure within a tenth of its margin of a 2 ns run
+tran 10n 50u 0 10n
 let vod = v(voutp) - v(voutn)
 let vid = v(sinp) - v(sinn)
 let vsup = v(vdd)

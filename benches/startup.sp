@@ -65,7 +65,8 @@ foreach ramp 10n 10u
   set tend = "$&tend"
   let tstop = $ramp + 20.005u
   set tstop = "$&tstop"
-  tran 1n $tstop 0 2n
+  * steps of at most 10 ns: each figure within a tenth of its margin of a 2 ns run
+  tran 10n $tstop 0 10n
   if $ramp < 1u
     set sfx = "10ns"
   else
