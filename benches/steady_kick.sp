@@ -60,6 +60,7 @@ save @n.xs.xdut.xota.xmrpn.nsg13_lv_pmos[ids] @n.xs.xdut.xota.xmrpn.nsg13_lv_pmo
 save @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
 save @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
+* steps of at most 2 ns: 10 ns steps move the common-mode figure by 0.1 mV
 tran 1n 18u 0 2n
 let vod = v(voutp) - v(voutn)
 let vocm = 1000*((v(voutp) + v(voutn))/2 - v(vcm))
