@@ -69,8 +69,8 @@ save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
 save @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
 +    @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
-* steps of at most 10 ns: each figure within a tenth of its margin of a 2 ns run
-tran 10n 23.5u 0 10n
+* steps of at most 5 ns: the error reads move by 0.006 mV from a 2 ns run (0.016 with 10 ns)
+tran 5n 23.5u 0 5n
 
 let vod  = v(voutp) - v(voutn)
 let rod  = v(routp) - v(routn)
