@@ -65,10 +65,12 @@ Xs     vdd vcm spor srst sstart stp stn sthlp sthln sthhp sthhn
 * in periods 6 and 8. healthy_pass and outside_fail hold the test levels
 * to their verdicts; verdict_correct holds each verdict to the test
 * outputs measured, whatever the stage's test gain.
+* Phase edges, pwl corners and the logic's events are breakpoints, and
+* every read is of a settled node: a 20 ns step limit serves.
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(done) v(pass) v(xs.xdut.xota.qp) v(xs.xdut.xota.x)
-tran 1n 45.2u 0 2n
+tran 1n 45.2u 0 20n
 let vod = v(voutp) - v(voutn)
 meas tran to1l find vod at=21.965u
 meas tran to1h find vod at=23.965u

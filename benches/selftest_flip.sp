@@ -61,6 +61,8 @@ Xs     vdd vcm spor sten ssel ssmp sen stp stn sthlp sthln sthhp sthhn
 *----------------------------------------------------------------------
 * bisection
 *----------------------------------------------------------------------
+* Phase edges and control edges are breakpoints, and every read is of a
+* settled node or a latched decision: a 20 ns step limit serves.
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(cq)
@@ -69,7 +71,7 @@ let thr_hi = 0.55
 let span = 0.008
 let tnext = 22.3u
 stop when time > $&tnext
-tran 1n 48.4u 0 2n
+tran 1n 48.4u 0 20n
 let inconsistent = 0
 let lo_a = thr_lo - span
 let lo_b = thr_lo + span
