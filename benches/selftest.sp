@@ -7,7 +7,9 @@ Jamsa selftest: sequencer, comparator and stage judge three test levels
 * transient: the first after power-on reset, the wait and start, as in
 * production; the next two rerun by lowering and raising start, which
 * skips the wait after reset. The test levels change while the sequencer
-* idles (tst_en low, Ct on vcm).
+* idles (tst_en low, Ct on vcm). Each check is a reference period (no
+* test charge) and an injection: the test output is the step between
+* their hold-phase ends, the stage's offset the reference's output.
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -31,23 +33,23 @@ VPOR   spor  0     pwl(0 0 1n {vdd} 2.5u {vdd} 2.502u 0)
 *----------------------------------------------------------------------
 * sequencer: rst_n after por; start high, low after each verdict
 *----------------------------------------------------------------------
-* ph2 rises at 1 us + 2k us. Run 1: wait 3..17 us, arm 19, judged
-* injections in the ph2 of 21 (low threshold) and 23 us (high), verdict
-* at 25 us. start falls at 25.5 and 35.5 us (idle at 27 and 37), rises
-* at 27.5 and 37.5 us: runs 2 and 3 arm at 29 and 39 us, verdicts at 35
-* and 45 us.
+* ph2 rises at 1 us + 2k us. Run 1: wait 3..17 us, arm 19, references in
+* the ph2 of 21 and 25 us, judged injections in the ph2 of 23 (low
+* threshold) and 27 us (high), verdict at 29 us. start falls at 29.5 and
+* 43.5 us (idle at 31 and 45), rises at 31.5 and 45.5 us: runs 2 and 3
+* arm at 33 and 47 us, verdicts at 43 and 57 us.
 VRST   srst  0     pwl(0 0 2.6u 0 2.602u {vdd})
-VSTA   sstart 0    pwl(0 0 100n {vdd} 25.5u {vdd} 25.502u 0 27.5u 0 27.502u {vdd}
-+                      35.5u {vdd} 35.502u 0 37.5u 0 37.502u {vdd})
+VSTA   sstart 0    pwl(0 0 100n {vdd} 29.5u {vdd} 29.502u 0 31.5u 0 31.502u {vdd}
++                      43.5u {vdd} 43.502u 0 45.5u 0 45.502u {vdd})
 
 *----------------------------------------------------------------------
 * test levels (tstp - tstn = 0.50, 0.44, 0.56 V) and thresholds
 *----------------------------------------------------------------------
 .param d1=0.50 d2=0.44 d3=0.56
-VTP    stp   0     pwl(0 {vcm+d1/2} 26u {vcm+d1/2} 26.002u {vcm+d2/2}
-+                      36u {vcm+d2/2} 36.002u {vcm+d3/2})
-VTN    stn   0     pwl(0 {vcm-d1/2} 26u {vcm-d1/2} 26.002u {vcm-d2/2}
-+                      36u {vcm-d2/2} 36.002u {vcm-d3/2})
+VTP    stp   0     pwl(0 {vcm+d1/2} 30u {vcm+d1/2} 30.002u {vcm+d2/2}
++                      44u {vcm+d2/2} 44.002u {vcm+d3/2})
+VTN    stn   0     pwl(0 {vcm-d1/2} 30u {vcm-d1/2} 30.002u {vcm-d2/2}
++                      44u {vcm-d2/2} 44.002u {vcm-d3/2})
 VTLP   sthlp 0     {vcm+0.225}
 VTLN   sthln 0     {vcm-0.225}
 VTHP   sthhp 0     {vcm+0.275}
@@ -59,36 +61,53 @@ Xs     vdd vcm spor srst sstart stp stn sthlp sthln sthhp sthhn
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* test output 5 ns before the end of each judged hold phase; done and
-* pass 0.1 us after each verdict, done again in each idle period (the
-* rerun clears it); QFG charge (gate less load node) at the ends of ph1
-* in periods 6 and 8. healthy_pass and outside_fail hold the test levels
-* to their verdicts; verdict_correct holds each verdict to the test
-* outputs measured, whatever the stage's test gain.
+* test output: the step from each reference's hold-phase end to its
+* injection's, 5 ns before each end; done and pass 0.1 us after each
+* verdict, done again in each idle period (the rerun clears it); QFG
+* charge (gate less load node) at the ends of ph1 in periods 6 and 8.
+* healthy_pass and outside_fail hold the test levels to their verdicts;
+* verdict_correct holds each verdict to the test outputs measured,
+* whatever the stage's test gain; stage_offset is the mean of the six
+* reference outputs.
 * Phase edges, pwl corners and the logic's events are breakpoints, and
-* every read is of a settled node: a 20 ns step limit serves.
+* every read is of a settled node: a 20 ns step limit serves. (xtrtol=7,
+* the truncation control of the benches without code models, stopped
+* the transient with a too small timestep.)
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(done) v(pass) v(xs.xdut.xota.qp) v(xs.xdut.xota.x)
-tran 1n 45.2u 0 20n
+tran 1n 57.2u 0 20n
 let vod = v(voutp) - v(voutn)
-meas tran to1l find vod at=21.965u
-meas tran to1h find vod at=23.965u
-meas tran to2l find vod at=31.965u
-meas tran to2h find vod at=33.965u
-meas tran to3l find vod at=41.965u
-meas tran to3h find vod at=43.965u
-meas tran dn1 find v(done) at=25.1u
-meas tran ps1 find v(pass) at=25.1u
-meas tran dn2 find v(done) at=35.1u
-meas tran ps2 find v(pass) at=35.1u
-meas tran dn3 find v(done) at=45.1u
-meas tran ps3 find v(pass) at=45.1u
-meas tran id2 find v(done) at=28.9u
-meas tran id3 find v(done) at=38.9u
+meas tran r1l find vod at=21.965u
+meas tran i1l find vod at=23.965u
+meas tran r1h find vod at=25.965u
+meas tran i1h find vod at=27.965u
+meas tran r2l find vod at=35.965u
+meas tran i2l find vod at=37.965u
+meas tran r2h find vod at=39.965u
+meas tran i2h find vod at=41.965u
+meas tran r3l find vod at=49.965u
+meas tran i3l find vod at=51.965u
+meas tran r3h find vod at=53.965u
+meas tran i3h find vod at=55.965u
+let to1l = i1l - r1l
+let to1h = i1h - r1h
+let to2l = i2l - r2l
+let to2h = i2h - r2h
+let to3l = i3l - r3l
+let to3h = i3h - r3h
+meas tran dn1 find v(done) at=29.1u
+meas tran ps1 find v(pass) at=29.1u
+meas tran dn2 find v(done) at=43.1u
+meas tran ps2 find v(pass) at=43.1u
+meas tran dn3 find v(done) at=57.1u
+meas tran ps3 find v(pass) at=57.1u
+meas tran id2 find v(done) at=32.9u
+meas tran id3 find v(done) at=46.9u
 let vq = v(xs.xdut.xota.qp) - v(xs.xdut.xota.x)
 meas tran qa find vq at=12.95u
 meas tran qb find vq at=16.95u
+let stage_offset_mv = 1000*(r1l + r1h + r2l + r2h + r3l + r3h)/6
 let test_out_050_mv = 1000*(to1l + to1h)/2
 let test_out_044_mv = 1000*(to2l + to2h)/2
 let test_out_056_mv = 1000*(to3l + to3h)/2
@@ -104,7 +123,7 @@ let done_056 = dn3 gt half
 let pass_056 = ps3 gt half
 let rerun_clear = (id2 lt half)*(id3 lt half)
 * the verdict each measured test output calls for: pass when the first
-* injection's output is above 0.45 V and the second's below 0.55 V
+* injection's step is above 0.45 V and the second's below 0.55 V
 let want_050 = (to1l gt 0.45)*(to1h lt 0.55)
 let want_044 = (to2l gt 0.45)*(to2h lt 0.55)
 let want_056 = (to3l gt 0.45)*(to3h lt 0.55)
@@ -116,6 +135,7 @@ let verdict_margin_mv = 1000*min(m1, min(m2, m3))
 let healthy_pass = done_050*pass_050
 let outside_fail = done_044*(1 - pass_044)*done_056*(1 - pass_056)
 let qfg_drift_uv = 1e6*(qb - qa)/2
+echo "stage_offset_mv = $&stage_offset_mv"
 echo "healthy_pass = $&healthy_pass"
 echo "outside_fail = $&outside_fail"
 echo "test_out_050_mv = $&test_out_050_mv"

@@ -3,21 +3,22 @@ Jamsa selftest_flip: test levels where the verdict flips, both thresholds
 * selftest_flip.sp  Flip levels of the self-test verdict by bisection
 *----------------------------------------------------------------------
 * The stage and comparator in self-test with bench controls (testfix):
-* tst_en rises at 19 us and smp falls at 21 us as in the sequencer's
-* first run; from then on every hold phase is judged: against the low
-* threshold in the periods whose ph2 rises at 21 to 33 us, against the
-* high one at 35 to 47 us, so each threshold sees nearly equal levels in
-* consecutive periods, as in a run of the sequencer. The transient stops
-* 0.3 us into each ph1, reads the comparator's last decision and the test
-* output 5 ns before that hold phase ended, and sets the test level of
-* the period just begun (Ct samples it at the end of ph1). The search
-* runs on the test output, which moves over the run (QFG drift) and
-* with the previous period's level: each threshold keeps a bracket of
-* test outputs, the largest judged below and the smallest judged above,
-* starting at +-8 mV; the next level aims at the bracket's middle from
-* the last judgment, through the secant gain of the last two (held
-* within half and 1.5 times the first judgment's gain g0). 7 judgments
-* for each threshold.
+* tst_en rises at 19 us as in the sequencer's first run; from then on
+* each judgment is a reference period and an injection, as from the
+* sequencer: references in the ph2 of 21, 25 .. 73 us, judged injections
+* in the ph2 of 23, 27 .. 75 us, against the low threshold up to 47 us
+* and the high one from 51 us, so each threshold sees nearly equal levels
+* in consecutive judgments, as in a run of the sequencer. The transient
+* stops 0.3 us into the ph1 after each judged hold phase, reads the
+* comparator's last decision and the test output (the step from the
+* reference's hold-phase end to the injection's, each 5 ns before it
+* ended), and sets the test level of the next judgment. The search runs
+* on the test output, which moves with the previous judgment's level:
+* each threshold keeps a bracket of test outputs, the largest judged
+* below and the smallest judged above, starting at +-8 mV; the next level
+* aims at the bracket's middle from the last judgment, through the secant
+* gain of the last two (held within half and 1.5 times the first
+* judgment's gain g0). 7 judgments for each threshold.
 .include cells/jamsa.spice
 .include benches/parts/drivers.spice
 .include benches/parts/clocks.spice
@@ -38,12 +39,15 @@ XCREF  vcm   0     cap_cmim w=80u l=80u                   ; 10 pF
 VPOR   spor  0     pwl(0 0 1n {vdd} 2.5u {vdd} 2.502u 0)
 
 *----------------------------------------------------------------------
-* controls, 5 ns after the ph2 rises as from the sequencer
+* controls, as from the sequencer
 *----------------------------------------------------------------------
+* smp rises at each reference's ph2 fall and falls 5 ns after the ph2
+* rise that follows the judgment; en (cmp_clk = en and not ph2) covers
+* the judged period, 5 ns after its ph2 rise to 5 ns after the next
 VTE    sten  0     pwl(0 0 19.005u 0 19.007u {vdd})
-VSM    ssmp  0     pwl(0 {vdd} 21.005u {vdd} 21.007u 0)
-VEN    sen   0     pwl(0 0 21.005u 0 21.007u {vdd})
-VSEL   ssel  0     pwl(0 0 34.005u 0 34.007u {vdd})
+VSM    ssmp  0     pulse(0 {vdd} 21.9705u 2n 2n 3.0325u 4u)
+VEN    sen   0     pulse(0 {vdd} 23.005u 2n 2n 1.998u 4u)
+VSEL   ssel  0     pwl(0 0 49.005u 0 49.007u {vdd})
 
 *----------------------------------------------------------------------
 * test level (set by the control loop) and thresholds
@@ -69,9 +73,9 @@ save v(voutp) v(voutn) v(cq)
 let thr_lo = 0.45
 let thr_hi = 0.55
 let span = 0.008
-let tnext = 22.3u
+let tnext = 24.3u
 stop when time > $&tnext
-tran 1n 48.4u 0 20n
+tran 1n 76.4u 0 20n
 let inconsistent = 0
 let lo_a = thr_lo - span
 let lo_b = thr_lo + span
@@ -86,7 +90,7 @@ let j = 0
 while j le 13
   if j gt 0
     delete all
-    let tnext = 22.3u + 2u*j
+    let tnext = 24.3u + 4u*j
     stop when time > $&tnext
     resume
   end
@@ -94,7 +98,10 @@ while j le 13
   let q = qv[length(qv)-1] gt half
   let vod = v(voutp) - v(voutn)
   let tread = tnext - 0.335u
-  meas tran vr find vod at=$&tread
+  let rread = tnext - 2.335u
+  meas tran vi find vod at=$&tread
+  meas tran vz find vod at=$&rread
+  let vr = vi - vz
   if j eq 0
     let g0 = vr/thr_lo
   end

@@ -1,32 +1,42 @@
 *----------------------------------------------------------------------
-* comparator.spice  StrongARM comparator, threshold subtracted on cap_cmim
+* comparator.spice  StrongARM comparator, double-sampled, threshold on cap_cmim
 *----------------------------------------------------------------------
 .subckt comparator outp outn thp thn vcm smp clk q vdd vss
 
 *----------------------------------------------------------------------
 * Sampling phases
 *----------------------------------------------------------------------
-* smp high: plates on thp/thn (idle); smp low: plates track outp/outn
-* through 150 kOhm (30 ns on 200 fF). Top plates sit on vcm while clk is
-* low. clk rising samples: the top plates open first (both at vcm:
-* injection common mode), two gates later the plates leave the outputs
-* for the thresholds, and the latch fires once they have settled.
-* The phase edges kick the outputs by about 5 mV in the 1.5 ns between
-* the fall of ph2 and the rise of clk; the track filter passes a
-* twentieth of it.
-XMN1  clkb  clk   vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; top-plate reset gate, no delay
+* Correlated double sampling: the stage's output offset is in both the
+* reference period's output and the injection's, and cancels.
+* smp low: gates on vcm while clk is low; track plates follow outp/outn
+* through 150 kOhm (60 ns on 400 fF), threshold plates on their own lines.
+* smp rises at the end of the reference hold phase: the gates float and
+* keep (outp - outn) of that period, then the threshold plates cross to
+* the other line; the track plates go on following the outputs through
+* the next ph1 and the judged hold phase.
+* clk rises at the end of the judged hold phase and the latch fires 5 ns
+* later, no plate moving: the gates hold C1 (dV - (2 C2/C1) vth) over
+* their total capacitance, C2 = C1/2. The filters pass a tenth of the
+* phase edges' kick (5 mV) in those 6 ns.
+* smp falls after the judgment: threshold plates back, gates to vcm.
+XMN1  clkb  clk   vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; clock complement
 XMP1  clkb  clk   vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-XMN2  d1b   clk   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; two gates: plates leave the outputs
-XMP2  d1b   clk   vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1 ; just after the top plates open
+XMN2  d1b   clk   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; latch path
+XMP2  d1b   clk   vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
 XMN3  d1    d1b   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMP3  d1    d1b   vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
-* a = smp or d1: plates off the outputs
-XMN4  an    smp   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; nor pull-down
-XMN5  an    d1    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMP4  anm   smp   vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1 ; series pair, twice W
-XMP5  an    d1    anm   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-XMN6  a     an    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMP6  a     an    vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
+* h = nor(smp, clk): gates held on vcm
+XMN4  h     smp   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; nor pull-down
+XMN5  h     clk   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMP4  hm    smp   vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1 ; series pair, twice W
+XMP5  h     clk   hm    vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
+XMN6  hn    h     vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMP6  hn    h     vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
+* a = smp two gates later: the gates are off before a threshold plate moves
+XMN41 ab    smp   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMP41 ab    smp   vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
+XMN42 a     ab    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMP42 a     ab    vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
 * th = a two stages later: on after oen is off, off before oen is on
 XMN7  thb   a     vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMP7  thb   a     vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -39,10 +49,10 @@ XMP9  oenm  a     vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1 ; series pair, t
 XMP10 oen   th    oenm  vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
 XMN11 oenb  oen   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMP11 oenb  oen   vdd   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
-* latch enable about 7 ns after th: the plates settle on the threshold
-* lines (2 kOhm sources, about 1 ns) to 0.1 mV before the latch fires
-XRD   d1    rcd   vss   rhigh w=0.5u l=34u b=0         ; 100 kOhm
-XCD   rcd   vss   cap_cmim w=8.2u l=8.2u              ; 100 fF, bottom plate on vss: 10 ns
+* latch enable about 5 ns after clk: the sequencer reads q at the next
+* rise of ph2, before the latch resets
+XRD   d1    rcd   vss   rhigh w=0.5u l=17u b=0         ; 50 kOhm
+XCD   rcd   vss   cap_cmim w=8.2u l=8.2u              ; 100 fF, bottom plate on vss: 5 ns
 XMN12 d2b   rcd   vss   vss   sg13_lv_nmos w=0.3u  l=1u    ng=1 ; long L: little current on the slow edge
 XMP12 d2b   rcd   vdd   vdd   sg13_lv_pmos w=0.6u  l=1u    ng=1
 XMN13 d2    d2b   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ; squares the slow edge
@@ -51,42 +61,54 @@ XMN14 enb   d2    vss   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; drives tail an
 XMP14 enb   d2    vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
 
 *----------------------------------------------------------------------
-* Threshold subtraction, p side
+* Double sampling, p side
 *----------------------------------------------------------------------
-* sampled: gp - vcm = k (thp - outp), k = C/(C + Cg) about 0.83
-XCP   bp    gp    cap_cmim w=11.5u l=11.5u            ; 200 fF: kT/C 0.14 mV
-XMN15 gp    clkb  vcm   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; top plate held on vcm while the plate tracks
-XMP15 gp    clk   vcm   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
-XMN16 bp    th    thp   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; plate to threshold, 0.2 ns with 2 kOhm
-XMP16 bp    thb   thp   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-XRFP  outp  ofp   vss   rhigh w=0.5u l=50u b=0         ; 150 kOhm track filter: 32 tau in a ph2
-XMN17 bp    oen   ofp   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; plate to output: tracks in ph2
-XMP17 bp    oenb  ofp   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-XCWBP bp    vss   cparasitic c=8f                     ; driven plate and wiring
-XCWGP gp    vss   cparasitic c=3f                     ; gate wiring
+* track C1 = 4 units, threshold C2 = 2 units: the ratio is a unit count
+XC1P1 tp    gp    cap_cmim w=8.2u l=8.2u              ; C1 400 fF: kT/C 0.1 mV on the gate
+XC1P2 tp    gp    cap_cmim w=8.2u l=8.2u
+XC1P3 tp    gp    cap_cmim w=8.2u l=8.2u
+XC1P4 tp    gp    cap_cmim w=8.2u l=8.2u
+XC2P1 bp    gp    cap_cmim w=8.2u l=8.2u              ; C2 200 fF: swings thp to thn, twice vth
+XC2P2 bp    gp    cap_cmim w=8.2u l=8.2u
+XMN15 gp    h     vcm   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 ; gate held on vcm in the reference period
+XMP15 gp    hn    vcm   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
+XRFP  outp  tp    vss   rhigh w=0.5u l=50u b=0         ; 150 kOhm track filter: 16 tau in a ph2
+XMN16 bp    oen   thp   vss   sg13_lv_nmos w=2u    l=0.13u ng=1 ; threshold plate on its own line
+XMP16 bp    oenb  thp   vdd   sg13_lv_pmos w=4u    l=0.13u ng=1
+XMN39 bp    th    thn   vss   sg13_lv_nmos w=2u    l=0.13u ng=1 ; to the other line, 2 us before the judgment
+XMP39 bp    thb   thn   vdd   sg13_lv_pmos w=4u    l=0.13u ng=1
+XCWTP tp    vss   cparasitic c=16f                    ; plates and wiring
+XCWBP bp    vss   cparasitic c=8f
+XCWGP gp    vss   cparasitic c=4f                     ; gate wiring
 
 *----------------------------------------------------------------------
-* Threshold subtraction, n side
+* Double sampling, n side
 *----------------------------------------------------------------------
-XCN   bn    gn    cap_cmim w=11.5u l=11.5u            ; matches p side
-XMN18 gn    clkb  vcm   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-XMP18 gn    clk   vcm   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
-XMN19 bn    th    thn   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-XMP19 bn    thb   thn   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-XRFN  outn  ofn   vss   rhigh w=0.5u l=50u b=0
-XMN20 bn    oen   ofn   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-XMP20 bn    oenb  ofn   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
+XC1N1 tn    gn    cap_cmim w=8.2u l=8.2u              ; matches p side
+XC1N2 tn    gn    cap_cmim w=8.2u l=8.2u
+XC1N3 tn    gn    cap_cmim w=8.2u l=8.2u
+XC1N4 tn    gn    cap_cmim w=8.2u l=8.2u
+XC2N1 bn    gn    cap_cmim w=8.2u l=8.2u
+XC2N2 bn    gn    cap_cmim w=8.2u l=8.2u
+XMN18 gn    h     vcm   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+XMP18 gn    hn    vcm   vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
+XRFN  outn  tn    vss   rhigh w=0.5u l=50u b=0
+XMN19 bn    oen   thn   vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+XMP19 bn    oenb  thn   vdd   sg13_lv_pmos w=4u    l=0.13u ng=1
+XMN40 bn    th    thp   vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+XMP40 bn    thb   thp   vdd   sg13_lv_pmos w=4u    l=0.13u ng=1
+XCWTN tn    vss   cparasitic c=16f
 XCWBN bn    vss   cparasitic c=8f
-XCWGN gn    vss   cparasitic c=3f
+XCWGN gn    vss   cparasitic c=4f
 
 *----------------------------------------------------------------------
 * StrongARM latch, PMOS input
 *----------------------------------------------------------------------
-* enb low: evaluate; enb high: xa xb oa ob reset to vss. gp below gn
-* (output above threshold): xb rises first and ob wins
+* enb low: evaluate; enb high: xa xb oa ob reset to vss. gp above gn
+* (output step above threshold): xb rises first and ob wins
 XMP21 tail  enb   vdd   vdd   sg13_lv_pmos w=1u    l=0.5u  ng=1 ; tail switch: low current, pair at high gm/ID
-XMP22 xa    gn    tail  vdd   sg13_lv_pmos w=8u    l=0.5u  ng=4 ; pair 4 um2: sigma dVt 1.6 mV; wide for gm/ID
-XMP23 xb    gp    tail  vdd   sg13_lv_pmos w=8u    l=0.5u  ng=4
+XMP22 xa    gp    tail  vdd   sg13_lv_pmos w=8u    l=0.5u  ng=4 ; pair 4 um2: sigma dVt 1.6 mV, 2.7 mV at the outputs
+XMP23 xb    gn    tail  vdd   sg13_lv_pmos w=8u    l=0.5u  ng=4
 XMP24 oa    ob    xa    vdd   sg13_lv_pmos w=4u    l=1u    ng=2 ; cross pair 4 um2: 1.6 mV over the pair gain
 XMP25 ob    oa    xb    vdd   sg13_lv_pmos w=4u    l=1u    ng=2
 XMN26 oa    ob    vss   vss   sg13_lv_nmos w=4u    l=1u    ng=2 ; cross pair 4 um2: 2.8 mV, engages last
@@ -99,9 +121,9 @@ XMN31 ob    enb   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 *----------------------------------------------------------------------
 * SR latch, NAND pair
 *----------------------------------------------------------------------
-* ob high (output above threshold) sets q; th high clears q, so q
+* ob high (output step above threshold) sets q; th high clears q, so q
 * starts at 0 (no metastable operating point), is cleared before the
-* latch fires and is read at the next rise of ph2
+* latch fires and is read at the next rise of ph2, when th falls
 XMN32 oai   oa    vss   vss   sg13_lv_nmos w=1u    l=0.5u  ng=1 ; equal loads on oa, ob; long: matched
 XMP32 oai   oa    vdd   vdd   sg13_lv_pmos w=2u    l=0.5u  ng=1
 XMN33 obi   ob    vss   vss   sg13_lv_nmos w=1u    l=0.5u  ng=1

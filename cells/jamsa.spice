@@ -18,10 +18,11 @@ XISI   sinb  sin   vdd vss sg13g2_inv_1
 XOSC   scm   p2    tst_en vdd vss sg13g2_or2_1
 XISC   scmb  scm   vdd vss sg13g2_inv_1
 
-* Ct bottom plate: test levels under test, vcm otherwise
-XAT1   t1    p1    tst_en vdd vss sg13g2_and2_1
+* Ct bottom plate: test levels under test, vcm otherwise; in ph2 tstn for an
+* injection, tstp for a reference (t1o, tinj: self-test comparator section)
+XAT1   t1    t1o   tst_en vdd vss sg13g2_and2_1
 XIT1   t1b   t1    vdd vss sg13g2_inv_1
-XAT2   t2    p2    tst_en vdd vss sg13g2_and2_1
+XAT2   t2    p2    tinj  vdd vss sg13g2_and2_1
 XIT2   t2b   t2    vdd vss sg13g2_inv_1
 
 * Preset release retimed to the fall of ph1e, after one whole ph1, so the QFG
@@ -64,6 +65,16 @@ XKLP   thlp  thp   thrb  thr_sel vdd vss tgate w_n=2u w_p=4u l=0.13u
 XKLN   thln  thn   thrb  thr_sel vdd vss tgate w_n=2u w_p=4u l=0.13u
 XKHP   thhp  thp   thr_sel thrb vdd vss tgate w_n=2u w_p=4u l=0.13u
 XKHN   thhn  thn   thr_sel thrb vdd vss tgate w_n=2u w_p=4u l=0.13u
+
+* Double sampling: smp and not cmp_clk, taken at the rise of ph1, marks an
+* injection (Ct on tstp in ph1, tstn in ph2); otherwise the period is a
+* reference (Ct on tstp through ph2: no test charge, the output holds the
+* stage's offset alone). Cleared when not under test. Placed last so the
+* blocks above keep their mismatch draws.
+XNIN   injd  cmp_clk smp  vdd vss sg13g2_nor2b_1          ; smp and not cmp_clk
+XFIN   inj   injb  p1    injd  tst_en vdd vss sg13g2_dfrbp_1
+XOT1   t1o   p2    injb  p1    vdd vss sg13g2_a21o_1       ; ph1, or ph2 of a reference
+XATI   tinj  tst_en inj  vdd vss sg13g2_and2_1           ; under test and an injection
 
 *==============================================================================
 * Wire load estimates

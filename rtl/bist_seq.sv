@@ -10,7 +10,8 @@ module bist_seq (
     input  logic cmp_q,    // comparator: 1 when test output above threshold
     output logic tst_en,
     output logic thr_sel,  // 0 low threshold, 1 high threshold
-    output logic smp,      // 1: comparator idle; 0: its plates track the output
+    output logic smp,      // 1 from the end of a reference hold phase until
+                           // after the judgment: comparator gates float
     output logic cmp_clk,  // rise samples the output, high evaluates
     output logic done,
     output logic pass
@@ -19,16 +20,20 @@ module bist_seq (
     //------------------------------------------------------------------
     // States
     //------------------------------------------------------------------
-    // The comparator applies the threshold when it samples, so the two
-    // checks run in consecutive periods. Lowering start after done
-    // returns to S_WAIT: raising it again reruns the test without a
-    // reset (the wait after reset is already served).
+    // Each check is double-sampled: a reference period (no test charge,
+    // the output holds the stage's offset alone) and then the injection,
+    // whose output step from the reference is judged, so the offset
+    // cancels. Lowering start after done returns to S_WAIT: raising it
+    // again reruns the test without a reset (the wait after reset is
+    // already served).
     typedef enum logic [2:0] {
-        S_WAIT = 3'd0,  // settle after reset, wait for start
-        S_ARM  = 3'd1,  // tst_en rose: this ph2 and the next ph1 unjudged
-        S_LOW  = 3'd2,  // injection judged against the low threshold
-        S_HIGH = 3'd3,  // injection judged against the high threshold
-        S_DONE = 3'd4
+        S_WAIT  = 3'd0,  // settle after reset, wait for start
+        S_ARM   = 3'd1,  // tst_en rose: this ph2 unjudged, Ct on tstp from the next ph1
+        S_REF_L = 3'd2,  // reference for the low threshold
+        S_LOW   = 3'd3,  // injection judged against the low threshold
+        S_REF_H = 3'd4,  // reference for the high threshold
+        S_HIGH  = 3'd5,  // injection judged against the high threshold
+        S_DONE  = 3'd6
     } state_t;
 
     localparam int unsigned WAIT_PERIODS = 8;
@@ -48,7 +53,6 @@ module bist_seq (
             above_low <= 1'b0;
             tst_en    <= 1'b0;
             thr_sel   <= 1'b0;
-            smp       <= 1'b1;
             cmp_en    <= 1'b0;
             done      <= 1'b0;
             pass      <= 1'b0;
@@ -61,23 +65,28 @@ module bist_seq (
                         state   <= S_ARM;
                         tst_en  <= 1'b1;
                         thr_sel <= 1'b0;
-                        smp     <= 1'b1;
                     end
                 end
                 S_ARM: begin
+                    state <= S_REF_L;
+                end
+                S_REF_L: begin
                     state  <= S_LOW;
-                    smp    <= 1'b0;
                     cmp_en <= 1'b1;
                 end
                 S_LOW: begin
-                    state     <= S_HIGH;
+                    state     <= S_REF_H;
                     above_low <= cmp_q;
                     thr_sel   <= 1'b1;
+                    cmp_en    <= 1'b0;
+                end
+                S_REF_H: begin
+                    state  <= S_HIGH;
+                    cmp_en <= 1'b1;
                 end
                 S_HIGH: begin
                     state  <= S_DONE;
                     tst_en <= 1'b0;
-                    smp    <= 1'b1;
                     cmp_en <= 1'b0;
                     done   <= 1'b1;
                     pass   <= above_low & ~cmp_q;
@@ -97,11 +106,29 @@ module bist_seq (
     end
 
     //------------------------------------------------------------------
+    // smp: from the fall of ph2 ending a reference to the rise after the judgment
+    //------------------------------------------------------------------
+    // The comparator's gates float while smp is high, so they keep the
+    // reference output. rel covers the reference's end to the judged
+    // hold phase's end, cmp_en the judged period: one input of the or
+    // changes at each edge, and smp falls with cmp_clk, both toward
+    // holding the gates, so it cannot glitch. The stage takes smp and
+    // not cmp_clk at the rise of ph1 to inject in the next ph2.
+    logic rel;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rel <= 1'b0;
+        else
+            rel <= (state == S_REF_L) || (state == S_REF_H);
+    end
+    assign smp = rel | cmp_en;
+
+    //------------------------------------------------------------------
     // Comparator clock: from the fall of ph2 to the next rise
     //------------------------------------------------------------------
     // The comparator samples the settled output at the fall of ph2, the
-    // end of the hold phase, before the phase edges disturb it; one gate
-    // from ph2, like the converter's own sampling edge.
+    // end of the judged hold phase, before the phase edges disturb it;
+    // one gate from ph2, like the converter's own sampling edge.
     assign cmp_clk = cmp_en & ~clk;
 
 endmodule
