@@ -458,3 +458,41 @@ nearest the row their pins come from, so their Metal2 stubs run short beside the
 gate stubs: shb to h 1.7 / 2.0 fF, to q 1.6 / 2.4 fF. Extracted, tt: `steady_alt` -4.6 / -9.4 mV,
 cm -8.6 mV; `main` +9.2 / +1.1 mV (all missed). The rest is the followers' own wiring and the
 stubs inside the switch cells; three attempts recorded, the rows stay pending.
+
+## 40. Outside self-test levels judged pass under mismatch (row selftest_mc_fail)
+
+The sign-off run of commit d9bcc95 judged the 0.56 V test level pass in 2 of 5 mismatch samples
+at tt. Cause: the stage has no auto-zero, so its output carries the OTA's offset over beta and
+the clamp term, -11.3 to +6.4 mV over the five seeds, against only 10 mV between each
+threshold and the nearest outside level (0.44 / 0.45 V, 0.56 / 0.55 V): sample 2 put the
+0.56 V level at 548.3 mV, inside the window, and the comparator judged that output right.
+Fix: double sampling. Each check is a reference period with no test charge, then the
+injection, and the comparator judges the step between the two, so the stage's offset cancels.
+The comparator tracks each output on a 400 fF capacitor through 150 kOhm beside a 200 fF
+threshold capacitor (a count of unit capacitors); the gates are released at the end of the
+reference hold phase and the threshold plates move to the other threshold line about 2 us
+before the judgment, so no plate moves when the latch fires. The sequencer gained a reference
+state before each check; the stage's glue (a nor2b, a flip-flop clocked by p1, an a21o and an
+and2 of the kit) keeps Ct on tstp through the reference ph2. Extracted core, tt, seeds 1 to 5
+(ngspice on the decks of `signoff sim signoff/jamsa.toml selftest --corner tt --samples 5`):
+every verdict right, 8.8 to 9.5 mV from the threshold; `selftest_flip` tt -0.25 / -0.29 mV.
+Two first cuts of the double-sampling comparator failed pass_050 at tt: with the track plates
+floating at the decision the threshold swing landed on the threshold capacitor and gate alone;
+left on the 150 kOhm filters, a plate still moved 0.33 V in 4 ns. Moving the threshold plates
+right after the gates are released mended both. `xtrtol=7` (to speed the logic co-simulation)
+stopped the transient with "timestep too small" at 33 us and was dropped.
+
+## 41. CI time
+
+The CI script ran `make test` twice: a block pasted into its header comment ended in a second
+`make test`, so the clean-clone run of commit d9bcc95 took 51.9 minutes for two sign-off runs
+(1415 s and 1649 s in the spec group). Mended. The transient benches stepped at 2 ns at most;
+at 10 ns (5 ns for `settle`, whose margin at tt is narrow; `steady_kick` keeps 2 ns, since its
+common-mode error grows about 0.1 mV at 10 ns against a margin of 0.3 mV) every row figure
+moved within a tenth of its margin at tt and slow, and the CPU time of those benches fell by
+about a third (psr 312 to 192 s, steady_alt 279 to 159 s, main 104 to 63 s, extracted, tt).
+The self-test benches step at 20 ns at most (figures within a few uV, 28 and 38 % less CPU
+before the double sampling, which made them longer again). The core's sign-off runs beside the
+stage's. At 20 ns the common-mode error of the steady benches depends on the step at the
+0.1 mV level (the state, not the interpolation); the rows that use it keep margins of 3 mV or
+more on the schematic.
