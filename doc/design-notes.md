@@ -493,6 +493,6 @@ moved within a tenth of its margin at tt and slow, and the CPU time of those ben
 about a third (psr 312 to 192 s, steady_alt 279 to 159 s, main 104 to 63 s, extracted, tt).
 The self-test benches step at 20 ns at most (figures within a few uV, 28 and 38 % less CPU
 before the double sampling, which made them longer again). The core's sign-off runs beside the
-stage's. At 20 ns the common-mode error of the steady benches depends on the step at the
-0.1 mV level (the state, not the interpolation); the rows that use it keep margins of 3 mV or
-more on the schematic.
+stage's. The common-mode error of the steady benches grows with the step, about 0.1 to 0.15 mV
+at 10 ns (the simulated state, not the interpolation: breakpoints at the reads changed
+nothing).
