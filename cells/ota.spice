@@ -170,13 +170,18 @@ XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 * cmfb (vbcm plus the output common-mode error, from the SC CMFB) is compared
 * with ib, the replica of vbcm; the gain ahead of the sinks gives the loop DC
 * gain, so the error no longer equals the sink's current change over its gm.
-XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=3.2u l=1u  ; 2 uA tail
+XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=4.8u l=1u  ; tail, 0.6 of XMPREF: 4.7 uA at tt; the pair's gm sets the gain above the zero
 XME1   ed    cmfb  et    vdd   sg13_lv_pmos w=4u   l=1u  ; sense side
 XME2   ncm   ib    et    vdd   sg13_lv_pmos w=4u   l=1u  ; reference side, output
-XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; 1 uA diode, 10/3 of a sink
-XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output, gain near 100
-* lead-lag: integrator on Ci, zero at 1/(Rz Ci) below the loop's crossover
+XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; diode, 10/3 of a sink; 2.4 uA at tt, so ed sits 15 mV over ncm
+XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output; long for gain, small on ncm for the Rz pole
+* lead-lag: integrator on Ci, zero at 1/(Rz Ci) = 250 kHz, under the loop's
+* crossover (0.5 to 3.6 MHz over the corners and crossings, drawn core and
+* schematic); the pole of Rz on the sinks' gates (about 85 fF) lies near
+* 7 MHz. With 1 pF and a 3.2 uA tail the crossover fell onto the zero
+* where the drawn core's sinks carry least: 45 deg at slow devices with
+* fast passives.
 XRZ    ncm   cz    vss   rhigh w=0.5u l=77u b=0      ; 250 kOhm at tt
-XCI    cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF
+XCI    cz    vss   cap_cmim w=40.8u l=40.8u             ; 2.5 pF
 
 .ends ota
