@@ -81,6 +81,18 @@ XMCP   outp  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u  ; 0.3 uA at balance, th
 XMCN   outn  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u
 
 *==============================================================================
+* Differential load compensation
+*==============================================================================
+* In the non-overlap gap Cs floats (feedback factor 0.6 against 0.28 in
+* hold) and the SAR is off, so the loop crossed near 15 MHz, three times
+* past the load-node pole (about 5 MHz), at 9 to 23 deg. A capacitor
+* between the outputs loads the differential mode alone, twice its value
+* a side, and leaves the common-mode loop as it was; two halves, plates
+* crossed, keep the bottom-plate load equal on both outputs.
+XCD1   outp  outn  cap_cmim w=20.4u l=20.4u             ; 0.625 pF
+XCD2   outn  outp  cap_cmim w=20.4u l=20.4u             ; 0.625 pF, plates reversed
+
+*==============================================================================
 * QFG reference
 *==============================================================================
 XMHP   href  vbp   vdd   vdd   sg13_lv_pmos w=1.6u l=1u  ; 1 uA
