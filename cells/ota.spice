@@ -81,18 +81,6 @@ XMCP   outp  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u  ; 0.3 uA at balance, th
 XMCN   outn  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u
 
 *==============================================================================
-* Differential load compensation
-*==============================================================================
-* In the non-overlap gap Cs floats (feedback factor 0.6 against 0.28 in
-* hold) and the SAR is off, so the loop crossed near 15 MHz, three times
-* past the load-node pole (about 5 MHz), at 9 to 23 deg. A capacitor
-* between the outputs loads the differential mode alone, twice its value
-* a side, and leaves the common-mode loop as it was; two halves, plates
-* crossed, keep the bottom-plate load equal on both outputs.
-XCD1   outp  outn  cap_cmim w=20.4u l=20.4u             ; 0.625 pF
-XCD2   outn  outp  cap_cmim w=20.4u l=20.4u             ; 0.625 pF, plates reversed
-
-*==============================================================================
 * QFG reference
 *==============================================================================
 XMHP   href  vbp   vdd   vdd   sg13_lv_pmos w=1.6u l=1u  ; 1 uA
@@ -182,18 +170,19 @@ XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 * cmfb (vbcm plus the output common-mode error, from the SC CMFB) is compared
 * with ib, the replica of vbcm; the gain ahead of the sinks gives the loop DC
 * gain, so the error no longer equals the sink's current change over its gm.
-XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=4.8u l=1u  ; tail, 0.6 of XMPREF: 4.7 uA at tt; the pair's gm sets the gain above the zero
+XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=3.2u l=1u  ; tail, 0.4 of XMPREF: 3.2 uA at tt
 XME1   ed    cmfb  et    vdd   sg13_lv_pmos w=4u   l=1u  ; sense side
 XME2   ncm   ib    et    vdd   sg13_lv_pmos w=4u   l=1u  ; reference side, output
-XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; diode, 10/3 of a sink; 2.4 uA at tt, so ed sits 15 mV over ncm
+XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; 1.6 uA diode at tt, 10/3 of a sink
 XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output; long for gain, small on ncm for the Rz pole
-* lead-lag: integrator on Ci, zero at 1/(Rz Ci) = 250 kHz, under the loop's
-* crossover (0.5 to 3.6 MHz over the corners and crossings, drawn core and
+* lead-lag: integrator on Ci, zero at 1/(Rz Ci) = 320 kHz, under the loop's
+* crossover (0.44 to 3 MHz over the corners and crossings, drawn core and
 * schematic); the pole of Rz on the sinks' gates (about 85 fF) lies near
-* 7 MHz. With 1 pF and a 3.2 uA tail the crossover fell onto the zero
-* where the drawn core's sinks carry least: 45 deg at slow devices with
-* fast passives.
+* 7 MHz. With 1 pF the crossover fell onto the zero where the drawn core's
+* sinks carry least: 45 deg at slow devices with fast passives. A lower
+* zero buys margin there but leaves a slow tail in the output common mode
+* at the end of the hold phase (2 pF: 1.4 mV more at tt than 1 pF).
 XRZ    ncm   cz    vss   rhigh w=0.5u l=77u b=0      ; 250 kOhm at tt
-XCI    cz    vss   cap_cmim w=40.8u l=40.8u             ; 2.5 pF
+XCI    cz    vss   cap_cmim w=36.5u l=36.5u             ; 2 pF
 
 .ends ota

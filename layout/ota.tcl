@@ -502,7 +502,7 @@ set pmos_row {
     {mos m5    sg13_lv_pmos 2.4 2    1 outp x    vdd}
     {mos m8    sg13_lv_pmos 2.4 2    1 outn y    vdd}
     {mos mhp   sg13_lv_pmos 1.6 1    1 href vbp  vdd}
-    {mos met   sg13_lv_pmos 4.8 1    1 et   vbp  vdd}
+    {mos met   sg13_lv_pmos 3.2 1    1 et   vbp  vdd}
     {mos me1   sg13_lv_pmos 4   1    1 ed   cmfb et}
     {mos me2   sg13_lv_pmos 4   1    1 ncm  ib   et}
     {mos mshp  sg13_lv_pmos 2   0.13 1 x    shb  y    bot}
@@ -551,7 +551,7 @@ set caps {
     {chn 11.5 11.5 hn vss}
     {cla 8.2  8.2  da ga}
     {clb 8.2  8.2  db gb}
-    {ci  40.8 40.8 cz vss}
+    {ci  36.5 36.5 cz vss}
 }
 
 set ports {inp inn outp outn cmfb ib por sh shb vdd vss}
