@@ -183,6 +183,7 @@ XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output; long for gain
 * zero buys margin there but leaves a slow tail in the output common mode
 * at the end of the hold phase (2 pF: 1.4 mV more at tt than 1 pF).
 XRZ    ncm   cz    vss   rhigh w=0.5u l=77u b=0      ; 250 kOhm at tt
-XCI    cz    vss   cap_cmim w=36.5u l=36.5u             ; 2 pF
+XCI1   cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF
+XCI2   cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF: Ci 2 pF in two, the generator's side is at most 30 um
 
 .ends ota

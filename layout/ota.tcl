@@ -551,7 +551,8 @@ set caps {
     {chn 11.5 11.5 hn vss}
     {cla 8.2  8.2  da ga}
     {clb 8.2  8.2  db gb}
-    {ci  36.5 36.5 cz vss}
+    {ci1 25.8 25.8 cz vss}
+    {ci2 25.8 25.8 cz vss}
 }
 
 set ports {inp inn outp outn cmfb ib por sh shb vdd vss}
