@@ -6,6 +6,14 @@ Jamsa loop: phase margin of the differential loop in the hold phase and the gap
 * ph2: Cs floating, SAR off, so only Ct, the OTA input and the wiring
 * load the summing node (beta about 0.53) and the loop crosses far
 * higher; the OTA is closed-loop there for 30 ns at every period.
+* The gap's margin is printed, held to no limit: its second pole is the
+* load node's (about 5 MHz: the LCMFB resistors on Cq in series with Ca),
+* under the gap's crossover (12 to 19 MHz, drawn core). Tried: 1.25 pF
+* between the outputs gave 49 / 53 / 50 deg at tt / slow / fast
+* (schematic), hold 75 deg, settling at slow 0.106 mV, but the slower
+* differential steps left the output common mode 2.2 mV lower at the hold's
+* end (steady_alt -4.9 mV at tt, against 5 mV); 2.5 pF a side to vss gave
+* the same margins (drawn core) and loads the common-mode loop too.
 * The injection sits between the summing node and the OTA gate, so its
 * source drives the gate: beta_hold and beta_gap leave Cin out, and the
 * crossovers read high by Cin over the rest of the summing node.
