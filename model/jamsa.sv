@@ -31,9 +31,10 @@
 `timescale 1ns/1ps
 
 module jamsa_model #(
-    parameter real A0          = 2.0e3,  // OTA differential gain (tt: 66 dB)
-    parameter real SR_V_PER_US = 100.0,  // differential output slew rate
-    parameter real TAU_NS      = 20.0,   // closed-loop settling time constant
+    // defaults: the model bench's figures at tt on the extracted OTA core
+    parameter real A0          = 2.04e3, // OTA differential gain, 66.2 dB
+    parameter real SR_V_PER_US = 7.8,    // differential output slew rate
+    parameter real TAU_NS      = 50.0,   // closed-loop settling time constant
     parameter real VOS         = 0.0,    // differential output offset, V
     parameter real VCM         = 0.6,    // common-mode reference, V (tt)
     // switched-capacitor network, cells/scnet.spice: Cs two cap_cmim units
@@ -44,8 +45,8 @@ module jamsa_model #(
     // test level tstp - tstn of a healthy stage, architecture "Self-test":
     // test output 2 (Ct/Cf) VTEST = 0.5 V
     parameter real VTEST       = 0.5,
-    // rest of each summing node: OTA input, switches, wiring (tt: 0.13 pF)
-    parameter real CP_PF       = 0.13
+    // rest of each summing node: OTA input, switches, wiring (tt: 0.26 pF)
+    parameter real CP_PF       = 0.26
 ) (
     input  logic ph1,
     input  logic ph2,

@@ -4,8 +4,11 @@
 // T = 2 us: ph1 0-970 ns, ph2 1000-1970 ns (architecture, "Timing").
 // MODE 0, step: input 0 in periods 0 to 5, +VSTEP differential sampled in
 //   period 6, -VSTEP in period 7, as the model bench's transistor deck;
-//   prints "read K VOD" 5 ns before each ph2 falls and "wave T VOD" every
-//   STEP_NS through the hold phase of period 6.
+//   ph2 lasts HOLD_NS (970 in the benches' phases; the model bench holds
+//   longer, as its transistor deck holds period 6, to read a settled
+//   output). Prints "read K VOD" 5 ns before each ph2 falls, "mid K VOD"
+//   965 ns into each ph2, and "wave T VOD" every 0.5 ns through the hold
+//   phase of period 6.
 // MODE 1, sine: a coherent sine of CYCLES cycles over NSAMP periods,
 //   amplitude VSTEP differential; prints "sample K VOD" at the same read.
 // MODE 2, self-test: tst_en high from period 1; prints "read K VOD".
@@ -17,19 +20,19 @@ module jamsa_model_tb #(
     parameter integer NSAMP  = 256,
     parameter integer CYCLES = 31,
     parameter real VSTEP       = 0.4,
-    parameter real A0          = 2.0e3,
-    parameter real SR_V_PER_US = 100.0,
-    parameter real TAU_NS      = 20.0,
+    parameter real HOLD_NS     = 970.0,
+    parameter real A0          = 2.04e3,
+    parameter real SR_V_PER_US = 7.8,
+    parameter real TAU_NS      = 50.0,
     parameter real VOS         = 0.0,
     parameter real VCM         = 0.6,
     parameter real CS_PF       = 1.0,
     parameter real CF_PF       = 0.5,
     parameter real CT_PF       = 0.25,
     parameter real VTEST       = 0.5,
-    parameter real CP_PF       = 0.13
+    parameter real CP_PF       = 0.26
 );
-    localparam real T_NS    = 2000.0;
-    localparam real READ_NS = 1965.0;
+    localparam real MID_NS  = 965.0;
     localparam real WAVE_NS = 0.5;
     localparam real PI      = 3.14159265358979323846;
 
@@ -60,7 +63,7 @@ module jamsa_model_tb #(
         vinp = VCM; vinn = VCM;
         periods = (MODE == 1) ? NSAMP : 8;
         for (k = 0; k < periods; k = k + 1) begin
-            tp = k * T_NS;
+            tp = $realtime;
             vinp = VCM + 0.5 * vin_of(k);
             vinn = VCM - 0.5 * vin_of(k);
             tst_en = (MODE == 2 && k >= 1);
@@ -70,18 +73,26 @@ module jamsa_model_tb #(
             #(30.0);
             ph2 = 1'b1;
             if (MODE == 0 && k == 6)
-                for (n = 0; n < (READ_NS - 1000.0) / WAVE_NS; n = n + 1) begin
+                for (n = 0; n <= $rtoi((HOLD_NS - 5.0) / WAVE_NS); n = n + 1) begin
+                    if (n > 0)
+                        #(WAVE_NS);
                     tw = $realtime - tp - 1000.0;
                     $strobe("wave %.4f %.12e", tw, vod);
-                    #(WAVE_NS);
+                    if (tw == MID_NS)
+                        $strobe("mid %0d %.12e", k, vod);
                 end
-            else
-                #(READ_NS - 1000.0);
+            else if (MODE == 1)
+                #(MID_NS);
+            else begin
+                #(MID_NS);
+                $strobe("mid %0d %.12e", k, vod);
+                #(HOLD_NS - 5.0 - MID_NS);
+            end
             if (MODE == 1)
                 $strobe("sample %0d %.12e", k, vod);
             else
                 $strobe("read %0d %.12e", k, vod);
-            #(1970.0 - READ_NS);
+            #(5.0);
             ph2 = 1'b0;
             #(30.0);
         end

@@ -5,16 +5,22 @@
 #  1. model_ota.cir: the OTA's gain in the hold-phase fixture (as the
 #     ota_ac bench), the network's capacitances and the feedback factor
 #     at 10 kHz (as the noise bench reads them).
-#  2. model_stage.cir: the whole stage; zero input, then a +0.4 V and a
-#     -0.4 V differential input. Period 6's hold phase gives the slew
-#     rate (the largest slope between 10 % and 90 % of the step) and the
-#     settling time constant (the error's logarithm between 1 % and
-#     0.1 % of the step, see step_figures); period 5 the output offset.
+#  2. model_stage.cir: the whole stage; zero input, then a +0.4 V
+#     differential input sampled in period 6, whose hold phase is held
+#     3 us. That hold phase gives the slew rate (the largest slope
+#     between 10 % and 90 % of the step), the settling time constant
+#     (the error's logarithm between 1 % and 0.1 % of the step, see
+#     step_figures) and the settled output (2995 ns in); period 5 gives
+#     the output offset.
 #  3. the real-number model (model/jamsa.sv) in Icarus with those
-#     parameters on the same inputs, and on a coherent sine.
-# Prints err_mv (|model - transistors| at the hold-phase end, the worse
-# of the two steps), gain (the model's, from the two steps), sfdr_db
-# (the model's, noise-free) and every parameter it took.
+#     parameters: the same input and hold, then -0.4 V; and a coherent
+#     sine in the benches' phases.
+# Prints err_mv (|model - transistors|, settled outputs of the +0.4 V
+# step), gain (the model's, from its settled +0.4 V and -0.4 V outputs),
+# sfdr_db (the model's, noise-free) and every parameter it took; err_mid_mv
+# compares the two 965 ns into the hold phase, where the benches' phases
+# end it. The model is linear once settled: its SFDR, read 965 ns into
+# each hold phase, comes from what is left of the slew there.
 # Errors start with "model::NAME:"; every one exits non-zero.
 
 package require Tcl 8.6
@@ -32,11 +38,9 @@ namespace eval model {
     # the read must lie this many tau after the error leaves tail_lo, so
     # that the read is the final value (e^-3: 5 % of tail_lo left)
     variable settled_taus 3.0
-    # stage deck: period 6's hold phase and the reads, s
+    # stage deck: period 6's hold phase, from its start to the settled read, s
     variable hold_start 13.0e-6
-    variable read_zero  11.965e-6
-    variable read_pos   13.965e-6
-    variable read_neg   15.965e-6
+    variable read_final 15.995e-6
     variable vstep      0.4
     # sine for the SFDR: coherent, CYCLES over NSAMP periods
     variable nsamp  256
@@ -442,13 +446,13 @@ proc model::model_lines {out key} {
     return $rows
 }
 
-proc model::model_read {out k} {
-    foreach row [model_lines $out read] {
+proc model::model_read {out key k} {
+    foreach row [model_lines $out $key] {
         if {[lindex $row 0] == $k} {
             return [lindex $row 1]
         }
     }
-    error "model::model_read: the model bench printed no read of period $k"
+    error "model::model_read: the model bench printed no $key of period $k"
 }
 
 #----------------------------------------------------------------------
@@ -457,9 +461,7 @@ proc model::model_read {out k} {
 proc model::main {} {
     variable here
     variable hold_start
-    variable read_zero
-    variable read_pos
-    variable read_neg
+    variable read_final
     variable vstep
     variable nsamp
     variable cycles
@@ -488,9 +490,9 @@ proc model::main {} {
     # 2. whole stage
     set deck [file join $dir model_stage.cir]
     Write $deck [fill [Read [file join $here model_stage.cir]] [dict remove $fields PROBES]]
-    set stage [log_values [ngspice $dir $deck] {vod_zero_v vod_pos_v vod_neg_v vcm_v}]
+    set stage [log_values [ngspice $dir $deck] {vod_zero_v vod_mid_v vod_final_v vcm_v}]
     set rows [measure::read_table [file join $dir model_stage.txt] 2]
-    set hold [window $rows $hold_start $read_pos]
+    set hold [window $rows $hold_start $read_final]
     set fig [step_figures $hold]
 
     # model parameters, each from the runs above
@@ -509,15 +511,16 @@ proc model::main {} {
     set beta_model [expr {[dict get $params CF_PF] / ([dict get $params CF_PF] + \
         [dict get $params CS_PF] + [dict get $params CT_PF] + [dict get $params CP_PF])}]
 
-    # 3. the model: steps, then the sine
-    set out [icarus $dir [dict merge $params {MODE 0}]]
+    # 3. the model: the same step and hold, then -0.4 V
+    set hold_ns [expr {1e9 * ($read_final - $hold_start) + 5.0}]
+    set out [icarus $dir [dict merge $params [list MODE 0 HOLD_NS $hold_ns]]]
     Write [file join $dir model_step.txt] $out
-    set m_pos [model_read $out 6]
-    set m_neg [model_read $out 7]
-    set err_pos [expr {1e3 * ($m_pos - [dict get $stage vod_pos_v])}]
-    set err_neg [expr {1e3 * ($m_neg - [dict get $stage vod_neg_v])}]
-    set err_signed [measure::worst_abs [list $err_pos $err_neg]]
-    set gain [expr {($m_pos - $m_neg) / (2.0 * $vstep)}]
+    set m_final [model_read $out read 6]
+    set m_neg   [model_read $out read 7]
+    set m_mid   [model_read $out mid 6]
+    set err [expr {1e3 * ($m_final - [dict get $stage vod_final_v])}]
+    set err_mid [expr {1e3 * ($m_mid - [dict get $stage vod_mid_v])}]
+    set gain [expr {($m_final - $m_neg) / (2.0 * $vstep)}]
     set wave {}
     foreach row [model_lines $out wave] {
         lappend wave [list [expr {1e-9 * [lindex $row 0]}] [lindex $row 1]]
@@ -550,15 +553,14 @@ proc model::main {} {
         tau_ns         [dict get $fig tau_ns] \
         overshoot_pct  [dict get $fig overshoot_pct] \
         vos_mv         [expr {1e3 * [dict get $stage vod_zero_v]}] \
-        tr_pos_v       [dict get $stage vod_pos_v] \
-        tr_neg_v       [dict get $stage vod_neg_v] \
-        tr_gain        [expr {([dict get $stage vod_pos_v] - [dict get $stage vod_neg_v]) / (2.0 * $vstep)}] \
-        model_pos_v    $m_pos \
+        tr_final_v     [dict get $stage vod_final_v] \
+        tr_mid_v       [dict get $stage vod_mid_v] \
+        model_final_v  $m_final \
+        model_mid_v    $m_mid \
         model_neg_v    $m_neg \
-        err_pos_mv     $err_pos \
-        err_neg_mv     $err_neg \
-        err_signed_mv  $err_signed \
-        err_mv         [expr {abs($err_signed)}] \
+        err_signed_mv  $err \
+        err_mv         [expr {abs($err)}] \
+        err_mid_mv     $err_mid \
         gain           $gain \
         model_sr_v_per_us [dict get $mfig sr_v_per_us] \
         model_tau_ns   [dict get $mfig tau_ns] \

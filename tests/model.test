@@ -149,6 +149,17 @@ test model-4.2 {no scnet at all: fails} -body {
 } -returnCodes error -match glob -result {model::scnet_caps: no cs capacitor*}
 
 #----------------------------------------------------------------------
+# fill: deck templates
+#----------------------------------------------------------------------
+test model-6.0 {fill: every field} -body {
+    model::fill "a @ROOT@ b @HEADER@" {ROOT /r HEADER h.spice}
+} -result {a /r b h.spice}
+
+test model-6.1 {fill: a field left unfilled fails} -body {
+    model::fill "a @ROOT@ b @PROBES@" {ROOT /r}
+} -returnCodes error -result {model::fill: field @PROBES@ left unfilled}
+
+#----------------------------------------------------------------------
 # the model in Icarus against its own equations
 #----------------------------------------------------------------------
 # A0 = 1000, Cs 1, Cf 0.5, Ct 0.25, Cp 0.25 pF: beta = 0.25, A beta =
@@ -161,13 +172,13 @@ file mkdir $dir
 
 test model-5.0 {model: settled output of both steps and the offset} -body {
     set out [model::icarus $dir [dict merge $params {MODE 0}]]
-    list [near [model::model_read $out 6] [expr {0.8 * 250.0 / 251.0 + 0.001}] 1e-9] \
-        [near [model::model_read $out 7] [expr {-0.8 * 250.0 / 251.0 + 0.001}] 1e-9] \
-        [near [model::model_read $out 5] 0.001 1e-9]
+    list [near [model::model_read $out read 6] [expr {0.8 * 250.0 / 251.0 + 0.001}] 1e-9] \
+        [near [model::model_read $out read 7] [expr {-0.8 * 250.0 / 251.0 + 0.001}] 1e-9] \
+        [near [model::model_read $out read 5] 0.001 1e-9]
 } -result {1 1 1}
 
 test model-5.1 {model: its waveform gives back its slew and tau} -body {
-    set out [model::icarus $dir [dict merge $params {MODE 0}]]
+    set out [model::icarus $dir [dict merge $params {MODE 0 HOLD_NS 3000.0}]]
     set wave {}
     foreach row [model::model_lines $out wave] {
         lappend wave [list [expr {1e-9 * [lindex $row 0]}] [lindex $row 1]]
@@ -178,12 +189,22 @@ test model-5.1 {model: its waveform gives back its slew and tau} -body {
 
 test model-5.2 {model: self-test output 2 (Ct/Cf) VTEST} -body {
     set out [model::icarus $dir [dict merge $params {MODE 2}]]
-    near [model::model_read $out 3] [expr {0.5 * 250.0 / 251.0 + 0.001}] 1e-9
+    near [model::model_read $out read 3] [expr {0.5 * 250.0 / 251.0 + 0.001}] 1e-9
 } -result 1
+
+# 965 ns into the hold phase, the output is 0.32 exp(-(965 - 60)/40) V
+# (1e-10 V) short of its final value
+test model-5.4 {model: long hold, the read 965 ns in and at the end} -body {
+    set out [model::icarus $dir [dict merge $params {MODE 0 HOLD_NS 3000.0}]]
+    set final [expr {0.8 * 250.0 / 251.0 + 0.001}]
+    list [near [model::model_read $out read 6] $final 1e-12] \
+        [near [model::model_read $out mid 6] $final 1e-9] \
+        [expr {[model::model_read $out mid 6] < [model::model_read $out read 6]}]
+} -result {1 1 1}
 
 test model-5.3 {model: output held at vcm with no input} -body {
     set out [model::icarus $dir [dict merge $params {MODE 0 VOS 0.0}]]
-    expr {[model::model_read $out 2] == 0.0}
+    expr {[model::model_read $out read 2] == 0.0}
 } -result 1
 
 file delete -force $dir
