@@ -16,7 +16,9 @@
 #     parameters: the same input and hold, then -0.4 V; and a coherent
 #     sine in the benches' phases.
 # Prints err_mv (|model - transistors|, settled outputs of the +0.4 V
-# step), gain (the model's, from its settled +0.4 V and -0.4 V outputs),
+# step), gain (the model's, from its +0.4 V and -0.4 V outputs 965 ns into
+# the hold phase, where the main bench reads the transistors; gain_settled
+# from the settled outputs),
 # sfdr_db (the model's, noise-free) and every parameter it took; err_mid_mv
 # compares the two 965 ns into the hold phase, where the benches' phases
 # end it. The model is linear once settled: its SFDR, read 965 ns into
@@ -520,7 +522,11 @@ proc model::main {} {
     set m_mid   [model_read $out mid 6]
     set err [expr {1e3 * ($m_final - [dict get $stage vod_final_v])}]
     set err_mid [expr {1e3 * ($m_mid - [dict get $stage vod_mid_v])}]
-    set gain [expr {($m_final - $m_neg) / (2.0 * $vstep)}]
+    set m_mid_neg [model_read $out mid 7]
+    # the model's gain as the main bench reads the transistors': 965 ns into
+    # the hold phases of the +0.4 V and -0.4 V steps
+    set gain [expr {($m_mid - $m_mid_neg) / (2.0 * $vstep)}]
+    set gain_settled [expr {($m_final - $m_neg) / (2.0 * $vstep)}]
     set wave {}
     foreach row [model_lines $out wave] {
         lappend wave [list [expr {1e-9 * [lindex $row 0]}] [lindex $row 1]]
@@ -562,6 +568,7 @@ proc model::main {} {
         err_mv         [expr {abs($err)}] \
         err_mid_mv     $err_mid \
         gain           $gain \
+        gain_settled   $gain_settled \
         model_sr_v_per_us [dict get $mfig sr_v_per_us] \
         model_tau_ns   [dict get $mfig tau_ns] \
         sfdr_db        $sfdr]

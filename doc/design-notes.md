@@ -496,3 +496,41 @@ before the double sampling, which made them longer again). The core's sign-off r
 stage's. The common-mode error of the steady benches grows with the step, about 0.1 to 0.15 mV
 at 10 ns (the simulated state, not the interpolation: breakpoints at the reads changed
 nothing).
+
+## 42. Common-mode loop margin at the crossings (row cmfb_pm), and the crossings rerun
+
+On the drawn core the common-mode loop crossed at 0.44 MHz at ss with bcs passives and kept
+45.5 deg there (51.1 at ss, 85 C, 1.32 V; 51.8 at fast), against 50 (and the 60 of
+architecture revision 2's budget). The schematic kept 56.9 to 69.7 deg everywhere: the drawn
+core's load nodes sat 45 mV higher (the finger widths of note 39), so the output PMOS and the
+common-mode sinks carried less current and the loop gain was some 10 dB lower. Fix: Ci from
+1 pF to 2 pF (two 25.8 um capacitors: the kit's generator draws at most 30 um a side, and a
+36.5 um one came out 30 um and failed LVS), Rz and the amplifier's tail unchanged: the zero
+falls from about 640 to 320 kHz. `cmloop`, extracted / schematic, deg: tt 69.2 / 68.0, slow
+68.6 / 73.4, fast 64.8 / 67.2, ss cold 70.0 / 67.0, ff 85 C 1.08 V 69.8 / 70.4, ss 85 C 1.32 V
+64.1 / 70.2, ss bcs 56.9 / 74.2, ff wcs 71.5 / 67.0 (`signoff sim signoff/jamsa.toml` or
+`benches/crossings.toml cmloop --corner C`). Tried and withdrawn: Ci 2.5 pF with a 4.7 uA tail
+(65.4 deg or more everywhere, but the output common mode at the hold end fell 2.7 mV at tt, as
+the slow tail at 1/(2 pi Rz Ci) grew) and Ci 1.5 pF with a 6.3 uA tail (59.7 deg, the same
+cost). The 2 pF costs 1.4 mV of common mode at tt on the schematic (`main` -2.72 against
+-1.35 mV). ss with bcs passives stays under the 60 deg budget (the limit, 50, is met).
+
+`make crossings` on the circuit of this fix with the layout before note 39's attempts (25 runs,
+extracted core; the five self-test runs by the same command in a second process, their exit
+read from their logs): ota_gain 62.8 to 66.0 dB; cmfb_pm as above; startup ratios 0.9996 to
+0.9998 and qfg_ramp 0.25 to 2.93 mV; main gain 1.9885 to 1.9926 with output common mode -7.0
+to +16.2 mV; every self-test row met at all five; qfg_main missed at all five (-45.8 to
++63.1 mV), on the layout that notes 39's attempts then changed. Not rerun after them.
+
+## 43. The loop in the non-overlap gap (printed by `loop`, no row)
+
+With Cs floating the feedback factor is 0.60 against 0.28 in the hold phase and the SAR is off,
+so the gap loop crosses at 12 to 19 MHz, where the load-node pole near 5 MHz adds some 75 deg
+of lag: 11.0 / 22.9 / 9.1 deg at tt / slow / fast (extracted). Attempt 1: 1.25 pF between the
+outputs: gap 49 / 53 / 50 deg, hold 74.5 / 84.4 / 74.9 deg, settling at slow 0.106 mV
+(schematic), but the slower differential steps lowered the hold-end common mode by 2.2 mV
+(`steady_alt` tt -4.88 mV against 5): withdrawn. Attempt 2: 2.5 pF from each output to vss:
+48.5 / 52.5 / 48.6 deg on the drawn core, four times the area, and it loads the common-mode
+loop: withdrawn. Not tried: a lower LCMFB resistance (the gain row keeps about 2 dB) or more
+first-stage current (power and input capacitance, which the noise row cannot afford). The gap
+lasts 30 ns; the hold loop's margin governs settling, which is met.
