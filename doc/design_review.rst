@@ -241,15 +241,42 @@ The last column gives the state.
    * - F2
      - The loop in the non-overlap gap keeps little margin once Cin is small.
      - moderate
-     - none yet; the gap lasts 30 ns and no row covers it
-     - ``loop``: 11.0 / 22.9 / 9.1 deg at tt / slow / fast; open (pending)
+     - two attempts withdrawn (1.25 pF between the outputs cost the common mode 2.2 mV; 2.5 pF
+       to vss, four times the area); the gap lasts 30 ns and no row covers it (design notes,
+       the loop in the non-overlap gap)
+     - ``loop``: 11.0 / 22.9 / 9.1 deg at tt / slow / fast, extracted; open (pending)
    * - F3
      - The islands of the drawn core take 30 to 100 aC a period more than the schematic's.
      - serious
-     - not traced yet (design notes, QFG distance on the drawn core)
-     - ``main``: -36.4 / -46.0 / +38.5 mV; open (pending)
+     - traced to wiring on the followers' mirror gates and couplings into q and h (design
+       notes, QFG distance on the drawn core traced to wiring); three layout attempts: island
+       nets shielded, short and near their rows
+     - ``main``, extracted: -36.4 / -46.0 / +38.5 mV before, +9.0 / -13.2 / -6.2 mV after;
+       ``steady_alt`` -9.6 / -5.2 / -11.2 mV; open (pending)
    * - F4
      - At two crossings the CM loop margin falls under 50 deg.
      - moderate
-     - not mended; the run predates the last CMFB change
-     - ``make crossings``: 44.3 deg (ss, bcs passives), 48.5 deg (ss, 85 C, 1.32 V); open
+     - Ci 1 to 2 pF (zero 640 to 320 kHz); the drawn core's lower loop gain came from
+       finger widths (F6)
+     - ``cmloop`` extracted at the five crossings: 56.9 to 71.5 deg; closed
+   * - F5
+     - The CI script ran the whole sign-off twice (a block pasted into its header ended in a
+       second ``make test``).
+     - moderate
+     - mended; transient steps 10 ns (5 ns in ``settle``, 2 ns in ``steady_kick``), the core's
+       sign-off beside the stage's
+     - CI time; the clean-clone run's time is in the README
+   * - F6
+     - Devices drawn in 4 um fingers were simulated as single wide devices: the kit model gives
+       a 4 um finger 14 mV more VGS at 2.5 uA, so the reference diode sat 14 mV above its
+       replica in the bias cell and the drawn core's output common mode about 10 mV high.
+     - serious
+     - finger counts in the schematic as drawn; the replica in two fingers
+     - own deck: 0.2559 V (8 um) against 0.2700 V (two 4 um fingers); ``steady_alt``, extracted:
+       ib and vbcm within 0.01 mV; closed
+   * - F7
+     - The stage's output offset (up to 15 mV over five seeds) against the 10 mV between each
+       threshold and the nearest outside level let an outside level pass.
+     - serious
+     - double sampling: each check judges the step from a reference period
+     - ``selftest`` tt, 5 seeds, extracted: every verdict right; closed
