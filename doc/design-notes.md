@@ -534,3 +534,18 @@ outputs: gap 49 / 53 / 50 deg, hold 74.5 / 84.4 / 74.9 deg, settling at slow 0.1
 loop: withdrawn. Not tried: a lower LCMFB resistance (the gain row keeps about 2 dB) or more
 first-stage current (power and input capacitance, which the noise row cannot afford). The gap
 lasts 30 ns; the hold loop's margin governs settling, which is met.
+
+## 44. Output common mode 10 to 12.7 mV off in the steady benches on the drawn core (rows steady_*_cm, steady_kick_cm)
+
+After notes 39 and 42 (extracted, this commit): `steady_alt` cm -10.4 / -12.7 / -10.6 mV at
+tt / slow / fast, `steady_one` -10.0 / -12.3 / -10.2 mV, `steady_kick` -10.6 / -12.5 / -11.0 mV
+(limits 5 and 10); the schematic -2.7 to -3.1 mV; the extracted netlist with its wiring
+capacitance removed -3.3 mV. It follows the islands' distance from their fixed point (note 39):
+at the read the QFG sinks carry 377 nA against 356 nA on the schematic and the common-mode
+sinks 41 against 73 nA, and the common-mode loop, crossing near 0.5 MHz and reset with the
+CMFB in each ph1, does not take that up within the hold phase.
+Attempt (not kept): common-mode sinks 0.3 / 8 um instead of 1.6 / 4 um, so that at their
+30 to 50 nA the amplifier's output sits at its load's level (ed, 0.263 V at tt; a 1.6 / 4 um
+sink needs 0.17 V at 36 nA): `steady_alt` tt cm -32.5 mV, and `cmloop` 60.6 / 60.3 / 53.0 deg
+at tt / slow / fast, 48.0 at ss with bcs passives. Withdrawn. Attempts 1 to 3 of note 39
+count for these rows as well: the error goes with the islands' distance.
