@@ -11,7 +11,7 @@ LAYOUT  := build/layout/ota.gds
 NAMED   := build/extracted/ota_named.spice
 
 .PHONY: all rtl layout layout-rules layout-plot extract sim unit signoff pending test clean \
-        selftest-mc crossings qfg-drift
+        selftest-mc crossings qfg-drift datasheet
 
 all: rtl layout
 
@@ -116,6 +116,30 @@ qfg-drift:
 	    --out build/qfg-drift/$$c-$$p-$$d > build/qfg-drift/$$c-$$p-$$d.txt || exit 1; \
 	done; done; done
 	$(TCLSH) scripts/qfg_drift.tcl build/qfg-drift | tee build/qfg-drift/map.txt
+
+# the datasheet's tables and plots from the last sign-off run and the QFG
+# drift map, both made before (make test, make qfg-drift); not CI. The plot
+# script's matplotlib goes into a venv of its own. RUN_COMMIT=C names the
+# commit the runs must match; by default the newest commit that does.
+SIGNOFF_OUT ?= build/signoff
+DRIFT_OUT   ?= build/qfg-drift
+RUN_COMMIT  ?=
+PLOTENV     := build/plotenv
+PLOTPY      := $(PLOTENV)/bin/python
+SHEET_DIR   := build/datasheet
+SHEET_PLOTS := settle.png ota_bode.png noise.png psr.png qfg_drift.png
+
+$(PLOTPY):
+	python3 -m venv $(PLOTENV)
+	$(PLOTPY) -m pip install -q matplotlib==3.10.9
+
+datasheet: $(PLOTPY)
+	rm -rf $(SHEET_DIR) && mkdir -p $(SHEET_DIR)
+	$(PLOTPY) scripts/datasheet_plots.py $(SIGNOFF_OUT) $(DRIFT_OUT) $(SHEET_DIR)
+	cp doc/datasheet.md doc/ota_layout.png $(SHEET_DIR)/
+	$(TCLSH) scripts/datasheet.tcl -signoff $(SIGNOFF_OUT) -drift $(DRIFT_OUT) \
+	    $(if $(RUN_COMMIT),-commit $(RUN_COMMIT)) $(SHEET_DIR)/datasheet.md
+	cp $(SHEET_DIR)/datasheet.md $(addprefix $(SHEET_DIR)/,$(SHEET_PLOTS)) doc/
 
 clean:
 	rm -rf build

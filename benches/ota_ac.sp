@@ -112,6 +112,10 @@ echo "a_plateau_db = $&aplat_db"
 echo "ota_ugf_mhz = $&ugf_mhz"
 echo "ota_phase_at_ugf_deg = $&ph_u"
 
+* gain and phase for the datasheet's Bode plot
+set wr_singlescale
+wrdata ota_ac_bode.txt adb aph
+
 * FVF local loop, an estimate: with only inn driven, the follower's gain
 * A = v(sa)/v(inn) equals T/(1 + T) for its loop gain T, so T = A/(1 - A);
 * phase margin where |T| = 1

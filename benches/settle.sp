@@ -217,5 +217,15 @@ if abs(qfg_dist_n_mv) > abs(qfg_dist_p_mv)
   let qfg_dist_mv = qfg_dist_n_mv
 end
 echo "qfg_dist_mv = $&qfg_dist_mv"
+
+* waveform for the datasheet: both outputs on a 5 ns grid from the step's
+* sampling phase to the last read, in a plot of its own
+set tranplot = $curplot
+setplot new
+let time = 11.9u + 5n*vector(2000)
+let vod = interpolate({$tranplot}.vod)
+let rod = interpolate({$tranplot}.rod)
+set wr_singlescale
+wrdata settle_wave.txt vod rod
 .endc
 .end

@@ -1,0 +1,3 @@
+# unterminated array
+name = "x"
+cells = ["a",

@@ -1,0 +1,2 @@
+name = "x"
+this is no toml

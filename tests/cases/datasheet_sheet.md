@@ -1,0 +1,5 @@
+a
+<!-- generated: one -->
+old
+<!-- end: one -->
+b
