@@ -723,6 +723,36 @@ proc datasheet::netlists {rundir cells} {
     return $result
 }
 
+# netlist of a row's figure: the cells that its run's cells.spice holds
+# extracted, else schematic
+proc datasheet::row_netlist {rundir judged} {
+    set row [dict get $judged row]
+    if {[dict size [dict get $judged values]] == 0} {
+        return "not measured"
+    }
+    set bench [lindex [split [dict get $row figure] .] 0]
+    set kinds {}
+    dict for {corner records} [dict get $judged values] {
+        foreach record $records {
+            set folder [string map {" " _ = _} [dict get $record where]]
+            set path [file join $rundir spec $bench $folder cells.spice]
+            set extracted {}
+            foreach line [split [read_text $path] "\n"] {
+                if {[regexp {^\* (\S+), extracted} $line -> cell]} {
+                    lappend extracted $cell
+                }
+            }
+            lappend kinds [expr {[llength $extracted] > 0 ?
+                "[join $extracted {, }] extracted, other blocks schematic" : "schematic"}]
+        }
+    }
+    set kinds [lsort -unique $kinds]
+    if {[llength $kinds] != 1} {
+        error "datasheet::row_netlist: row [dict get $row name] ran on differing netlists: [join $kinds {; }]"
+    }
+    lindex $kinds 0
+}
+
 # the report's checks other than the rows: {check item status text}
 proc datasheet::report_checks {path groups} {
     if {[catch {json::json2dict [read_text $path]} report]} {
@@ -1016,9 +1046,10 @@ proc datasheet::main {argv} {
         if {[dict exists $row corners]} {
             append words " (corners: [join [dict get $row corners] {, }])"
         }
-        lappend about [list [dict get $row name] [dict get $row figure] $words]
+        lappend about [list [dict get $row name] [dict get $row figure] \
+            [row_netlist $rundir $j] $words]
     }
-    dict set blocks definitions "[stamp [list [dict get $stage limits] $config]][table {Row Figure Definition} $about]"
+    dict set blocks definitions "[stamp [list [dict get $stage limits] $config "$rundir/spec/BENCH/CORNER/cells.spice"]][table {Row Figure Netlist Definition} $about]"
     dict set blocks unmet "[stamp [list $csv $md signoff/pending]][unmet_table $judged $pending $name $corners]"
     dict set blocks open "[stamp [list signoff/pending]][open_table $pending $name]"
 
@@ -1032,7 +1063,7 @@ proc datasheet::main {argv} {
         {"Common-mode loop crossover frequency" cmloop ugf_mhz run.log MHz}
         {"Output common-mode error in main" main vocm_err_mv run.log mV}
         {"Settling error at the five reads, largest" settle err_mv run.log mV}
-        {"Final value of the ripple-free reference" settle final_v run.log V}
+        {"Final differential output of the ripple-free copy" settle final_v run.log V}
         {"Island (sampled charge) noise, input-referred" noise island_uv post.log uVrms}
         {"Hold-phase noise, input-referred" noise hold_uv post.log uVrms}
         {"SAR kT/C noise, input-referred" noise sar_uv post.log uVrms}

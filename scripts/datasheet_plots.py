@@ -118,11 +118,11 @@ def settle(base, corners, rows, out):
     top.legend(loc="lower right", fontsize=8)
     top.grid(alpha=0.3)
     bottom.axhline(limit, color="k", ls="--", lw=1)
-    bottom.text(us[-1], limit * 1.15, f"limit {limit} mV", ha="right", fontsize=8)
-    bottom.set_ylim(1e-3, 1e3)
+    bottom.text(us[0], limit * 1.3, f"limit {limit} mV", fontsize=8)
+    bottom.set_ylim(1e-3, 1e2)
     bottom.set_xlabel("time, us")
     bottom.set_ylabel("|vout - final|, mV")
-    bottom.legend(loc="upper right", fontsize=7)
+    bottom.legend(loc="lower right", fontsize=7, framealpha=0.9)
     bottom.grid(alpha=0.3, which="both")
     finish(fig, os.path.join(out, "settle.png"))
 
@@ -187,7 +187,7 @@ def noise(base, corners, rows, out):
         xs = [i + (k - (len(corners) - 1) / 2) * width for i in range(len(terms))]
         ax.bar(xs, values, width, color=COLORS.get(corner), label=f"{corner}, 85 C")
         for x, v in zip(xs, values):
-            ax.text(x, v + 3, f"{v:.0f}", ha="center", fontsize=6)
+            ax.text(x, v + 3, f"{v:.1f}", ha="center", fontsize=5.5)
     ax.axhline(limit, color="k", ls="--", lw=1)
     ax.text(1.5, limit + 4, f"limit {limit} uVrms (total)", ha="center", fontsize=8)
     ax.set_xticks(range(len(terms)), [label for _, label in terms])

@@ -218,4 +218,15 @@ test datasheet-3.16 {a run without a block's netlist} -body {
     datasheet::netlists [case datasheet_none] {ota}
 } -returnCodes error -match glob -result {datasheet::netlists: the run has no netlist of ota}
 
+test datasheet-3.17 {a row whose corners ran on differing netlists} -body {
+    datasheet::row_netlist [case datasheet_run] [lindex [judged] end]
+} -returnCodes error -match glob -result {datasheet::row_netlist: row qfg ran on differing netlists:\
+    ota extracted, other blocks schematic; schematic}
+
+test datasheet-2.7 {netlist of a row from its runs' cells} -body {
+    set j [lindex [judged] end]
+    dict set j values [dict remove [dict get $j values] fast]
+    datasheet::row_netlist [case datasheet_run] $j
+} -result {ota extracted, other blocks schematic}
+
 tcltest::cleanupTests

@@ -1,0 +1,4 @@
+* The cells of bench main
+* ota
+.subckt ota a b
+.ends
