@@ -106,8 +106,8 @@ _Not generated yet: `make datasheet` fills this block from a sign-off run._
 The rows of the specification are listed below with the figure at each corner and the least,
 typical and greatest values over the corners. Typical is the tt corner's figure, or the mean of
 the mismatch seeds for a row run with seeds. A row holds when every value meets its limit; the
-state is the run's own verdict, checked against the values. Rows of the model and of the logic
-are not measured yet (sections 7 and 8).
+state is the run's own verdict, checked against the values. The rows of the model and of the
+logic are not measured yet (section 8).
 
 <!-- generated: rows -->
 _Not generated yet: `make datasheet` fills this block from a sign-off run._
@@ -183,9 +183,9 @@ the fixed point where the net charge it takes over a period is zero. The drift m
 islands at five offsets from the preset, runs ten periods of each input pattern (full-scale
 steps of alternating sign, and of one sign), and fits the net charge per period against the
 gate's voltage. The fit gives the fixed point against the preset, the restoring conductance G,
-the island's capacitance C and the time constant C/G. The last two columns compare the
-projected distance that the benches print for the zero-offset run with the distance from the
-fitted line.
+the island's capacitance C and the time constant C/G. The columns "Projected at 0" and "Fitted
+at 0" compare the distance to the fixed point that the bench projects for the run started at the
+preset with the distance to the fitted fixed point.
 
 <!-- generated: drift -->
 _Not generated yet: `make datasheet` fills this block from a sign-off run._
