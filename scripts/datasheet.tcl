@@ -908,6 +908,7 @@ proc datasheet::drift_netlists {driftdir rundir} {
         error "datasheet::drift_netlists: no runs in $driftdir"
     }
     set differ [dict create]
+    set seen [dict create]
     foreach run $runs {
         set files [glob -nocomplain -type f [file join $run netlists *.spice]]
         if {[llength $files] == 0} {
@@ -915,7 +916,9 @@ proc datasheet::drift_netlists {driftdir rundir} {
         }
         foreach file $files {
             set other [file join $rundir netlists [file tail $file]]
-            if {![file exists $other] || [read_text $file] ne [read_text $other]} {
+            set text [read_text $file]
+            dict set seen [file tail $file] $text 1
+            if {![file exists $other] || $text ne [read_text $other]} {
                 dict incr differ [file tail $file]
             }
         }
@@ -924,7 +927,13 @@ proc datasheet::drift_netlists {driftdir rundir} {
     foreach file [lsort [dict keys $differ]] {
         lappend words "$file ([dict get $differ $file] of [llength $runs] runs)"
     }
-    list [llength $runs] $words
+    set mixed {}
+    foreach file [lsort [dict keys $seen]] {
+        if {[dict size [dict get $seen $file]] > 1} {
+            lappend mixed $file
+        }
+    }
+    list [llength $runs] $words $mixed
 }
 
 #======================================================================
@@ -1124,12 +1133,14 @@ proc datasheet::main {argv} {
 
     # QFG drift map
     set map [file join $drift map.txt]
-    lassign [drift_netlists $drift $rundir] count differ
+    lassign [drift_netlists $drift $rundir] count differ mixed
     set same [expr {[llength $differ] == 0 ? "on the same netlists as the stage's sign-off run" :
         "on netlists that differ from those of the stage's sign-off run in [join $differ {, }]"}]
     dict set blocks drift "[stamp [list $map "$drift/*/netlists"]]The\
         map comes from `make qfg-drift` ($count runs of `signoff sim benches/drift.toml`,\
-        $same; the runs record no commit).\n\n[drift_table $map]"
+        $same[expr {[llength $mixed] > 0 ?
+            ", and whose own netlists of [join $mixed {, }] differ from run to run" : ""}];\
+        the runs record no commit).\n\n[drift_table $map]"
 
     # figures: each picture must be there, drawn by the plot script
     set docdir [file dirname $sheet]
