@@ -84,8 +84,9 @@ test: unit rtl layout-rules extract
 SIM_JOBS ?= 2
 selftest-mc: rtl
 	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) selftest --corner tt --samples 30 -j $(SIM_JOBS) \
-	    --out build/selftest-mc | tee build/selftest-mc.log
+	status=0; $(SIGNOFF) sim $(CONFIG) selftest --corner tt --samples 30 -j $(SIM_JOBS) \
+	    --out build/selftest-mc > build/selftest-mc.log 2>&1 || status=$$?; \
+	cat build/selftest-mc.log; exit $$status
 
 # recorded, not CI: each block's shortest bench at the five crossing conditions
 # of benches/crossings.toml; a log for each run, its figure lines and rows in a .txt
@@ -107,15 +108,16 @@ crossings: rtl
 # QFG drift map (recorded, not CI): both islands started at five offsets
 # from the preset, ten periods each, both input patterns, three corners;
 # the net charge per period against the offset gives the fixed point and
-# the time constant (scripts/qfg_drift.tcl). About 30 runs of 1.5 minutes.
+# the time constant (scripts/qfg_drift.tcl). About 30 runs of 1.5 minutes, SIM_JOBS at a time.
 QFG_OFFSETS := -0.02 -0.01 0 0.01 0.02
 qfg-drift:
 	rm -rf build/qfg-drift && mkdir -p build/qfg-drift
 	for c in tt slow fast; do for p in alt one; do for d in $(QFG_OFFSETS); do \
-	  $(SIGNOFF) sim benches/drift.toml drift_$$p --corner $$c --at dq=$$d \
-	    --out build/qfg-drift/$$c-$$p-$$d > build/qfg-drift/$$c-$$p-$$d.txt || exit 1; \
-	done; done; done
-	$(TCLSH) scripts/qfg_drift.tcl build/qfg-drift | tee build/qfg-drift/map.txt
+	  echo $$c $$p $$d; done; done; done | xargs -P $(SIM_JOBS) -n 3 sh -c \
+	  '$(SIGNOFF) sim benches/drift.toml drift_$$1 --corner $$0 --at dq=$$2 \
+	    --out build/qfg-drift/$$0-$$1-$$2 > build/qfg-drift/$$0-$$1-$$2.txt'
+	$(TCLSH) scripts/qfg_drift.tcl build/qfg-drift > build/qfg-drift/map.txt
+	cat build/qfg-drift/map.txt
 
 # the datasheet's tables and plots from the last sign-off run and the QFG
 # drift map, both made before (make test, make qfg-drift); not CI. The plot
