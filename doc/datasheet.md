@@ -215,11 +215,16 @@ _Not generated yet: `make datasheet` fills this block from a sign-off run._
 
 ## 8. The model
 
-The real-number SystemVerilog model of the stage takes its slew, settling time constant and
-finite gain from each corner's block runs, and must agree with the transistors within its row's
-limit on a 0.4 V input step. It is not built yet, so its rows (model, sfdr_stretch) and those of
-the sequencer's logic bench, reset test and flow are listed as not measured in section 5.2 and
-as open in section 5.6. No figure of this datasheet comes from a model.
+The real-number SystemVerilog model of the stage (`model/jamsa.sv`) samples the input in ph1
+and, in the hold phase, moves the output towards the ideal charge transfer times
+A beta / (1 + A beta) with a slew limit and then a first-order settling time constant, plus an
+output offset. The bench `model` takes every parameter from that corner's block runs: the OTA's
+gain and the network's capacitances and feedback factor from the hold-phase fixture, the slew
+rate, the time constant and the offset from the whole stage's 0.4 V step. It then runs the model
+in Icarus on the same step and compares the settled outputs (row model), reads the model's own
+gain 965 ns into the hold phase as the main bench reads the transistors' (row model_gain), and
+takes the model's noise-free SFDR from a coherent sine (stretch row sfdr_stretch). Those rows
+are in the tables of section 5, and their figures come from the model as the tables say.
 
 ## 9. Layout
 
@@ -228,7 +233,9 @@ flipped-voltage followers sit in one common-centroid row with dummies at both en
 local common-mode feedback resistors are interdigitated segment by segment, and the QFG
 capacitors lie side by side. Every NMOS row is ringed by substrate ties and every PMOS row has
 its own N-well ringed by well ties. Tracks run in Metal3 channels between the rows and are
-joined by Metal4 spines, and every port is labelled on Metal4. The project's own measures of
+joined by Metal4 spines, and every port is labelled on Metal4. The rows stand flush right
+against the spines, and the QFG islands and their restoring followers' nodes run between quiet
+nets or vss shields, on tracks nearest their own rows. The project's own measures of
 the kit's LU.b rule and of the wide-metal spacing rules run on the drawn core as well.
 
 The drawn core's own sign-off checks it against the kit's DRC deck, compares it with the
