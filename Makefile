@@ -11,16 +11,31 @@ LAYOUT  := build/layout/ota.gds
 NAMED   := build/extracted/ota_named.spice
 
 .PHONY: all rtl layout layout-rules layout-plot extract sim unit signoff pending test clean \
-        selftest-mc crossings qfg-drift
+        selftest-mc crossings qfg-drift logic reset flow
 
 all: rtl layout
 
-# sequencer for the d_cosim co-simulation
+# sequencer for the d_cosim co-simulation, with the behavioural model of
+# the kit's clock gate (the flow takes the cell from the kit's Liberty)
+RTL_SIM := rtl/bist_seq.sv rtl/sim/sg13g2_lgcp_1.sv
 rtl: $(VVP)
 
-$(VVP): rtl/bist_seq.sv
+$(VVP): $(RTL_SIM)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s bist_seq -o $@ $(RTL_SIM)
+
+# the sequencer in Icarus: around the stage model, and from reset
+# (the configuration's command benches logic and reset)
+logic:
+	$(TCLSH) tests/logic/run.tcl logic
+
+reset:
+	$(TCLSH) tests/logic/run.tcl reset
+
+# the sequencer through the kit's stock OpenROAD flow at the slow and fast
+# corners into build/flow, worst slacks from OpenSTA (command bench flow)
+flow:
+	$(TCLSH) scripts/flow.tcl
 
 # OTA core from the kit's device generators; Magic's resistors get their
 # EXTBlock marker afterwards

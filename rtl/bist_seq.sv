@@ -127,8 +127,19 @@ module bist_seq (
     // Comparator clock: from the fall of ph2 to the next rise
     //------------------------------------------------------------------
     // The comparator samples the settled output at the fall of ph2, the
-    // end of the judged hold phase, before the phase edges disturb it;
-    // one gate from ph2, like the converter's own sampling edge.
-    assign cmp_clk = cmp_en & ~clk;
+    // end of the judged hold phase, before the phase edges disturb it.
+    // The kit's latch clock gate on the inverted ph2: its latch is open
+    // while ph2 is high and takes cmp_en there (set at the rise of ph2),
+    // and the gate passes the low phase of ph2 whole, with no glitch
+    // and the same edges as (cmp_en and not ph2). The latch has no reset:
+    // it is known after the first high phase of ph2.
+    logic clk_n;
+    assign clk_n = ~clk;
+
+    sg13g2_lgcp_1 u_cmp_cg (
+        .CLK  (clk_n),
+        .GATE (cmp_en),
+        .GCLK (cmp_clk)
+    );
 
 endmodule
