@@ -130,11 +130,15 @@ module bist_seq (
     // end of the judged hold phase, before the phase edges disturb it.
     // The kit's latch clock gate on the inverted ph2: its latch is open
     // while ph2 is high and takes cmp_en there (set at the rise of ph2),
-    // and the gate passes the low phase of ph2 whole, with no glitch
-    // and the same edges as (cmp_en and not ph2). The latch has no reset:
-    // it is known after the first high phase of ph2.
+    // and the gate passes the low phase of ph2 whole, with no glitch and
+    // the same edges as (cmp_en and not ph2). The reset holds the gate's
+    // clock input low: its latch, which has no reset, is open and takes
+    // cmp_en = 0, so cmp_clk is 0 from the reset on, whatever the latch
+    // held at power-up. rst_n rises with cmp_en low, so the release makes
+    // no pulse; falling under cmp_clk, it ends the pulse, as it ends the
+    // test.
     logic clk_n;
-    assign clk_n = ~clk;
+    assign clk_n = ~clk & rst_n;
 
     sg13g2_lgcp_1 u_cmp_cg (
         .CLK  (clk_n),

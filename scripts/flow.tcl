@@ -59,6 +59,13 @@ proc slurp {path} {
     return $text
 }
 
+# a built file that must be there, not empty
+proc need {path} {
+    if {![file isfile $path] || [file size $path] == 0} {
+        fail "missing or empty: [file tail [file dirname $path]]/[file tail $path]"
+    }
+}
+
 # the last match of a pattern's one number in a text, or fail
 proc last_count {text pattern what} {
     set all [regexp -all -inline -line -- $pattern $text]
@@ -74,14 +81,14 @@ set drt [last_count $route {Number of violations = ([0-9]+)} "detailed-routing c
 set drt [lindex [regexp -inline {([0-9]+)} $drt] 1]
 set ant [last_count $route {Found ([0-9]+) net violations} "antenna count"]
 set ant [lindex [regexp -inline {([0-9]+)} $ant] 1]
-slurp [file join $results 6_final.odb]
-slurp [file join $results 6_final.gds]
+need [file join $results 6_final.odb]
+need [file join $results 6_final.gds]
 
 # OpenSTA at each corner alone
 set netlist [file join $results 6_final.v]
 set spef    [file join $results 6_final.spef]
-slurp $netlist
-slurp $spef
+need $netlist
+need $spef
 foreach c {slow fast} {
     set log [file join $work sta_$c.log]
     set ::env(STA_LIB)     [file join $libdir $corner_lib($c)]

@@ -35,8 +35,7 @@
 //   thr_sel  low through [tA, tA+3T), high through [tA+3T, tA+5T)
 //   done     [tA+5T, tD), tD the first rise of ph2 that sees start low
 //   pass     done, for the level inside the window only
-// checked every 5 ns (2.5 ns off the edges), with no X or Z on any output
-// after the first ph2; each run also counts the rising edges (two of smp,
+// checked every 5 ns (2.5 ns off the edges), with no X or Z on any output; each run also counts the rising edges (two of smp,
 // cmp_clk and tinj, one of tst_en and done: none hidden between samples)
 // and the judgments (low threshold, then high; each step on the side its
 // level calls for). Prints failures = N.
@@ -183,8 +182,6 @@ module tb_logic;
         logic e_tst, e_smp, e_clk, e_inj, e_done;
         t = $realtime;
         samples = samples + 1;
-        if (t < 1000.0)
-            return;  // the clock gate's latch is known after the first ph2
         if ((^{tst_en, thr_sel, smp, cmp_clk, done, pass}) === 1'bx)
             fail($sformatf("unknown output: tst_en %b thr_sel %b smp %b cmp_clk %b done %b pass %b",
                            tst_en, thr_sel, smp, cmp_clk, done, pass));

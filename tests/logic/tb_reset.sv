@@ -11,17 +11,12 @@
 //     fall with cmp_clk rising, mid-ph1 under cmp_clk) and after a whole
 //     test, with start and cmp_q unknown while it is low; each time a
 //     test follows.
-// Every output is sampled every 1 ns (0.5 ns off the edges) and at every
-// change: each sample with an X or Z on an output counts once in
-// unknowns. While rst_n is low, tst_en, thr_sel, smp, done and pass must
-// be 0, and cmp_clk must be 0 from the first rise of ph2 under reset:
-// any other value counts in wrong_values.
-// The kit's clock gate (cmp_clk) holds its enable in a latch with no
-// reset, open while ph2 is high: before the first high phase of ph2 after
-// power-up it is unknown in simulation, and the reset brings it to 0 at
-// the first rise of ph2. Those first 1000 ns of cmp_clk are counted apart
-// (cmp_clk_unknown_ns, printed, not in unknowns); any later unknown of
-// cmp_clk counts in unknowns.
+// Every output is sampled every 1 ns from 0.5 ns on (0.5 ns off the
+// edges) and 1 ps after every change: each sample with an X or Z on an
+// output counts once in unknowns. While rst_n is low every output must be
+// 0: any other value counts in wrong_values. (The kit clock gate's latch
+// has no reset: the reset holds its clock input low, so it takes cmp_en
+// at once, before the first ph2.)
 `timescale 1ns/1ps
 
 module tb_reset;
@@ -59,15 +54,6 @@ module tb_reset;
     // Checks
     //------------------------------------------------------------------
     integer unknowns = 0, wrong_values = 0, samples = 0, shown = 0;
-    integer cmp_clk_unknown_ns = 0;
-    logic   first_rise = 1'b0;   // a rise of ph2 since rst_n last fell
-    logic   power_up = 1'b1;     // before the first rise of ph2 at all
-
-    always @(posedge ph2) begin
-        first_rise = 1'b1;
-        power_up   = 1'b0;
-    end
-    always @(negedge rst_n) first_rise = 1'b0;
 
     task automatic note(input string what);
         if (shown < 40) begin
@@ -78,15 +64,12 @@ module tb_reset;
 
     task automatic check();
         samples = samples + 1;
-        if ((^{tst_en, thr_sel, smp, done, pass}) === 1'bx ||
-            (!power_up && cmp_clk !== 1'b0 && cmp_clk !== 1'b1)) begin
+        if ((^{tst_en, thr_sel, smp, cmp_clk, done, pass}) === 1'bx) begin
             unknowns = unknowns + 1;
             note($sformatf("unknown: tst_en %b thr_sel %b smp %b cmp_clk %b done %b pass %b",
                            tst_en, thr_sel, smp, cmp_clk, done, pass));
         end
-        if (rst_n === 1'b0 &&
-            ({tst_en, thr_sel, smp, done, pass} !== 5'b0 ||
-             (first_rise && cmp_clk !== 1'b0))) begin
+        if (rst_n === 1'b0 && {tst_en, thr_sel, smp, cmp_clk, done, pass} !== 6'b0) begin
             wrong_values = wrong_values + 1;
             note($sformatf("in reset: tst_en %b thr_sel %b smp %b cmp_clk %b done %b pass %b",
                            tst_en, thr_sel, smp, cmp_clk, done, pass));
@@ -97,8 +80,6 @@ module tb_reset;
         #0.5;
         forever begin
             check();
-            if (power_up && cmp_clk !== 1'b0 && cmp_clk !== 1'b1)
-                cmp_clk_unknown_ns = cmp_clk_unknown_ns + 1;
             #1;
         end
     end
@@ -139,7 +120,6 @@ module tb_reset;
         end
         #(r - $realtime);
         $display("samples = %0d", samples);
-        $display("cmp_clk_unknown_ns = %0d", cmp_clk_unknown_ns);
         $display("wrong_values = %0d", wrong_values);
         $display("unknowns = %0d", unknowns);
         $finish;

@@ -45,7 +45,9 @@ The blocks are kept one to a file.
 | `cells/clkbuf.spice` | phase buffers and complements |
 | `cells/comparator.spice` | threshold capacitors, one-pair StrongARM, SR latch |
 | `cells/jamsa.spice` | the stage |
-| `rtl/bist_seq.sv` | self-test sequencer |
+| `rtl/bist_seq.sv` | self-test sequencer; `rtl/sim/` the kit clock gate's model for Icarus |
+| `tests/logic/` | the sequencer's Icarus benches: around the stage model, and from reset |
+| `flow/`, `scripts/flow.tcl` | the sequencer through the kit's stock OpenROAD flow, then OpenSTA |
 | `layout/ota.tcl` | the OTA core's layout, a Magic script on the kit's device generators |
 | `layout/rules/` | the project's own LU.b and wide-metal space measures |
 | `benches/*.sp`, `benches/parts/` | plain ngspice decks, one for each bench, and their parts |
@@ -153,12 +155,16 @@ The make targets are these.
     make extract       # its extraction with the schematic's transistor names
     make layout-rules  # the own LU.b and wide-metal space measures on the drawn core
     make layout-plot   # doc/ota_layout.png
+    make logic         # the sequencer's self-checking bench around the stage model (Icarus)
+    make reset         # the sequencer from reset, no unknown output (Icarus)
+    make flow          # the sequencer through the stock OpenROAD flow, slow and fast (3 minutes)
     make test          # what CI runs: tests, sequencer build, layout, both sign-off runs
     make qfg-drift     # recorded: the QFG drift map (about 45 minutes on two cores)
     make selftest-mc   # recorded: 30 mismatch seeds of the stage in self-test
     make crossings     # recorded: each block's shortest bench at five crossing conditions
 
-`make test` needs ngspice 45, Magic, Icarus Verilog, tclsh with tcltest, Python with KLayout's
+`make test` needs ngspice 45, Magic, Icarus Verilog, OpenROAD's flow under `$FLOW_HOME` with
+Yosys and OpenSTA, tclsh with tcltest, Python with KLayout's
 module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the machine's
 sign-off command, which this project needs and does not contain. signoff's last line is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on
