@@ -10,6 +10,9 @@ export DESIGN_NAME     = bist_seq
 export DESIGN_NICKNAME = bist_seq
 export PLATFORM        = ihp-sg13g2
 
+# two cores: the flow runs beside the simulations of a sign-off run
+export NUM_CORES = 2
+
 # read_slang, built into yosys: the enum, casts and always_ff as written.
 # The kit's clock gate comes from its Liberty, not from the simulation model.
 export SYNTH_HDL_FRONTEND = slang
