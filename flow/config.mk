@@ -18,7 +18,7 @@ export NUM_CORES = 2
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(PROJECT_DIR)/rtl/bist_seq.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
-# the SDC under a name of our own: SDC_FILE is unset by the post-CTS hook
+# the SDC under a name of our own: SDC_FILE is unset when the post-CTS hook runs
 export JAMSA_SDC          = $(FLOW_DIR)/constraint.sdc
 
 # both stock corners in every repair (the typical one is not used)
@@ -26,7 +26,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# about 40 cells: a fixed core, wide enough for the stock power ring and
+# about 60 cells: a fixed core, wide enough for the stock power ring and
 # two TopMetal stripes
 export DIE_AREA  = 0 0 120 120
 export CORE_AREA = 25 25 95 95
