@@ -6,9 +6,8 @@
 #                                     failures = N
 #   tclsh tests/logic/run.tcl reset   tb_reset from reset: unknowns = N
 # From the project's root; works in $SIGNOFF_DIR when set, else in
-# build/logic. The logic bench compiles model/jamsa.sv, or, while that
-# file is absent, the stand-in tests/logic/jamsa_model_standin.sv (said
-# on the first line). Exits non-zero, with no figure, when a compile or
+# build/logic. The logic bench compiles the stage model, model/jamsa.sv.
+# Exits non-zero, with no figure, when a compile or
 # a run fails or a figure is missing, and for reset when an output is
 # not at its reset value while the reset is low.
 
@@ -31,13 +30,7 @@ file mkdir $dir
 
 set sources {rtl/bist_seq.sv rtl/sim/sg13g2_lgcp_1.sv}
 if {$bench eq "logic"} {
-    if {[file exists model/jamsa.sv]} {
-        set model model/jamsa.sv
-    } else {
-        set model tests/logic/jamsa_model_standin.sv
-    }
-    puts "model: $model"
-    lappend sources $model tests/logic/tb_logic.sv
+    lappend sources model/jamsa.sv tests/logic/tb_logic.sv
     set top tb_logic
     set figures {failures}
 } else {

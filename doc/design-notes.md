@@ -549,3 +549,19 @@ Attempt (not kept): common-mode sinks 0.3 / 8 um instead of 1.6 / 4 um, so that 
 sink needs 0.17 V at 36 nA): `steady_alt` tt cm -32.5 mV, and `cmloop` 60.6 / 60.3 / 53.0 deg
 at tt / slow / fast, 48.0 at ss with bcs passives. Withdrawn. Attempts 1 to 3 of note 39
 count for these rows as well: the error goes with the islands' distance.
+
+## 45. The sequencer's comparator clock
+
+`cmp_en & ~clk` gated the clock with logic that the flow cannot time. The comparator clock now
+comes from the kit's clock-gating cell (sg13g2_lgcp_1) on the inverted hold-phase clock, with
+cmp_en as its enable, so the edges are the same. Its latch has no reset: `cmp_clk` was unknown
+for the first microsecond in Icarus and sat at vdd/2 in the co-simulation, and the reset test
+counted 1000 unknowns. The gate's clock input is now `~clk & rst_n`, so the reset holds it low
+and the latch loads cmp_en = 0 at once; this AND acts only while the reset is low. In Icarus the
+new sequencer matches the old one on all six outputs from time 0 over about 2000 comparator
+clocks with random inputs and resets, and the self-test rows at tt (nominal and five seeds) are
+unchanged. A generated clock on the gate's output stalled OpenSTA, so `cmp_clk` is timed as a
+forwarded clock with no output delay (the one unconstrained endpoint that check_setup lists);
+the gate's enable check is timed (969 ns of setup margin, about 1030 ns of hold). Flow, slow /
+fast, 5 % derate: setup 918.7 / 919.4 ns, hold 0.729 / 0.247 ns, no routing violation
+(`signoff sim signoff/jamsa.toml flow`).
