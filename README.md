@@ -46,12 +46,13 @@ The blocks are kept one to a file.
 | `cells/comparator.spice` | threshold capacitors, one-pair StrongARM, SR latch |
 | `cells/jamsa.spice` | the stage |
 | `rtl/bist_seq.sv` | self-test sequencer; `rtl/sim/` the kit clock gate's model for Icarus |
+| `model/jamsa.sv` | the stage's real-number SystemVerilog model; `scripts/model.tcl` its bench |
 | `tests/logic/` | the sequencer's Icarus benches: around the stage model, and from reset |
 | `flow/`, `scripts/flow.tcl` | the sequencer through the kit's stock OpenROAD flow, then OpenSTA |
 | `layout/ota.tcl` | the OTA core's layout, a Magic script on the kit's device generators |
 | `layout/rules/` | the project's own LU.b and wide-metal space measures |
 | `benches/*.sp`, `benches/parts/` | plain ngspice decks, one for each bench, and their parts |
-| `scripts/` | the project's own measurement code (Tcl), tested under `tests/` |
+| `scripts/` | the project's own measurement code (Tcl), tested under `tests/`; the datasheet's generator (Tcl) and its plot script (Python with matplotlib, since no plotting tool is installed here) |
 
 ## 2. Results
 
@@ -142,7 +143,9 @@ The state of each view is given below.
 | OTA core layout (`make layout`) | done: kit DRC clean, LVS match, own LU.b and wide-metal measures clean |
 | OTA core extracted, in the stage | done: every bench of `signoff/jamsa.toml` simulates it |
 | other blocks' layout | not drawn |
-| real-number model, logic bench, reset test, flow | not built |
+| real-number model (`model/jamsa.sv`) and its bench | done: rows model and model_gain |
+| sequencer: logic bench, reset test, stock flow | done: rows logic_bench, logic_reset, flow_* |
+| datasheet (`doc/datasheet.md`) | generated from the last sign-off run by `make datasheet` |
 
 ![OTA core](doc/ota_layout.png)
 
@@ -159,9 +162,11 @@ The make targets are these.
     make reset         # the sequencer from reset, no unknown output (Icarus)
     make flow          # the sequencer through the stock OpenROAD flow, slow and fast (3 minutes)
     make test          # what CI runs: tests, sequencer build, layout, both sign-off runs
-    make qfg-drift     # recorded: the QFG drift map (about 45 minutes on two cores)
+    make qfg-drift     # recorded: the QFG drift map (30 runs, SIM_JOBS at a time)
     make selftest-mc   # recorded: 30 mismatch seeds of the stage in self-test
     make crossings     # recorded: each block's shortest bench at five crossing conditions
+    make datasheet     # doc/datasheet.md and its plots from the last sign-off run and the
+                       # drift map (SIGNOFF_OUT, DRIFT_OUT); installs matplotlib under build/
 
 `make test` needs ngspice 45, Magic, Icarus Verilog, OpenROAD's flow under `$FLOW_HOME` with
 Yosys and OpenSTA, tclsh with tcltest, Python with KLayout's
