@@ -513,7 +513,9 @@ falls from about 640 to 320 kHz. `cmloop`, extracted / schematic, deg: tt 69.2 /
 (65.4 deg or more everywhere, but the output common mode at the hold end fell 2.7 mV at tt, as
 the slow tail at 1/(2 pi Rz Ci) grew) and Ci 1.5 pF with a 6.3 uA tail (59.7 deg, the same
 cost). The 2 pF costs 1.4 mV of common mode at tt on the schematic (`main` -2.72 against
--1.35 mV). ss with bcs passives stays under the 60 deg budget (the limit, 50, is met).
+-1.35 mV). ss with bcs passives stays under the 60 deg budget (the limit, 50, is met). On the
+layout of note 39's third attempt, extracted: 67.7 / 67.4 / 63.2 deg at tt / slow / fast and
+55.3 deg at ss with bcs passives; hold_pm 61.8 / 75.7 / 61.1 deg.
 
 `make crossings` on the circuit of this fix with the layout before note 39's attempts (25 runs,
 extracted core; the five self-test runs by the same command in a second process, their exit
