@@ -567,3 +567,29 @@ forwarded clock with no output delay (the one unconstrained endpoint that check_
 the gate's enable check is timed (969 ns of setup margin, about 1030 ns of hold). Flow, slow /
 fast, 5 % derate: setup 918.7 / 919.4 ns, hold 0.729 / 0.247 ns, no routing violation
 (`signoff sim signoff/jamsa.toml flow`).
+
+## 46. QFG drift map (recorded, `make qfg-drift SIM_JOBS=3`, commit 4f2c5c1's circuits)
+
+Both islands started at -20, -10, 0, +10 and +20 mV from the preset, ten periods of each input
+pattern, extracted core; the net charge per period against the gate's voltage at the end of ph1
+in period 10 (scripts/qfg_drift.tcl). Fixed point from the preset, mV, sides p / n; restoring
+conductance G; time constant C/G; the zero-offset run's projected distance against the fit's:
+
+| corner | pattern | fixed point p / n, mV | G p / n, nS | tau p / n, us | projected, run / fit, p; n |
+|---|---|---|---|---|---|
+| tt | alt | +2.97 / +1.15 | 1.231 / 1.215 | 708 / 729 | +1.84 / +2.33; -4.78 / -5.43 |
+| tt | one | +3.21 / +1.12 | 1.234 / 1.213 | 707 / 730 | +2.05 / +2.56; -4.82 / -5.45 |
+| slow | alt | -12.63 / +1.08 | 0.671 / 0.690 | 1394 / 1376 | -11.24 / -12.03; -3.27 / -3.40 |
+| slow | one | -10.99 / +1.95 | 0.678 / 0.694 | 1378 / 1368 | -9.80 / -10.43; -2.54 / -2.56 |
+| fast | alt | -1.14 / -2.29 | 2.183 / 2.131 | 372 / 387 | -2.05 / -1.84; -9.59 / -10.76 |
+| fast | one | -0.85 / -2.33 | 2.186 / 2.130 | 372 / 388 | -1.79 / -1.58; -9.62 / -10.79 |
+
+The time constants lie within 200 us to 2 ms at every corner, and each run's projected
+distance agrees with the fit's within 0.5 to 1.2 mV. The fixed points of the two patterns agree
+within 1.7 mV of each other, and lie within 3.3 mV of the preset at tt and fast and on side n at
+slow; side p at slow lies 11 to 12.6 mV off (the followers' start there, note 39). Where the
+fixed point lies near the preset but the projected distance does not (side n at tt and fast),
+the islands were moved in the first periods after the release and are on their way back: the
+distance the steady benches read is that start, not the fixed point. An earlier run of this
+target (not kept) mixed two extractions, since the core was rebuilt while it ran; the target now
+runs its points SIM_JOBS at a time.
