@@ -568,7 +568,7 @@ the gate's enable check is timed (969 ns of setup margin, about 1030 ns of hold)
 fast, 5 % derate: setup 918.7 / 919.4 ns, hold 0.729 / 0.247 ns, no routing violation
 (`signoff sim signoff/jamsa.toml flow`).
 
-## 46. QFG drift map (recorded, `make qfg-drift SIM_JOBS=3`, commit 4f2c5c1's circuits)
+## 46. QFG drift map (recorded, `make qfg-drift SIM_JOBS=3`, commit a199e91)
 
 Both islands started at -20, -10, 0, +10 and +20 mV from the preset, ten periods of each input
 pattern, extracted core; the net charge per period against the gate's voltage at the end of ph1
