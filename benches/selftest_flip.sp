@@ -24,7 +24,7 @@ Jamsa selftest_flip: test levels where the verdict flips, both thresholds
 .include benches/parts/clocks.spice
 .include benches/parts/sarload.spice
 .include benches/parts/testbench.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl4=100 itl3=20
 .csparam half={vdd/2} cvcm={vcm}                          ; logic threshold, vcm
 
 *----------------------------------------------------------------------
@@ -66,7 +66,9 @@ Xs     vdd vcm spor sten ssel ssmp sen stp stn sthlp sthln sthhp sthhn
 * bisection
 *----------------------------------------------------------------------
 * Phase edges and control edges are breakpoints, and every read is of a
-* settled node or a latched decision: a 20 ns step limit serves.
+* settled node or a latched decision. At slow, the comparator's events
+* after a resumed transient stopped the run with "timestep too small" at
+* 10, 15 and 20 ns step limits; 5 ns and 100 iterations a time point run.
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(cq)
@@ -75,7 +77,7 @@ let thr_hi = 0.55
 let span = 0.008
 let tnext = 24.3u
 stop when time > $&tnext
-tran 1n 76.4u 0 20n
+tran 1n 76.4u 0 5n
 let inconsistent = 0
 let lo_a = thr_lo - span
 let lo_b = thr_lo + span

@@ -593,3 +593,14 @@ the islands were moved in the first periods after the release and are on their w
 distance the steady benches read is that start, not the fixed point. An earlier run of this
 target (not kept) mixed two extractions, since the core was rebuilt while it ran; the target now
 runs its points SIM_JOBS at a time.
+
+## 47. Self-test over 30 mismatch seeds (recorded, `make selftest-mc SIM_JOBS=3`, commit dbb87b4)
+
+The whole stage in self-test at tt, extracted core, 30 fixed seeds (signoff's mismatch
+samples 1 to 30) and the nominal run: the healthy level (0.50 V) judged pass and both outside
+levels (0.44 and 0.56 V) judged fail in all 31 runs (selftest_mc_pass, selftest_mc_fail and
+selftest_mc_verdict 1 in every sample); no miss. The stage's output offset, which the double
+sampling of note 40 cancels, spans -16.8 to +18.5 mV over the seeds (standard deviation
+8.6 mV); the verdict margin (the judged step's distance from the nearest threshold) spans 8.8
+to 10.0 mV. The sequencer's build was replaced by note 45's during the run (from sample 20 or
+so on); that sequencer matches the old one on every output in Icarus.
