@@ -602,5 +602,6 @@ levels (0.44 and 0.56 V) judged fail in all 31 runs (selftest_mc_pass, selftest_
 selftest_mc_verdict 1 in every sample); no miss. The stage's output offset, which the double
 sampling of note 40 cancels, spans -16.8 to +18.5 mV over the seeds (standard deviation
 8.6 mV); the verdict margin (the judged step's distance from the nearest threshold) spans 8.8
-to 10.0 mV. The sequencer's build was replaced by note 45's during the run (from sample 20 or
-so on); that sequencer matches the old one on every output in Icarus.
+to 10.0 mV. The sequencer's build was replaced by note 45's while the run was in progress, so
+the runs started after the rebuild (about the last third) used it; that sequencer matches the
+old one on every output in Icarus.
