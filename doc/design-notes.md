@@ -605,3 +605,12 @@ sampling of note 40 cancels, spans -16.8 to +18.5 mV over the seeds (standard de
 to 10.0 mV. The sequencer's build was replaced by note 45's while the run was in progress, so
 the runs started after the rebuild (about the last third) used it; that sequencer matches the
 old one on every output in Icarus.
+
+## 48. The reversed common-mode loop no longer fails the gain row (fault reversed_cmfb)
+
+The clean-clone run of commit 0ce79e4 (25.9 minutes, `.ci/run` with an empty HOME) found the
+planted fault uncaught: with the common-mode amplifier's inputs swapped, `main` at tt read a
+gain of 1.9854, inside its row, with the output common mode 167 mV off (the clamps and the
+switched-capacitor network hold the differential transfer). The fault now aims at the row
+that judges that loop, cmfb_pm: on a patched copy, extracted, `cmloop` found no crossover at tt
+and slow and read -125.8 deg at fast (healthy: 67.7 / 67.4 / 63.2 deg).
