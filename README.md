@@ -56,55 +56,77 @@ The blocks are kept one to a file.
 
 ## 2. Results
 
-The rows of the specification and the project's own rows are listed below, at tt (1.2 V,
-27 C), slow (ss, 1.08 V, -20 C, resistor and capacitor wcs) and fast (ff, 1.32 V, 85 C, bcs).
-The "extracted" columns are from `signoff sim signoff/jamsa.toml BENCH --corner C` on commit
-d9bcc95: the drawn and extracted OTA core in the stage, the other blocks schematic. The
-"schematic" column is the same bench with `--schematic`, on the circuits merged into that
-commit, just before their merge. Noise is read at 85 C at every corner; psr is the worst of ten
-fixed-seed mismatch samples at tt. "open" marks a row on the pending list (`signoff/pending`).
-The whole sign-off run of that commit (`make test`, 51.9 minutes on 8 cores) passed the drawn
-core's configuration and failed the stage's on two items outside the pending list: the
-reversed-CMFB fault's patch no longer applied to the rebuilt OTA, and the self-test mismatch row
-judged the outside levels pass in 2 of 5 samples. The fault was mended (it now swaps the
-common-mode amplifier's inputs in the schematic and the drawing alike, and fails main_tt at
-1.119 on one run at tt) and the mismatch row was listed as pending, after that run; the whole
-run was not repeated.
+The figures below come from the clean-clone CI run of commit 3472ee8 (`.ci/run` with an empty
+HOME, which runs `make test`): `signoff run signoff/ota.toml` and `signoff run
+signoff/jamsa.toml`, on 8 cores. The drawn and extracted OTA core is in the stage; the other
+blocks are schematics with estimated wire loads; the model rows come from the model, the logic
+and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C,
+resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at 85 C at every
+corner, psr over ten fixed mismatch seeds at tt. The datasheet (`doc/datasheet.md`) gives the
+same run's rows with their definitions.
 
-| row | figure | limit | extracted tt | extracted slow | extracted fast | schematic tt / slow / fast | state |
-|---|---|---|---|---|---|---|---|
-| main_tt, main | main.gain | 1.98 to 2.02 | 1.9919 | 1.9924 | 1.9907 | 1.9946 / 1.9947 / 1.9944 | met |
-| settling | settle.err_mv | at most 0.8 mV | | 0.253 | | 0.091 (slow) | met at slow |
-| ota_gain | ota_ac.a0_db | at least 60 dB | | | | 61.98 / 62.76 / 61.31 | met on the schematic |
-| ota_core_gain (core alone, `signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | | | | | met (sign-off run) |
-| hold_pm | loop.pm_deg | at least 55 deg | 60.9 | 75.3 | 60.1 | | met |
-| cmfb_pm | cmloop.pm_deg | at least 50 deg | | | 51.8 | 63.4 / 71.4 / 56.8 | met |
-| startup_10ns, startup_10us | startup.iref_ratio_* | 0.95 to 1.05 | 0.9997 | | 0.9998 | | met |
-| psr | psr.psr_db | at least 40 dB | 47.97 (worst of 10, before the last QFG change) | | | | met |
-| noise | noise.vin_uvrms | at most 200 uVrms | 201.7 | | 205.2 | 202.1 / 196.0 / 207.2 | open |
-| power | power.pq_uw | at most 150 uW | 63.7 | | | 83.1 | met |
-| selftest_pass, selftest_fail | selftest.* | 1 | 1 | 1 | 1 | | met (before the last QFG change) |
-| model, logic, flow rows | | | | | | | open, not built |
-| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -36.4 | -46.0 | +38.5 | -0.52 / 1.34 / 0.92 | open |
-| steady_alt_gain, steady_one_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9898 | 1.9922 | 1.9875 | 1.993 to 1.994 | met |
-| steady_alt_cm (own) | steady_alt.cm_err_mv | -5 to 5 mV | 10.9 | 12.7 | 8.7 | -1.9 to -2.4 | open |
-| steady_alt_qfg (own) | steady_alt.qfg_dist_mv | -2 to 2 mV | -42.3 | -46.6 | -43.8 | -0.51 / 1.49 / 0.81 | open |
-| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | 10.3 | 11.8 | 8.1 | -1.9 / -2.4 / -2.3 | open |
-| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 3.20 | | 0.24 | | met |
-| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 1.62 | 3.38 | 0.05 | | open at slow |
+| row | figure | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|---|
+| main_tt, main | main.gain | 1.98 to 2.02 | 1.997 | 1.997 | 1.996 | met |
+| settling | settle.err_mv | at most 0.8 mV | 0.243 | 0.145 | 0.246 | met |
+| ota_gain | ota_ac.a0_db | at least 60 dB | 64.21 | 66.46 | 62.96 | met |
+| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 64.24 | 68.06 | 62.28 | met |
+| hold_pm | loop.pm_deg | at least 55 deg | 61.83 | 75.66 | 61.08 | met |
+| cmfb_pm | cmloop.pm_deg | at least 50 deg | 67.71 | 67.37 | 63.20 | met |
+| startup_10ns, startup_10us | startup.iref_ratio_* | 0.95 to 1.05 | 0.9998 | 0.9996 | 0.9998 | met |
+| psr | psr.psr_db | at least 40 dB (stretch 50) | 48.83 to 54.07 over 10 seeds | | | met; stretch missed |
+| noise | noise.vin_uvrms | at most 200 uVrms | 199.0 | 192.4 | 204.3 | open (fast) |
+| power | power.pq_uw | at most 150 uW | 63.71 | | | met |
+| selftest_pass, _fail, _verdict, _rerun | selftest.* | 1 | 1 | 1 | 1 | met |
+| selftest_mc_* (5 seeds) | selftest.* | 1 | 1 in every seed | | | met |
+| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.31 / -0.30 | 0.41 / 1.17 | -1.05 / -1.32 | met |
+| model | model.err_mv | at most 2 mV | 0.050 | 0.044 | 0.017 | met (model) |
+| model_gain (own) | model.gain | 1.98 to 2.02 | 1.996 | 1.997 | 1.995 | met (model) |
+| sfdr_stretch | model.sfdr_db | at least 70 dB | 175.1 | 216.7 | 192.6 | met (model) |
+| logic_bench, logic_reset | logic.failures, reset.unknowns | 0 | 0, 0 | | | met |
+| flow_route | flow.violations | 0 | 0 | | | met |
+| flow_setup / hold, slow | flow.*_slow_ns | at least 0 | 918.7 / 0.729 | | | met |
+| flow_setup / hold, fast | flow.*_fast_ns | at least 0 | 919.4 / 0.247 | | | met |
+| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.052 | 2.72 | 0.022 | met |
+| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.106 | 2.83 | 0.015 | open (slow) |
+| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | +9.0 | -13.2 | -6.2 | open |
+| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.995 to 1.998 | 1.996 to 1.998 | 1.994 to 1.998 | met |
+| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | -10.4 / -10.0 | -12.7 / -12.3 | -10.6 / -10.2 | open |
+| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | -10.6 | -12.5 | -11.0 | open |
+| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -9.6 / -10.0 | -5.2 / -4.5 | -11.2 / -11.4 | open |
 
-The drawn core's own sign-off (`signoff run signoff/ota.toml`) passes: zero DRC errors in the
-kit's deck, an LVS match, the core-alone gain above, and the planted layout fault caught.
+Planted faults, each caught by the run: the LCMFB resistors at a tenth fail ota_gain on the
+transistors and model_gain on the model (at slow, where the model's slower tail leaves the read
+short: 1.919); the common-mode amplifier's inputs swapped fail cmfb_pm; the sequencer's pass as
+the OR of its checks fails logic_bench; the drawn core without its substrate ties fails the
+project's LU.b measure.
 
-Beyond its row, a design review looks for these figures.
+### Rows that stay unmet
 
-| bench | printed figure | tt | slow | fast |
-|---|---|---|---|---|
-| noise | Cin + Cp, fF (limit 150, schematic) | 129.3 | 123.6 | 135.3 |
-| noise | OTA excess factor n (target 2.2, schematic) | 1.80 | 1.54 | 1.98 |
-| loop | margin of the loop in the non-overlap gap, deg (extracted) | 11.0 | 22.9 | 9.1 |
-| steady_alt | restoring conductance, nS (schematic) | 1.84 | 1.14 | 2.87 |
-| selftest_flip | flip distance from 0.45 / 0.55 V, mV (extracted, before the last OTA change) | 0.41 / 0.67 | 0.21 / 0.36 | 0.21 / 0.22 |
+Each is on `signoff/pending` with its best figure; the attempts are in the design notes.
+- noise: 204.3 uVrms at fast (199.0 at tt, 192.4 at slow) against 200; four attempts (design
+  notes, input-referred noise): Cin + Cp and the OTA's excess factor meet revision 2's budget,
+  the small input pair's flicker does not fit.
+- qfg_main, steady_alt_qfg, steady_one_qfg: the islands' projected distance on the drawn core,
+  best +9.0 / -13.2 / -6.2 mV in `main` (schematic -0.52 / 1.34 / 0.92); three layout attempts
+  (design notes, QFG distance on the drawn core traced to wiring): the followers' mirror gates
+  settle on C n Ut / (It/2), and the islands' wiring moves their start; the drift map puts the
+  fixed points within 3.3 mV of the preset at tt and fast (design notes, QFG drift map).
+- steady_alt_cm, steady_one_cm, steady_kick_cm: -10.0 to -12.7 mV (5 and 10 allowed); the
+  common mode follows the islands' distance; the attempts above and one more (design notes,
+  output common mode in the steady benches).
+- qfg_por_timing_a, _b: 2.83 mV at slow (0.11 at tt, 0.01 at fast) against 2.5; the followers'
+  start at slow, as qfg_main.
+- Beyond the rows: the loop in the non-overlap gap keeps 9.1 to 22.9 deg (printed by `loop`,
+  no row; two attempts withdrawn), and `make crossings` ran before the last layout attempts.
+
+The recorded targets: `make qfg-drift` (design notes, QFG drift map: time constants 372 to
+1394 us, within 200 us to 2 ms), `make selftest-mc` (design notes, self-test over 30 mismatch
+seeds: no miss), `make crossings` (design notes, the crossings rerun).
+
+Departure: the AC decks (`ota_ac`, `loop`, `cmloop`) hold the QFG gates and their sampled
+nodes at href instead of the values a clocked transient reached; with the clocked stage in the
+deck the fixtures found no operating point at slow. The noise deck holds the transient's values.
 
 ## 3. Layout
 
@@ -113,8 +135,9 @@ pair and the FVF followers in one common-centroid row with dummies at both ends,
 resistors interdigitated segment by segment, the QFG capacitors side by side, every NMOS row in
 a ring of substrate ties and every PMOS row in its own N-well with a ring of well ties, and every
 port labelled on Metal4. Tracks run in Metal3 channels between the rows, p side, shared nets
-and n side apart; Metal4 spines join them; the capacitors join the spines in Metal5. The core
-is 300 um by 160 um. `layout/rules/measure.py` measures LU.b and the wide-metal space rules on it
+and n side apart; Metal4 spines join them; the capacitors join the spines in Metal5. The rows
+stand flush right against the spines, and the QFG islands and their followers' nodes run on
+short tracks nearest their rows, between quiet nets or vss shields. `layout/rules/measure.py` measures LU.b and the wide-metal space rules on it
 (clean); `tests/rules.test` checks both on clean and violating cases drawn by script.
 
 ## 4. Signals
