@@ -106,8 +106,8 @@ _Not generated yet: `make datasheet` fills this block from a sign-off run._
 The rows of the specification are listed below with the figure at each corner and the least,
 typical and greatest values over the corners. Typical is the tt corner's figure, or the mean of
 the mismatch seeds for a row run with seeds. A row holds when every value meets its limit; the
-state is the run's own verdict, checked against the values. The rows of the model and of the
-logic are not measured yet (section 8).
+state is the run's own verdict, checked against the values. The model's rows come from the
+model (section 8), the logic's and the flow's from Icarus and OpenROAD, at no corner.
 
 <!-- generated: rows -->
 _Not generated yet: `make datasheet` fills this block from a sign-off run._
