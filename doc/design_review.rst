@@ -280,3 +280,10 @@ The last column gives the state.
      - serious
      - double sampling: each check judges the step from a reference period
      - ``selftest`` tt, 5 seeds, extracted: every verdict right; closed
+   * - F8
+     - With the common-mode amplifier's inputs swapped the differential gain still met its row
+       (1.9854, output common mode 167 mV off), so the planted fault went uncaught.
+     - moderate
+     - the fault aims at cmfb_pm, the row that judges that loop
+     - clean-clone run of commit 0ce79e4; ``cmloop`` on the patched core: no crossover at tt
+       and slow, -125.8 deg at fast; closed
