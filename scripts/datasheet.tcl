@@ -1129,6 +1129,10 @@ proc datasheet::main {argv} {
             lappend faults [list $core {*}[lrange $line 1 end]]
         }
     }
+    # a message's "; see FILE" names the run's own folder on the machine that ran it
+    set faults [lmap line $faults {
+        lset line end [regsub {; see \S+$} [lindex $line end] ""]
+    }]
     dict set blocks faults "[stamp [list "$rundir/report.json" "$coredir/report.json"]][table {Configuration Fault Status Result} $faults]"
 
     # QFG drift map
