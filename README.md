@@ -60,9 +60,10 @@ The figures below come from the clean-clone CI run of commit 3472ee8 (`.ci/run` 
 HOME, which runs `make test`; 25.3 minutes on 8 cores, exit 0): `signoff run signoff/ota.toml`
 gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave SIGNOFF OPEN, every failing row
 being on the pending list, with all four of its planted faults caught. `signoff run --release
-signoff/ota.toml` gave SIGNOFF PASS on that commit; `signoff run --release signoff/jamsa.toml`
-was not run: the rows below that stay unmet are not yet entered as out of reach in the locked
-limits, so it cannot pass, and the rows are printed here instead. The drawn and extracted OTA core is in the stage; the other
+signoff/ota.toml` gave SIGNOFF PASS on that commit, and `signoff run --release
+signoff/jamsa.toml` (run once, on commit c677b31, whose circuits are those of 3472ee8) gave
+SIGNOFF FAIL: the same nine rows as below, open at a release since they are not entered as out
+of reach in the locked limits; the lock check and all four faults passed. The drawn and extracted OTA core is in the stage; the other
 blocks are schematics with estimated wire loads; the model rows come from the model, the logic
 and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C,
 resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at 85 C at every
