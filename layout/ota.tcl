@@ -103,13 +103,21 @@ proc place_mos {inst type w l nf drain gate source x y {side top}} {
         }
     }
     if {$own_gate} {
+        # contacted above the channel, or below it (bot) so that the gate's
+        # stub runs in the other channel from the drain's and source's
         set gx [expr {[lindex $first 0] + $step / 2.0}]
-        set gy [expr {[lindex $first 1] + 0.75}]
+        set sy [lindex $first 1]
         set hl [expr {$l / 2.0}]
-        rect poly [expr {$gx - $hl}] [expr {[lindex $first 1] + 0.2}] [expr {$gx + $hl}] [expr {$gy + 0.15}]
+        if {$topc} {
+            set gy [expr {$sy + 0.75}]
+            rect poly [expr {$gx - $hl}] [expr {$sy + 0.2}] [expr {$gx + $hl}] [expr {$gy + 0.15}]
+        } else {
+            set gy [expr {$sy - 0.75}]
+            rect poly [expr {$gx - $hl}] [expr {$gy - 0.15}] [expr {$gx + $hl}] [expr {$sy - 0.2}]
+        }
         rect pc [expr {$gx - 0.08}] [expr {$gy - 0.08}] [expr {$gx + 0.08}] [expr {$gy + 0.08}]
         rect metal1 [expr {$gx - 0.105}] [expr {$gy - 0.22}] [expr {$gx + 0.105}] [expr {$gy + 0.22}]
-        add_pin $gate $gx $gy up pad
+        add_pin $gate $gx $gy [expr {$topc ? "up" : "down"}] pad
         return [lindex [bbox $inst] 2]
     }
     lassign [terminal $inst G] gx gy
@@ -152,7 +160,7 @@ proc place_res {inst type w l top bottom x y} {
 set p_side {x outp inp da ga sa}
 set n_side {sb gb db inn outn y}
 set island {qp hp lap tp tn lan hn qn}
-set quiet  {href vbp ib t1 t2 wk por porb vdd vss}
+set quiet  {href vbp ib t1 vdd vss}
 
 proc net_order {nets {near ""}} {
     global p_side n_side island quiet
@@ -722,8 +730,8 @@ set pmos_row {
     {mos mipp  sg13_lv_pmos 0.3 0.13 1 porb por  vdd  bot}
     {mos mwk   sg13_lv_pmos 0.3 4    1 wk   vbp  vdd}
     {mos mshp  sg13_lv_pmos 2   0.13 1 x    shb  y    bot}
-    {mos mswp  sg13_lv_pmos 0.15 0.5 1 qp   shb  hp}
-    {mos mswn  sg13_lv_pmos 0.15 0.5 1 qn   shb  hn}
+    {mos mswp  sg13_lv_pmos 0.15 0.5 1 qp   shb  hp   bot}
+    {mos mswn  sg13_lv_pmos 0.15 0.5 1 qn   shb  hn   bot}
     {mos mppp  sg13_lv_pmos 0.15 0.5  1 qp  porb hp}
     {mos mppn  sg13_lv_pmos 0.15 0.5  1 qn  porb hn}
     {mos mrpp  sg13_lv_pmos 0.15 0.5  1 hp  porb href}
