@@ -21,19 +21,24 @@ XCREF  vcm   0     cap_cmim w=80u l=80u                   ; 10 pF
 VPOR   spor  0     pwl(0 0 1n {vdd} 2.5u {vdd} 2.502u 0)
 
 *----------------------------------------------------------------------
-* inputs: +0.4 V sampled in periods 0 to 5, -0.4 V from period 6
+* inputs: +0.4 V sampled in periods 0 to 19, -0.4 V from period 20
 *----------------------------------------------------------------------
-VINP   sinp  0     pwl(0 {vcm+0.2} 12u {vcm+0.2} 12.002u {vcm-0.2})
-VINN   sinn  0     pwl(0 {vcm-0.2} 12u {vcm-0.2} 12.002u {vcm+0.2})
+VINP   sinp  0     pwl(0 {vcm+0.2} 40u {vcm+0.2} 40.002u {vcm-0.2})
+VINN   sinn  0     pwl(0 {vcm-0.2} 40u {vcm-0.2} 40.002u {vcm+0.2})
 
 Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* reads 5 ns before the end of the hold phases of periods 5 and 7; net
-* charge into each QFG island over period 7 (14 to 16 us), its projected
-* distance to the fixed point, the gates' range and the peak currents on q
+* reads 5 ns before the end of the hold phases of periods 19 and 21; net
+* charge into each QFG island over period 21 (42 to 44 us), its projected
+* distance to the fixed point, the gates' range and the peak currents on q.
+* The lead-in of 20 periods lets the QFG restoring followers settle after
+* the wake-up ends with the preset: each mirror gate returns on
+* C n Ut / (It/2), about 9 us at slow, and the 7 periods read before left
+* its current 10 to 25 % off (design notes, the followers' settling after
+* the preset)
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vcm) v(vdd)
@@ -58,13 +63,13 @@ save @n.xs.xdut.xota.xmrnn.nsg13_lv_nmos[ids] @n.xs.xdut.xota.xmrnn.nsg13_lv_nmo
 save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
 save @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
 * steps of at most 10 ns: each figure within a tenth of its margin of a 2 ns run
-tran 10n 16u 0 10n
+tran 10n 44u 0 10n
 let vod = v(voutp) - v(voutn)
-meas tran vpos find vod at=11.965u
-meas tran vneg find vod at=15.965u
-meas tran cmpos find v(voutp) at=11.965u
-meas tran cnpos find v(voutn) at=11.965u
-meas tran vcmr find v(vcm) at=11.965u
+meas tran vpos find vod at=39.965u
+meas tran vneg find vod at=43.965u
+meas tran cmpos find v(voutp) at=39.965u
+meas tran cnpos find v(voutn) at=39.965u
+meas tran vcmr find v(vcm) at=39.965u
 let gain = (vpos - vneg)/0.8
 let vocm_err_mv = 1000*((cmpos + cnpos)/2 - vcmr)
 echo "gain = $&gain"
@@ -93,15 +98,15 @@ let iwp = iwp + irp
 * and channel tunnelling)
 let iwp = iwp + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igd] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcd] - @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igisl]
 let iqp = iup + ilp + iwp
-meas tran qnet_p integ iqp from=14u to=16u
-meas tran qlk_p integ iwp from=14u to=16u
-meas tran g_p find @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm] at=14.95u
-meas tran qp_min min v(xs.xdut.xota.qp) from=14u to=16u
-meas tran qp_max max v(xs.xdut.xota.qp) from=14u to=16u
-meas tran iup_max max iup from=14u to=16u
-meas tran ilp_min min ilp from=14u to=16u
-meas tran qp_read find v(xs.xdut.xota.qp) at=14.95u
-meas tran hp_read find v(xs.xdut.xota.hp) at=14.95u
+meas tran qnet_p integ iqp from=42u to=44u
+meas tran qlk_p integ iwp from=42u to=44u
+meas tran g_p find @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm] at=42.95u
+meas tran qp_min min v(xs.xdut.xota.qp) from=42u to=44u
+meas tran qp_max max v(xs.xdut.xota.qp) from=42u to=44u
+meas tran iup_max max iup from=42u to=44u
+meas tran ilp_min min ilp from=42u to=44u
+meas tran qp_read find v(xs.xdut.xota.qp) at=42.95u
+meas tran hp_read find v(xs.xdut.xota.hp) at=42.95u
 let qfg_dist_p_mv = 1000*qnet_p/(g_p*2u)
 let qfg_qnet_p_ac = 1e18*qnet_p
 let qfg_leak_p_ac = 1e18*qlk_p
@@ -144,15 +149,15 @@ let iwn = iwn + irn
 * and channel tunnelling)
 let iwn = iwn + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] - @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
 let iqn = iun + iln + iwn
-meas tran qnet_n integ iqn from=14u to=16u
-meas tran qlk_n integ iwn from=14u to=16u
-meas tran g_n find @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm] at=14.95u
-meas tran qn_min min v(xs.xdut.xota.qn) from=14u to=16u
-meas tran qn_max max v(xs.xdut.xota.qn) from=14u to=16u
-meas tran iun_max max iun from=14u to=16u
-meas tran iln_min min iln from=14u to=16u
-meas tran qn_read find v(xs.xdut.xota.qn) at=14.95u
-meas tran hn_read find v(xs.xdut.xota.hn) at=14.95u
+meas tran qnet_n integ iqn from=42u to=44u
+meas tran qlk_n integ iwn from=42u to=44u
+meas tran g_n find @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm] at=42.95u
+meas tran qn_min min v(xs.xdut.xota.qn) from=42u to=44u
+meas tran qn_max max v(xs.xdut.xota.qn) from=42u to=44u
+meas tran iun_max max iun from=42u to=44u
+meas tran iln_min min iln from=42u to=44u
+meas tran qn_read find v(xs.xdut.xota.qn) at=42.95u
+meas tran hn_read find v(xs.xdut.xota.hn) at=42.95u
 let qfg_dist_n_mv = 1000*qnet_n/(g_n*2u)
 let qfg_qnet_n_ac = 1e18*qnet_n
 let qfg_leak_n_ac = 1e18*qlk_n

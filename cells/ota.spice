@@ -65,8 +65,8 @@ XM8    outn  y     vdd   vdd   sg13_lv_pmos w=2.4u l=2u
 * Quasi-floating-gate sinks, coupled to the same load node as the PMOS above.
 * Thick oxide: no gate tunnelling on q (a thin-oxide sink of this size leaks
 * 9 pA at 85 C), and q sits near 0.6 V, so its slewing swing stays above vss.
-XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.6u l=2u  ; 0.2 uA at href, under half the branch
-XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.6u l=2u
+XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.3u l=2u  ; 0.19 uA at slow, 0.30 at tt: room for the common-mode sinks at slow
+XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.3u l=2u
 XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF
 XCQN   y     qn    cap_cmim w=14.1u l=14.1u
 * Cq against Ca passes 0.55 of the load node's swing: x slews from about
@@ -84,14 +84,14 @@ XMCN   outn  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u
 * QFG reference
 *==============================================================================
 XMHP   href  vbp   vdd   vdd   sg13_lv_pmos w=1.6u l=1u  ; 1 uA
-XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica, 10/3 of its width
+XMHD   href  href  vss   vss   sg13_hv_nmos w=4u   l=1u  ; sink replica: sets q and, through XMT1, the restoring tails
 
 *==============================================================================
 * QFG restoring elements
 *==============================================================================
 * A bounded transconductor returns each island q + h to href:
 * I = It tanh(dv / 2 n Ut), G = It / 2 n Ut, set by the tail current It
-* (about 150 pA at tt; with l = 5 um, G was 5.1 nS at fast, 0.14 ms). It is a
+* (about 190 pA at tt; with l = 5 um, G was 5.1 nS at fast, 0.14 ms). It is a
 * five-transistor follower whose input and output are h, which samples q in
 * ph1, when the load nodes are shorted and q is at rest: the 0.3 V slewing
 * swings of q reach neither the pair (a follower input on q is dragged
@@ -123,7 +123,7 @@ XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V bet
 XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
 XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge
 XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push; l = 4 um starts too slowly at slow
-XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u  ; It about 150 pA at tt, small gate
+XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.45u l=8u ; It: G 1.8 / 2.8 / 4.0 nS at slow / tt / fast, tau 224 us or more; 0.3 um left the mirror gates settling 40 us at slow
 * side n
 XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
 XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
@@ -136,7 +136,7 @@ XMGAN  lan   href  tn    vss   sg13_hv_nmos w=1u   l=4u
 XMGBN  hn    hn    tn    vss   sg13_hv_nmos w=1u   l=4u
 XMLAN  lan   lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
 XMPUN  hn    lan   vdd   vdd   sg13_hv_pmos w=0.3u l=1u
-XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.3u l=8u
+XMTN   tn    t2    vss   vss   sg13_hv_nmos w=0.45u l=8u
 
 * Tail current: 1 uA divided about 12000 times in three mirrors. Thick oxide
 * throughout: a thin-oxide NMOS of this size carries 1 nA at VGS = 0 at 85 C.
@@ -148,18 +148,18 @@ XMT3   t2    t1    vdd   vdd   sg13_hv_pmos w=0.3u l=2.5u ; 1 to 3 nA: charges t
 XMT4   t2    t2    vss   vss   sg13_hv_nmos w=3u   l=1u  ; diode
 
 * Wake-up: while por is high a bounded current charges the t2 gates in
-* tens of nanoseconds and runs the tails some twenty times over, so each
+* tens of nanoseconds and runs the tails far over their working current, so each
 * mirror gate (lap, lan) is pulled below its working level during the
 * preset instead of slewing down to it at It/2 afterwards (at slow, 16 mV/us
 * over 0.3 V: the follower woke 15 to 20 us after power-up). From below,
 * the overdriven diode returns it within a few C n Ut / (It/2).
-XMWK   wk    vbp   vdd   vdd   sg13_lv_pmos w=0.3u l=4u  ; 50 nA, a hundredth of the reference
+XMWK   wk    vbp   vdd   vdd   sg13_lv_pmos w=0.6u l=4u  ; about 100 nA: at 50 nA the islands read 0.3 to 0.6 mV farther at slow
 XMWS   t2    porb  wk    vdd   sg13_hv_pmos w=0.3u l=1u  ; thick oxide: off, it leaks nothing into t2
 
 * Preset: por ties each island to href through the switches above, in tens
 * of nanoseconds. A tail boosted to 600 nA (tried) left the mirror gates far
 * off, and their charge drained at C n Ut / t, some 40 aC a period 40 us
-* later; the wake-up above runs the tails only some twenty times over. Once
+* later; the wake-up above feeds t2 about 100 nA and runs them less far. Once
 * por falls the h-href switch holds the millivolts between h and href.
 XMIPP  porb  por   vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u ; por inverted for the preset switches
 XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
@@ -175,15 +175,15 @@ XME1   ed    cmfb  et    vdd   sg13_lv_pmos w=4u   l=1u  ; sense side
 XME2   ncm   ib    et    vdd   sg13_lv_pmos w=4u   l=1u  ; reference side, output
 XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; 1.6 uA diode at tt, 10/3 of a sink
 XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output; long for gain, small on ncm for the Rz pole
-* lead-lag: integrator on Ci, zero at 1/(Rz Ci) = 320 kHz, under the loop's
-* crossover (0.44 to 3 MHz over the corners and crossings, drawn core and
-* schematic); the pole of Rz on the sinks' gates (about 85 fF) lies near
-* 7 MHz. With 1 pF the crossover fell onto the zero where the drawn core's
-* sinks carry least: 45 deg at slow devices with fast passives. A lower
-* zero buys margin there but leaves a slow tail in the output common mode
-* at the end of the hold phase (2 pF: 1.4 mV more at tt than 1 pF).
-XRZ    ncm   cz    vss   rhigh w=0.5u l=77u b=0      ; 250 kOhm at tt
-XCI1   cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF
-XCI2   cz    vss   cap_cmim w=25.8u l=25.8u             ; 1 pF: Ci 2 pF in two, the generator's side is at most 30 um
+* lead-lag: integrator on Ci, zero at 1/(Rz Ci) = 420 kHz, under the loop's
+* crossover; the pole of Rz on the sinks' gates (about 85 fF) lies near
+* 5 MHz. Each hold phase starts with a common-mode spike of some 100 mV
+* while the outputs slew, which the integrator takes in; the hold-end
+* error is what remains of that when the read comes, a tail on Rz Ci.
+* Ci 2 pF and 250 kOhm left 7.6 mV at tt; 1 pF and 250 kOhm kept 45 deg at
+* slow devices with fast passives; 1 pF and 375 kOhm keep the margin
+* (more proportional gain) and the short tail.
+XRZ    ncm   cz    vss   rhigh w=0.5u l=115.5u b=0   ; 375 kOhm at tt
+XCI1   cz    vss   cap_cmim w=25.8u l=25.8u             ; Ci 1 pF
 
 .ends ota

@@ -704,14 +704,14 @@ set nmos_hv_row {
     {mos mt1  sg13_hv_nmos 0.3 10   1 t1   href vss}
     {mos mt4  sg13_hv_nmos 3   1    1 t2   t2   vss}
     {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
-    {mos mqp  sg13_hv_nmos 1.6 2    1 outp qp   vss}
-    {mos mqn  sg13_hv_nmos 1.6 2    1 outn qn   vss}
-    {mos mtp  sg13_hv_nmos 0.3 8    1 tp   t2   vss}
+    {mos mqp  sg13_hv_nmos 1.3 2    1 outp qp   vss}
+    {mos mqn  sg13_hv_nmos 1.3 2    1 outn qn   vss}
+    {mos mtp  sg13_hv_nmos 0.45 8   1 tp   t2   vss}
+    {mos mtn  sg13_hv_nmos 0.45 8   1 tn   t2   vss}
     {mos mgbp sg13_hv_nmos 1   4    1 hp   hp   tp}
     {mos mgap sg13_hv_nmos 1   4    1 lap  href tp}
     {mos mgan sg13_hv_nmos 1   4    1 lan  href tn}
     {mos mgbn sg13_hv_nmos 1   4    1 hn   hn   tn}
-    {mos mtn  sg13_hv_nmos 0.3 8    1 tn   t2   vss}
 }
 
 # PMOS: reference, FVF sources, loads, output devices, amplifier
@@ -728,7 +728,7 @@ set pmos_row {
     {mos me1   sg13_lv_pmos 4   1    1 ed   cmfb et}
     {mos me2   sg13_lv_pmos 4   1    1 ncm  ib   et}
     {mos mipp  sg13_lv_pmos 0.3 0.13 1 porb por  vdd  bot}
-    {mos mwk   sg13_lv_pmos 0.3 4    1 wk   vbp  vdd}
+    {mos mwk   sg13_lv_pmos 0.6 4    1 wk   vbp  vdd}
     {mos mshp  sg13_lv_pmos 2   0.13 1 x    shb  y    bot}
     {mos mswp  sg13_lv_pmos 0.15 0.5 1 qp   shb  hp   bot}
     {mos mswn  sg13_lv_pmos 0.15 0.5 1 qn   shb  hn   bot}
@@ -745,17 +745,17 @@ set pmos_hv_row {
     {mos mt2  sg13_hv_pmos 0.3 1    1 t1   t1   vdd  down}
     {mos mt3  sg13_hv_pmos 0.3 2.5  1 t2   t1   vdd  down}
     {mos mws  sg13_hv_pmos 0.3 1    1 t2   porb wk   down}
-    {mos mlap sg13_hv_pmos 0.3 1    1 lap  lap  vdd  down}
     {mos mpup sg13_hv_pmos 0.3 1    1 hp   lap  vdd  down}
-    {mos mpun sg13_hv_pmos 0.3 1    1 hn   lan  vdd  down}
+    {mos mlap sg13_hv_pmos 0.3 1    1 lap  lap  vdd  down}
     {mos mlan sg13_hv_pmos 0.3 1    1 lan  lan  vdd  down}
+    {mos mpun sg13_hv_pmos 0.3 1    1 hn   lan  vdd  down}
 }
 
 # LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
 set res_row [concat \
     [interleave [series r1 rppd 0.5 48 10 x z] [series r2 rppd 0.5 48 10 y z]] \
     [interleave [series rla rppd 0.5 45 6 da ga] [series rlb rppd 0.5 45 6 db gb]] \
-    [series rz rhigh 0.5 38.5 2 ncm cz]]
+    [series rz rhigh 0.5 57.75 2 ncm cz]]
 
 set rows [list \
     [list nmos    pair   $pair_row] \
@@ -776,7 +776,6 @@ set caps {
     {cla 8.2  8.2  da ga}
     {clb 8.2  8.2  db gb}
     {ci1 25.8 25.8 cz vss}
-    {ci2 25.8 25.8 cz vss}
 }
 
 set ports {inp inn outp outn cmfb ib por sh shb vdd vss}
