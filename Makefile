@@ -110,14 +110,15 @@ CROSS_CORNERS := ss_cold ff_hot_1v08 ss_hot_1v32 ss_bcs ff_wcs
 # ota: ota_ac; CMFB: cmloop; bias: startup; switches, clocks, stage: main;
 # comparator and sequencer: selftest
 CROSS_BENCHES := ota_ac cmloop startup main selftest
+# SIM_JOBS runs at a time, each in its own folder
 crossings: rtl
-	mkdir -p build/crossings
+	rm -rf build/crossings && mkdir -p build/crossings
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
-	    $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 -j 1 \
-	        --out build/crossings/$$b.$$c > build/crossings/$$b.$$c.log 2>&1; \
-	    echo "$$b $$c exit $$?" > build/crossings/$$b.$$c.txt; \
-	    grep -E "^$$b $$c:|^row " build/crossings/$$b.$$c.log >> build/crossings/$$b.$$c.txt; \
-	done; done
+	  echo $$b $$c; done; done | xargs -P $(SIM_JOBS) -n 2 sh -c \
+	  '$(SIGNOFF) sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
+	      --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
+	   echo "$$0 $$1 exit $$?" > build/crossings/$$0.$$1.txt; \
+	   grep -E "^$$0 $$1:|^row " build/crossings/$$0.$$1.log >> build/crossings/$$0.$$1.txt; true'
 	cat build/crossings/*.txt
 
 # QFG drift map (recorded, not CI): both islands started at five offsets

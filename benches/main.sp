@@ -36,7 +36,7 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * distance to the fixed point, the gates' range and the peak currents on q.
 * The lead-in of 20 periods lets the QFG restoring followers settle after
 * the wake-up ends with the preset: each mirror gate returns on
-* C n Ut / (It/2), about 9 us at slow, and the 7 periods read before left
+* C n Ut / (It/2), some 7 us at slow, and the 7 periods read before left
 * its current 10 to 25 % off (design notes, the followers' settling after
 * the preset)
 .control

@@ -65,8 +65,10 @@ foreach ramp 10n 10u
   set tend = "$&tend"
   let tstop = $ramp + 20.005u
   set tstop = "$&tstop"
-  * steps of at most 10 ns: each figure within a tenth of its margin of a 2 ns run
-  tran 10n $tstop 0 10n
+  * steps of at most 5 ns: at 10 ns the slow corner's 10 us ramp stopped with
+  * "timestep too small" where por falls (each figure within a tenth of its
+  * margin of a 2 ns run at 10 ns)
+  tran 5n $tstop 0 5n
   if $ramp < 1u
     set sfx = "10ns"
   else

@@ -614,3 +614,83 @@ gain of 1.9854, inside its row, with the output common mode 167 mV off (the clam
 switched-capacitor network hold the differential transfer). The fault now aims at the row
 that judges that loop, cmfb_pm: on a patched copy, extracted, `cmloop` found no crossover at tt
 and slow and read -125.8 deg at fast (healthy: 67.7 / 67.4 / 63.2 deg).
+
+## 49. QFG distance on the drawn core: the islands' stepping neighbours and the sampling switch's gate (rows qfg_main, steady_*_qfg; attempts 4 and 5)
+
+A `steady_alt` run at tt on the extracted core of commit b4358fc, its waveforms written out:
+the island n stepped +6.2 mV at the preset's release and stayed there, side p did not move.
+The extraction listed hn coupled 4.4 fF to wk (the wake-up switch's node, which rises some
+0.5 V when por falls), hp 2.7 fF to t2 (which falls 0.11 V then), and qn 7.2 / 4.6 fF to porb /
+por: the layout script counted these nets as quiet and laid them beside the islands.
+Attempt 4 (layout): quiet nets are now only the supplies, href, vbp, ib and t1; por, porb, wk
+and t2 get shields from the island like any swinging net. hn to wk 0.07 fF, hp to t2 0.04 fF,
+qn to porb / por 2.55 / 2.53 fF. `steady_alt` tt -9.6 -> -4.6 mV, fast -11.2 -> -4.4 mV.
+The rest was traced by moving groups of the extracted couplings to vss in copies of that deck
+(tt): all wiring capacitance -0.22 mV; the island's couplings to por and porb -4.7 mV (no
+change); to the sampling switch's gate shb -0.53 mV. Each island net had 1.6 to 2.4 fF to shb,
+most of it between the switch's drain and source stubs and its gate stub, which ran side by
+side into one channel. When shb rises at the end of ph1, h alone (about 260 fF) takes
+1.7 fF x 1.2 V, some 8 mV, for the whole of ph2, and the follower pulls that out again: the
+fixed point sits some 4 mV below the preset.
+Attempt 5 (layout): the sampling switches' gates are contacted below their channels (the
+script's hand gate contact for a narrow device now takes the `bot` side), so their stubs run
+in the other channel: shb to h and q 0.05 to 0.09 fF. DRC and LVS clean. `steady_alt`, extracted:
+-0.67 / +3.70 / +0.38 mV at tt / slow / fast (slow: note 50); `main` (7 periods) still missed
+everywhere (note 50).
+
+## 50. The QFG followers' settling after the preset (rows qfg_main, steady_*_qfg, qfg_por_timing_*)
+
+After note 49, `main` read +13.0 / +24.4 / +6.1 mV at tt / slow / fast in its period 7, though
+the islands sat within 1 mV of the preset. The waveforms showed the followers' mirror gates
+(lap, lan) still rising: from about 100 mV under their level when the wake-up ends, they
+return on C n Ut / (It/2) (C about 12 fF with the wiring), some 8 us at tt and 17 us at slow,
+and while they are low the push exceeds the pull. The charge per period into island n at slow
+(a copy of `steady_alt`, integrated over periods 6, 11, 16, 19, 21): 39.8, 12.9, 5.2, 5.3,
+4.8 aC: after period 16 the followers have settled and what is left is the islands' own
+distance from their fixed point, some 1.7 mV, pumped in by the same mirror gates' first rise.
+Fixes:
+- `main` reads its gain and QFG charge after a lead-in of 20 periods (periods 19 and 21, as
+  `steady` does), so that its rows are read at the fixed point. Its run time grows about
+  threefold.
+- The tails are 0.45 um wide in place of 0.3 um: G 1.8 / 2.8 / 4.0 nS at slow / tt / fast
+  (bench `steady_alt`, the pull device's gm), against 0.77 / 1.44 / 2.36 nS. With note 46's
+  island (811 fF at fast) that is 203 us at fast from the bench's G, and some 220 us from the
+  drift map's fitted G, which ran 8 % under the bench's; the drift map on this circuit is
+  note 52. 0.6 um gave 5.7 nS at fast, some 145 us: out.
+- The mirror gates' devices stand above their pair devices (lap 9.6 -> 7.7 fF of wiring).
+- The wake-up source is 0.6 um wide (about 100 nA into t2, from 50): at slow `main`,
+  `steady_one` and `porsweep_a` read 1.47 / 1.51 / 2.23 mV with it against 1.90 / 1.95 /
+  2.46 mV without; at 33 nA 2.60 / 2.57 / 2.75 mV. At tt a stronger one moves the island the
+  other way (-1.28 mV at 100 nA, -1.46 mV at 200 nA, -1.05 mV at 50 nA), so it stays at 100 nA.
+- Tried: Ch 200 -> 400 fF and 270 fF with the tails at 0.6 um: +13.3 and +3.6 mV at slow,
+  worse than the tails alone (+1.2 mV); Ch stays 200 fF.
+Runs: copies of the `signoff sim signoff/jamsa.toml` decks with the extracted core edited,
+then `signoff sim` on the committed circuit (figures in the pending list and README).
+
+## 51. Output common mode: the slewing spike and the integrator's tail (rows steady_*_cm, steady_kick_cm)
+
+The waveforms of note 49's run show each hold phase start with a common-mode spike of about
++100 mV for some 100 ns while the outputs slew (the rising output's PMOS drives harder than
+the falling output's QFG sink), then a dip to -20 mV that recovers on Rz Ci (0.5 us with
+2 pF): the integrator takes in the spike, and over a period its net input must be zero, so the
+hold-phase end is left negative. With all wiring capacitance removed the extracted `steady_alt`
+still read -8.2 mV at tt, and the schematic -8.1 mV: the cause is the circuit, not the layout
+(note 44's reading, that the error followed the islands' distance, held for that layout only).
+Copies of the extracted `steady_alt` (tt) and `cmloop` decks:
+
+| Ci, Rz, tail | cm at tt, mV | cmfb_pm at ss bcs / fast, deg |
+|---|---|---|
+| 2 pF, 250 kOhm, 3.2 uA (before) | -7.6 | 55.4 / 63.3 |
+| 1 pF, 250 kOhm, 3.2 uA | -3.1 | 44.4 / 50.8 |
+| 1 pF, 375 kOhm, 3.2 uA | -1.0 | 55.7 / 59.5 |
+| 1 pF, 250 kOhm, 4.8 uA | -4.0 | 49.2 / 57.0 |
+| 1.5 pF, 250 kOhm, 3.2 uA | -5.9 | 50.5 / 58.2 |
+| 1 pF, 375 kOhm, 4.8 uA | -3.7 | 60.3 / 64.4 |
+
+1 pF with 375 kOhm: more proportional gain, the zero at 420 kHz, the short tail. At slow it
+then ran out of range: the QFG sinks carried 226 nA of the PMOS's 272 nA and the common-mode
+sinks 0.6 nA, -11.6 mV. QFG sinks 1.3 um wide in place of 1.6 um (href and the tails
+unchanged) leave the common-mode sinks 25 / 171 / 329 nA at slow / tt / fast; `steady_alt`
++1.2 / -2.2 / -2.2 mV. Tried: PMOS outputs 3 um wide (+7.4 mV at tt, the spike grows); the
+QFG reference at 0.81 uA (the common mode met, but the tails' current fell and the islands
+read 4.8 mV at slow). Ca 235 -> 150 fF moved the common mode only 1 mV.
