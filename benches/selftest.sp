@@ -17,6 +17,10 @@ Jamsa selftest: sequencer, comparator and stage judge three test levels
 .include benches/parts/seq.spice
 .include benches/parts/testbench.spice
 .options method=gear reltol=1e-4
+* gmin 1e-15 (default 1e-12): at ss with bcs passives the run stopped with
+* "timestep too small" 72 ns into the supply ramp (design notes, crossings on
+* the circuit of notes 49 to 51); rshunt would put picoamps into the QFG islands
+.options gmin=1e-15
 .csparam half={vdd/2}                                     ; logic threshold for done, pass
 
 *----------------------------------------------------------------------

@@ -244,21 +244,27 @@ The last column gives the state.
      - two attempts withdrawn (1.25 pF between the outputs cost the common mode 2.2 mV; 2.5 pF
        to vss, four times the area); the gap lasts 30 ns and no row covers it (design notes,
        the loop in the non-overlap gap)
-     - ``loop``: 11.0 / 22.9 / 9.1 deg at tt / slow / fast, extracted; open (pending)
+     - ``loop``: 11.0 / 22.9 / 9.0 deg at tt / slow / fast, extracted; open (pending)
    * - F3
      - The islands of the drawn core take 30 to 100 aC a period more than the schematic's.
      - serious
      - traced to wiring on the followers' mirror gates and couplings into q and h (design
        notes, QFG distance on the drawn core traced to wiring); three layout attempts: island
        nets shielded, short and near their rows
-     - ``main``, extracted: -36.4 / -46.0 / +38.5 mV before, +9.0 / -13.2 / -6.2 mV after;
-       ``steady_alt`` -9.6 / -5.2 / -11.2 mV; open (pending)
+     - ``main``, extracted: -36.4 / -46.0 / +38.5 mV before, +9.0 / -13.2 / -6.2 mV after
+       the three attempts; then the wake-up and tail nets taken out of the quiet set and the
+       sampling switches' gates contacted below their channels (design notes, the islands'
+       stepping neighbours and the sampling switch's gate), and ``main`` read after the
+       followers settle (design notes, the followers' settling after the preset):
+       ``main`` -1.28 / +1.47 / -0.55 mV, ``steady_alt`` -1.01 / +0.41 / +0.33 mV,
+       ``steady_one`` -1.26 / +1.51 / -0.40 mV (``make test``, commit 2669c4b); closed
    * - F4
      - At two crossings the CM loop margin falls under 50 deg.
      - moderate
      - Ci 1 to 2 pF (zero 640 to 320 kHz); the drawn core's lower loop gain came from
-       finger widths (F6)
-     - ``cmloop`` extracted at the five crossings: 56.9 to 71.5 deg; closed
+       finger widths (F6); later Ci 1 pF with Rz 375 kOhm (F9)
+     - ``cmloop`` extracted at the five crossings: 59.5 to 64.0 deg (``make crossings``,
+       commit 73a43a6); closed
    * - F5
      - The CI script ran the whole sign-off twice (a block pasted into its header ended in a
        second ``make test``).
@@ -287,3 +293,21 @@ The last column gives the state.
      - the fault aims at cmfb_pm, the row that judges that loop
      - clean-clone run of commit 0ce79e4; ``cmloop`` on the patched core: no crossover at tt
        and slow, -125.8 deg at fast; closed
+   * - F9
+     - The output common mode ended each hold phase 7.6 to 10.2 mV low in the steady benches,
+       on the schematic too: the integrator of the common-mode loop takes in the +100 mV
+       spike of each slewing start and recovers on Rz Ci (0.5 us with 2 pF); at slow the
+       common-mode sinks then ran out of range.
+     - serious
+     - Ci 1 pF, Rz 375 kOhm; QFG sinks 1.3 um wide (design notes, the slewing spike and the
+       integrator's tail)
+     - ``steady_alt`` cm +1.24 / -2.45 / -2.16 mV, ``steady_kick`` +0.47 / -2.24 / -2.33 mV
+       (``make test``, commit 2669c4b); ``cmloop`` 60.9 / 67.5 / 57.6 deg; closed
+   * - F10
+     - The narrower QFG sinks of F9 leave less headroom on the falling output at slow:
+       settling at slow 0.735 mV against 0.8 (0.145 before F9; 0.61 with 1.45 um sinks, which
+       left the common mode 6.8 mV off at slow; 0.41 with 1.6 um, 11.6 mV off).
+     - moderate
+     - none yet: the QFG sinks' share of the output current is what both rows trade
+     - ``settle`` at slow, extracted: 0.735 mV (``make test``, commit 2669c4b); met, small
+       margin

@@ -694,3 +694,46 @@ unchanged) leave the common-mode sinks 25 / 171 / 329 nA at slow / tt / fast; `s
 +1.2 / -2.2 / -2.2 mV. Tried: PMOS outputs 3 um wide (+7.4 mV at tt, the spike grows); the
 QFG reference at 0.81 uA (the common mode met, but the tails' current fell and the islands
 read 4.8 mV at slow). Ca 235 -> 150 fF moved the common mode only 1 mV.
+Costs, from `make test` on commit 2669c4b against the run of commit 3472ee8: settling at slow
+0.735 mV (0.145 before; 0.61 with 1.45 um sinks, which left `steady_alt` 6.8 mV off at slow;
+0.41 with 1.6 um sinks and 11.6 mV off), still under 0.8; psr's worst seed 45.5 dB (48.8
+before; limit 40, stretch 50); cmfb_pm 60.9 / 67.5 / 57.6 deg (67.7 / 67.4 / 63.2 before).
+
+## 52. QFG drift map on the circuit of notes 49 to 51 (recorded, `make qfg-drift SIM_JOBS=4`, commit 2669c4b)
+
+As note 46, extracted core, both islands started at -20 to +20 mV from the preset, ten periods
+of each pattern, the net charge per period at period 10 against the gate's voltage:
+
+| corner | pattern | fixed point from the preset p / n, mV | G p / n, nS | tau p / n, us | projected, run / fit, p; n |
+|---|---|---|---|---|---|
+| tt | alt | +0.63 / +0.73 | 2.606 / 2.609 | 341 / 346 | -0.83 / -0.74; -0.49 / -0.40 |
+| tt | one | +0.73 / +0.73 | 2.605 / 2.606 | 341 / 346 | -0.75 / -0.65; -0.48 / -0.38 |
+| slow | alt | +3.03 / +4.35 | 1.653 / 1.664 | 573 / 578 | +1.45 / +1.67; +2.70 / +2.91 |
+| slow | one | +3.96 / +5.47 | 1.657 / 1.669 | 572 / 576 | +2.31 / +2.55; +3.78 / +3.99 |
+| fast | alt | +1.25 / +1.27 | 3.878 / 3.879 | 215 / 219 | -0.42 / -0.37; -0.04 / +0.01 |
+| fast | one | +1.38 / +1.27 | 3.877 / 3.875 | 215 / 219 | -0.31 / -0.25; -0.01 / +0.05 |
+
+The time constants lie within 200 us to 2 ms (215 us at fast, against 372 us before the tails
+were widened), and each run's projected distance agrees with the fit's within 0.25 mV. At tt
+and fast the fixed points lie within 1.4 mV of the preset. At slow the map's period 10 comes
+before the followers have settled (note 50: the charge per period at slow falls until about
+period 16), and that settling current, the same at every offset, reads as a fixed point 3.0 to
+5.5 mV from the preset, over the 5 mV of architecture revision 2 on side n with one-sign
+steps. The steady benches, read at period 21, give 0.4 to 1.5 mV at slow (`make test` on commit 2669c4b, the same circuits). The map keeps its ten periods, as revision 2 describes it.
+
+## 53. Crossings on the circuit of notes 49 to 51 (recorded, `make crossings SIM_JOBS=4`, commit 73a43a6)
+
+Each block's shortest bench at the five crossing conditions, extracted core (25 runs):
+- `ota_ac`: ota_gain 61.4 to 64.4 dB, met at all five.
+- `cmloop`: cmfb_pm 64.0 (ff, 85 C, 1.08 V), 59.5 (ff, wcs passives), 61.0 (ss, bcs passives),
+  62.2 (ss, -20 C), 60.9 deg (ss, 85 C, 1.32 V): met at all five, under the 60 deg budget of
+  architecture revision 2 at ff with wcs passives only.
+- `startup`: current ratios 0.9996 to 0.9998, qfg_ramp 0.012 to 0.051 mV: met.
+- `main`: gain 1.9931 to 1.9979, qfg_main -1.39 to +0.35 mV: met at all five (the QFG row
+  missed at all five in note 42's run); output common mode -8.1 to -0.5 mV.
+- `selftest`: every verdict right at four conditions; at ss with bcs passives the run stopped
+  with "timestep too small" 72 ns into the supply ramp (10 ns steps and itl4 = 100 did not help;
+  without cshunt it stopped at 2.5 us). With gmin = 1e-15 (the default 1e-12) or rshunt =
+  1e12 in a copy of the deck it ran through: pass at 0.50 V, fail at 0.44 and 0.56 V, verdict
+  margin 9.33 mV. gmin = 1e-15 is now in the self-test deck (rshunt would put picoamps into
+  the QFG islands).
