@@ -56,82 +56,78 @@ The blocks are kept one to a file.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 3472ee8 (`.ci/run` with an empty
-HOME, which runs `make test`; 25.3 minutes on 8 cores, exit 0): `signoff run signoff/ota.toml`
+The figures below come from the clean-clone CI run of commit ec40d46 (`.ci/run` with an empty
+HOME, which runs `make test`; 22.3 minutes on 8 cores, exit 0): `signoff run signoff/ota.toml`
 gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave SIGNOFF OPEN, every failing row
 being on the pending list, with all four of its planted faults caught. `signoff run --release
-signoff/ota.toml` gave SIGNOFF PASS on that commit, and `signoff run --release
-signoff/jamsa.toml` (run once, on commit c677b31, whose circuits are those of 3472ee8) gave
-SIGNOFF FAIL: the same nine rows as below, open at a release since they are not entered as out
-of reach in the locked limits; the lock check and all four faults passed. The drawn and extracted OTA core is in the stage; the other
-blocks are schematics with estimated wire loads; the model rows come from the model, the logic
-and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C,
-resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at 85 C at every
-corner, psr over ten fixed mismatch seeds at tt. The datasheet (`doc/datasheet.md`) gives the
-same run's rows with their definitions.
+signoff/ota.toml` gave SIGNOFF PASS on the same commit; the stage's release check was not run
+on it (its noise row is open and not entered as out of reach in the locked limits, so a release
+run cannot pass). The drawn and extracted
+OTA core is in the stage; the other blocks are schematics with estimated wire loads; the model
+rows come from the model, the logic and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V,
+27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs);
+noise is read at 85 C at every corner, psr over ten fixed mismatch seeds at tt. The datasheet
+(`doc/datasheet.md`) gives the same run's rows with their definitions.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
-| main_tt, main | main.gain | 1.98 to 2.02 | 1.997 | 1.997 | 1.996 | met |
-| settling | settle.err_mv | at most 0.8 mV | 0.243 | 0.145 | 0.246 | met |
-| ota_gain | ota_ac.a0_db | at least 60 dB | 64.21 | 66.46 | 62.96 | met |
-| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 64.24 | 68.06 | 62.28 | met |
-| hold_pm | loop.pm_deg | at least 55 deg | 61.83 | 75.66 | 61.08 | met |
-| cmfb_pm | cmloop.pm_deg | at least 50 deg | 67.71 | 67.37 | 63.20 | met |
+| main_tt, main | main.gain | 1.98 to 2.02 | 1.995 | 1.997 | 1.994 | met |
+| settling | settle.err_mv | at most 0.8 mV | 0.274 | 0.735 | 0.046 | met (small margin at slow) |
+| ota_gain | ota_ac.a0_db | at least 60 dB | 63.04 | 64.54 | 62.14 | met |
+| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 63.06 | 65.45 | 61.66 | met |
+| hold_pm | loop.pm_deg | at least 55 deg | 62.15 | 75.59 | 61.40 | met |
+| cmfb_pm | cmloop.pm_deg | at least 50 deg | 60.94 | 67.45 | 57.61 | met |
 | startup_10ns, startup_10us | startup.iref_ratio_* | 0.95 to 1.05 | 0.9998 | 0.9996 | 0.9998 | met |
-| psr | psr.psr_db | at least 40 dB (stretch 50) | 48.83 to 54.07 over 10 seeds | | | met; stretch missed |
-| noise | noise.vin_uvrms | at most 200 uVrms | 199.0 | 192.4 | 204.3 | open (fast) |
-| power | power.pq_uw | at most 150 uW | 63.71 | | | met |
+| psr | psr.psr_db | at least 40 dB (stretch 50) | 45.52 to 49.69 over 10 seeds | | | met; stretch missed |
+| noise | noise.vin_uvrms | at most 200 uVrms | 198.7 | 192.0 | 204.1 | open (fast) |
+| power | power.pq_uw | at most 150 uW | 63.69 | | | met |
 | selftest_pass, _fail, _verdict, _rerun | selftest.* | 1 | 1 | 1 | 1 | met |
 | selftest_mc_* (5 seeds) | selftest.* | 1 | 1 in every seed | | | met |
-| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.31 / -0.30 | 0.41 / 1.17 | -1.05 / -1.32 | met |
-| model | model.err_mv | at most 2 mV | 0.050 | 0.044 | 0.017 | met (model) |
-| model_gain (own) | model.gain | 1.98 to 2.02 | 1.996 | 1.997 | 1.995 | met (model) |
-| sfdr_stretch | model.sfdr_db | at least 70 dB | 175.1 | 216.7 | 192.6 | met (model) |
+| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.29 / -0.26 | +0.44 / +1.18 | -1.04 / -1.33 | met |
+| model | model.err_mv | at most 2 mV | 0.102 | 0.184 | 0.116 | met (model) |
+| model_gain (own) | model.gain | 1.98 to 2.02 | 1.994 | 1.996 | 1.995 | met (model) |
+| sfdr_stretch | model.sfdr_db | at least 70 dB | 275.3 | 194.6 | 277.3 | met (model) |
 | logic_bench, logic_reset | logic.failures, reset.unknowns | 0 | 0, 0 | | | met |
 | flow_route | flow.violations | 0 | 0 | | | met |
 | flow_setup / hold, slow | flow.*_slow_ns | at least 0 | 918.7 / 0.729 | | | met |
 | flow_setup / hold, fast | flow.*_fast_ns | at least 0 | 919.4 / 0.247 | | | met |
-| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.052 | 2.72 | 0.022 | met |
-| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.106 | 2.83 | 0.015 | open (slow) |
-| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | +9.0 | -13.2 | -6.2 | open |
-| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.995 to 1.998 | 1.996 to 1.998 | 1.994 to 1.998 | met |
-| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | -10.4 / -10.0 | -12.7 / -12.3 | -10.6 / -10.2 | open |
-| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | -10.6 | -12.5 | -11.0 | open |
-| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -9.6 / -10.0 | -5.2 / -4.5 | -11.2 / -11.4 | open |
+| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.026 | 1.471 | 0.009 | met |
+| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.02 | 2.23 | 0.01 | met |
+| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -1.28 | +1.47 | -0.55 | met |
+| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9947 to 1.9948 | 1.9966 to 1.9968 | 1.9941 to 1.9942 | met |
+| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | +1.24 / +0.96 | -2.45 / -2.28 | -2.16 / -2.15 | met |
+| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | +0.47 | -2.24 | -2.33 | met |
+| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -1.01 / -1.26 | +0.41 / +1.51 | +0.33 / -0.40 | met |
 
 Planted faults, each caught by the run: the LCMFB resistors at a tenth fail ota_gain on the
-transistors and model_gain on the model (at slow, where the model's slower tail leaves the read
-short: 1.919); the common-mode amplifier's inputs swapped fail cmfb_pm; the sequencer's pass as
-the OR of its checks fails logic_bench; the drawn core without its substrate ties fails the
-project's LU.b measure.
+transistors and model_gain on the model; the common-mode amplifier's inputs swapped fail
+cmfb_pm; the sequencer's pass as the OR of its checks fails logic_bench; the drawn core without
+its substrate ties fails the project's LU.b measure.
 
 ### Rows that stay unmet
 
 Each is on `signoff/pending` with its best figure; the attempts are in the design notes.
-- noise: 204.3 uVrms at fast (199.0 at tt, 192.4 at slow) against 200; four attempts (design
-  notes, input-referred noise): Cin + Cp and the OTA's excess factor meet revision 2's budget,
-  the small input pair's flicker does not fit.
-- qfg_main, steady_alt_qfg, steady_one_qfg: the islands' projected distance on the drawn core,
-  best +9.0 / -13.2 / -6.2 mV in `main` (schematic -0.52 / 1.34 / 0.92); three layout attempts
-  (design notes, QFG distance on the drawn core traced to wiring): the followers' mirror gates
-  settle on C n Ut / (It/2), and the islands' wiring moves their start; the drift map puts the
-  fixed points within 3.3 mV of the preset at tt and fast (design notes, QFG drift map).
-- steady_alt_cm, steady_one_cm, steady_kick_cm: -10.0 to -12.7 mV (5 and 10 allowed); the
-  common mode follows the islands' distance; the attempts above and one more (design notes,
-  output common mode in the steady benches).
-- qfg_por_timing_a, _b: 2.83 mV at slow (0.11 at tt, 0.01 at fast) against 2.5; the followers'
-  start at slow, as qfg_main.
-- Beyond the rows: the loop in the non-overlap gap keeps 9.1 to 22.9 deg (printed by `loop`,
-  no row; two attempts withdrawn), and `make crossings` ran before the last layout attempts.
+- noise: 204.1 uVrms at fast (198.7 at tt, 192.0 at slow) against 200; four
+  attempts (design notes, input-referred noise): Cin + Cp and the OTA's excess factor meet
+  revision 2's budget, the small input pair's flicker does not fit.
+- psr_stretch (a stretch row, not a failure): the worst seed reads 45.5 dB against 50;
+  it read 48.8 dB before the common-mode loop's last change (design notes, the slewing spike
+  and the integrator's tail).
+- Beyond the rows: the loop in the non-overlap gap keeps 11.0 / 22.9 / 9.0 deg (printed by
+  `loop`, no row; two attempts withdrawn). Settling at slow keeps 8 % of margin, the price of
+  the narrower QFG sinks that the common mode needs at slow (design review, F10).
 
-The recorded targets: `make qfg-drift` (design notes, QFG drift map: time constants 372 to
-1394 us, within 200 us to 2 ms), `make selftest-mc` (design notes, self-test over 30 mismatch
-seeds: no miss), `make crossings` (design notes, the crossings rerun).
+The recorded targets: `make qfg-drift` (design notes, QFG drift map on the circuit of notes 49
+to 51: time constants 215 to 578 us, within 200 us to 2 ms; at slow its ten periods end before
+the followers settle), `make selftest-mc` (design notes, self-test over 30 mismatch seeds: no
+miss; recorded before the changes of notes 49 to 51), `make crossings` (design notes, crossings
+on the circuit of notes 49 to 51: every row met at the five conditions, the self-test at ss
+with bcs passives after gmin 1e-15 in its deck).
 
 Departure: the AC decks (`ota_ac`, `loop`, `cmloop`) hold the QFG gates and their sampled
 nodes at href instead of the values a clocked transient reached; with the clocked stage in the
-deck the fixtures found no operating point at slow. The noise deck holds the transient's values.
+deck the fixtures found no operating point at slow. The drift map puts the fixed points 0.6 to
+1.4 mV from href at tt and fast. The noise deck holds the transient's values.
 
 ## 3. Layout
 

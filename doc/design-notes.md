@@ -645,8 +645,8 @@ the islands sat within 1 mV of the preset. The waveforms showed the followers' m
 (lap, lan) still rising: from about 100 mV under their level when the wake-up ends, they
 return on C n Ut / (It/2) (C about 12 fF with the wiring), some 8 us at tt and 17 us at slow,
 and while they are low the push exceeds the pull. The charge per period into island n at slow
-(a copy of `steady_alt`, integrated over periods 6, 11, 16, 19, 21): 39.8, 12.9, 5.2, 5.3,
-4.8 aC: after period 16 the followers have settled and what is left is the islands' own
+(a copy of `steady_alt` with the tails at 0.4 um, integrated over periods 6, 11, 16, 19, 21):
+39.8, 12.9, 5.2, 5.3, 4.8 aC: after period 16 the followers have settled and what is left is the islands' own
 distance from their fixed point, some 1.7 mV, pumped in by the same mirror gates' first rise.
 Fixes:
 - `main` reads its gain and QFG charge after a lead-in of 20 periods (periods 19 and 21, as
@@ -660,8 +660,10 @@ Fixes:
 - The mirror gates' devices stand above their pair devices (lap 9.6 -> 7.7 fF of wiring).
 - The wake-up source is 0.6 um wide (about 100 nA into t2, from 50): at slow `main`,
   `steady_one` and `porsweep_a` read 1.47 / 1.51 / 2.23 mV with it against 1.90 / 1.95 /
-  2.46 mV without; at 33 nA 2.60 / 2.57 / 2.75 mV. At tt a stronger one moves the island the
-  other way (-1.28 mV at 100 nA, -1.46 mV at 200 nA, -1.05 mV at 50 nA), so it stays at 100 nA.
+  2.46 mV without (tails 0.45 um); with the tails at 0.4 um, 2.60 / 2.57 / 2.75 mV at 33 nA,
+  1.71 / 1.67 / 2.25 mV at 100 nA and 1.49 / 1.44 / 2.20 mV at 200 nA. At tt a stronger one
+  moves the island the other way (`main` -1.05 mV at 50 nA and -1.46 mV at 200 nA with the
+  tails at 0.4 um, -1.28 mV at 100 nA with 0.45 um), so it stays at 100 nA.
 - Tried: Ch 200 -> 400 fF and 270 fF with the tails at 0.6 um: +13.3 and +3.6 mV at slow,
   worse than the tails alone (+1.2 mV); Ch stays 200 fF.
 Runs: copies of the `signoff sim signoff/jamsa.toml` decks with the extracted core edited,
@@ -688,8 +690,8 @@ Copies of the extracted `steady_alt` (tt) and `cmloop` decks:
 | 1 pF, 375 kOhm, 4.8 uA | -3.7 | 60.3 / 64.4 |
 
 1 pF with 375 kOhm: more proportional gain, the zero at 420 kHz, the short tail. At slow it
-then ran out of range: the QFG sinks carried 226 nA of the PMOS's 272 nA and the common-mode
-sinks 0.6 nA, -11.6 mV. QFG sinks 1.3 um wide in place of 1.6 um (href and the tails
+then ran out of range: the QFG sinks carried 226 nA and the common-mode sinks 0.6 nA,
+-11.6 mV. QFG sinks 1.3 um wide in place of 1.6 um (href and the tails
 unchanged) leave the common-mode sinks 25 / 171 / 329 nA at slow / tt / fast; `steady_alt`
 +1.2 / -2.2 / -2.2 mV. Tried: PMOS outputs 3 um wide (+7.4 mV at tt, the spike grows); the
 QFG reference at 0.81 uA (the common mode met, but the tails' current fell and the islands
@@ -736,4 +738,7 @@ Each block's shortest bench at the five crossing conditions, extracted core (25 
   without cshunt it stopped at 2.5 us). With gmin = 1e-15 (the default 1e-12) or rshunt =
   1e12 in a copy of the deck it ran through: pass at 0.50 V, fail at 0.44 and 0.56 V, verdict
   margin 9.33 mV. gmin = 1e-15 is now in the self-test deck (rshunt would put picoamps into
-  the QFG islands).
+  the QFG islands); at tt, slow and fast it left the verdict margins as they were (9.73 /
+  9.50 / 9.98 mV, copies of the sign-off run's decks). `signoff sim benches/crossings.toml
+  selftest --corner ss_bcs` on commit ec40d46, which holds it: pass, fail, verdict and rerun
+  rows met.
