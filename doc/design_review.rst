@@ -311,3 +311,11 @@ The last column gives the state.
      - none yet: the QFG sinks' share of the output current is what both rows trade
      - ``settle`` at slow, extracted: 0.735 mV (``make test``, commit 2669c4b); met, small
        margin
+   * - F11
+     - The self-test bench stopped with "timestep too small" 72 ns into the supply ramp at ss
+       with bcs passives (a crossing), so no verdict was read there.
+     - moderate
+     - gmin 1e-15 in the self-test deck (design notes, crossings on the circuit of notes 49
+       to 51); the verdict margins at tt, slow and fast did not move
+     - ``signoff sim benches/crossings.toml selftest --corner ss_bcs``, commit ec40d46: every
+       self-test row met; closed

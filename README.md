@@ -119,8 +119,8 @@ Each is on `signoff/pending` with its best figure; the attempts are in the desig
 
 The recorded targets: `make qfg-drift` (design notes, QFG drift map on the circuit of notes 49
 to 51: time constants 215 to 578 us, within 200 us to 2 ms; at slow its ten periods end before
-the followers settle), `make selftest-mc` (design notes, self-test over 30 mismatch seeds: no
-miss; recorded before the changes of notes 49 to 51), `make crossings` (design notes, crossings
+the followers settle), `make selftest-mc` (design notes, self-test over 30 mismatch seeds on
+the circuit of notes 49 to 53: no miss), `make crossings` (design notes, crossings
 on the circuit of notes 49 to 51: every row met at the five conditions, the self-test at ss
 with bcs passives after gmin 1e-15 in its deck).
 

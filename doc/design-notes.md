@@ -742,3 +742,12 @@ Each block's shortest bench at the five crossing conditions, extracted core (25 
   9.50 / 9.98 mV, copies of the sign-off run's decks). `signoff sim benches/crossings.toml
   selftest --corner ss_bcs` on commit ec40d46, which holds it: pass, fail, verdict and rerun
   rows met.
+
+## 54. Self-test over 30 mismatch seeds on the circuit of notes 49 to 53 (recorded, `make selftest-mc SIM_JOBS=7`, commit ec40d46)
+
+As note 47, the whole stage in self-test at tt, extracted core, signoff's mismatch samples 1 to
+30 and the nominal run: the healthy level (0.50 V) judged pass and both outside levels (0.44
+and 0.56 V) judged fail in all 31 runs (selftest_mc_pass, selftest_mc_fail and
+selftest_mc_verdict 1 in every sample); no miss. The stage's output offset, which the double
+sampling cancels, spans -15.1 to +20.1 mV over the seeds (standard deviation 9.6 mV); the
+verdict margin spans 9.2 to 10.0 mV.
