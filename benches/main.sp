@@ -36,9 +36,9 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench
 * distance to the fixed point, the gates' range and the peak currents on q.
 * The lead-in of 20 periods lets the QFG restoring followers settle after
 * the wake-up ends with the preset: each mirror gate returns on
-* C n Ut / (It/2), some 7 us at slow, and the 7 periods read before left
-* its current 10 to 25 % off (design notes, the followers' settling after
-* the preset)
+* C n Ut / (It/2), some 7 us at slow; a read in period 7 gave +13.0 /
+* +24.4 / +6.1 mV at tt / slow / fast (design notes, the followers'
+* settling after the preset)
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vcm) v(vdd)

@@ -65,7 +65,7 @@ XM8    outn  y     vdd   vdd   sg13_lv_pmos w=2.4u l=2u
 * Quasi-floating-gate sinks, coupled to the same load node as the PMOS above.
 * Thick oxide: no gate tunnelling on q (a thin-oxide sink of this size leaks
 * 9 pA at 85 C), and q sits near 0.6 V, so its slewing swing stays above vss.
-XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.3u l=2u  ; 0.19 uA at slow, 0.30 at tt: room for the common-mode sinks at slow
+XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.3u l=2u  ; 0.19 / 0.30 / 0.44 uA at slow / tt / fast: 23 nA left to the common-mode sinks at slow
 XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.3u l=2u
 XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF
 XCQN   y     qn    cap_cmim w=14.1u l=14.1u
@@ -123,7 +123,7 @@ XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V bet
 XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
 XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge
 XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push; l = 4 um starts too slowly at slow
-XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.45u l=8u ; It: G 1.8 / 2.8 / 4.0 nS at slow / tt / fast, tau 224 us or more; 0.3 um left the mirror gates settling 40 us at slow
+XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.45u l=8u ; It: G 1.8 / 2.8 / 4.0 nS at slow / tt / fast, tau 215 to 578 us; at 0.3 um the islands read 3.7 mV off at slow after 20 periods
 * side n
 XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
 XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
@@ -153,7 +153,7 @@ XMT4   t2    t2    vss   vss   sg13_hv_nmos w=3u   l=1u  ; diode
 * preset instead of slewing down to it at It/2 afterwards (at slow, 16 mV/us
 * over 0.3 V: the follower woke 15 to 20 us after power-up). From below,
 * the overdriven diode returns it within a few C n Ut / (It/2).
-XMWK   wk    vbp   vdd   vdd   sg13_lv_pmos w=0.6u l=4u  ; about 100 nA: at 50 nA the islands read 0.3 to 0.6 mV farther at slow
+XMWK   wk    vbp   vdd   vdd   sg13_lv_pmos w=0.6u l=4u  ; about 100 nA: at 50 nA the islands read 0.2 to 0.4 mV farther at slow
 XMWS   t2    porb  wk    vdd   sg13_hv_pmos w=0.3u l=1u  ; thick oxide: off, it leaks nothing into t2
 
 * Preset: por ties each island to href through the switches above, in tens

@@ -111,8 +111,11 @@ Each is on `signoff/pending` with its best figure; the attempts are in the desig
   attempts (design notes, input-referred noise): Cin + Cp and the OTA's excess factor meet
   revision 2's budget, the small input pair's flicker does not fit.
 - psr_stretch (a stretch row, not a failure): the worst seed reads 45.5 dB against 50;
-  it read 48.8 dB before the common-mode loop's last change (design notes, the slewing spike
+  it read 48.8 dB in the CI run of commit 3472ee8, before the common-mode loop's last change (design notes, the slewing spike
   and the integrator's tail).
+- The drift map's fixed points at slow lie 3.0 to 5.5 mV from the preset, over architecture
+  revision 2's 5 mV on one side, because its ten periods end before the followers settle
+  (pending item drift-slow).
 - Beyond the rows: the loop in the non-overlap gap keeps 11.0 / 22.9 / 9.0 deg (printed by
   `loop`, no row; two attempts withdrawn). Settling at slow keeps 8 % of margin, the price of
   the narrower QFG sinks that the common mode needs at slow (design review, F10).

@@ -653,7 +653,8 @@ Fixes:
   `steady` does), so that its rows are read at the fixed point. Its run time grows about
   threefold.
 - The tails are 0.45 um wide in place of 0.3 um: G 1.8 / 2.8 / 4.0 nS at slow / tt / fast
-  (bench `steady_alt`, the pull device's gm), against 0.77 / 1.44 / 2.36 nS. With note 46's
+  (bench `steady_alt`, the pull device's gm, extracted, `make test` on commit 2669c4b), against
+  0.77 / 1.44 / 2.36 nS before. With note 46's
   island (811 fF at fast) that is 203 us at fast from the bench's G, and some 220 us from the
   drift map's fitted G, which ran 8 % under the bench's; the drift map on this circuit is
   note 52. 0.6 um gave 5.7 nS at fast, some 145 us: out.
