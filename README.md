@@ -56,11 +56,12 @@ The blocks are kept one to a file.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit ec40d46 (`.ci/run` with an empty
-HOME, which runs `make test`; 22.3 minutes on 8 cores, exit 0): `signoff run signoff/ota.toml`
+The figures below come from the clean-clone CI run of commit 88de23d (`.ci/run` with an empty
+HOME, which runs `make test`; 22.2 minutes on 8 cores, exit 0): `signoff run signoff/ota.toml`
 gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave SIGNOFF OPEN, every failing row
 being on the pending list, with all four of its planted faults caught. `signoff run --release
-signoff/ota.toml` gave SIGNOFF PASS on the same commit; the stage's release check was not run
+signoff/ota.toml` gave SIGNOFF PASS on commit ec40d46 (this commit changes only comments in
+its circuits); the stage's release check was not run
 on it (its noise row is open and not entered as out of reach in the locked limits, so a release
 run cannot pass). The drawn and extracted
 OTA core is in the stage; the other blocks are schematics with estimated wire loads; the model
