@@ -7,46 +7,51 @@ Jamsa settle: settling error 800 ns into the hold phase with supply ripple
 .include benches/parts/clocks.spice
 .include benches/parts/sarload.spice
 .include benches/parts/stagebench.spice
-.options method=gear reltol=1e-4
+* gmin 1e-15: with mismatch at slow the supply ramp stopped on 'timestep
+* too small' at the default 1e-12 (sample 2); the nominal reads did not move
+.options method=gear reltol=1e-4 gmin=1e-15
 
 *----------------------------------------------------------------------
-* stage with ripple (s)
+* supply, reference, power-on reset
 *----------------------------------------------------------------------
 * 10 mV peak 1.1 MHz in series with the supply: 2.2 ripple cycles a
-* period, so five reads see five ripple phases
+* period, so the five reads of each sign see five ripple phases. From
+* 30 us (33 whole cycles) VRIPX cancels it, so the stretched holds that
+* give the final values run without ripple.
 VSUP   vsrc  0     pwl(0 0 100n {vdd})
 VRIP   vrip  vsrc  sin(0 10m 1.1meg)
-RSUP   vrip  vdd   1
+VRIPX  vrx   vrip  sin(0 10m 1.1meg 30u 0 180)
+RSUP   vrx   vdd   1
 CDEC   vdd   0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
 VREF   vref  0     {vcm}
-XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0
-XCREF  vcm   0     cap_cmim w=80u l=80u
+XRREF  vref  vcm   0     rppd w=2u l=3.8u b=0            ; 500 Ohm filtered reference
+XCREF  vcm   0     cap_cmim w=80u l=80u                   ; 10 pF
 VPOR   spor  0     pwl(0 0 1n {vdd} 2.5u {vdd} 2.502u 0)
 
-* input 0 in the lead-in, 0.4 V differential sampled from period 6 on
-VINP   sinp  0     pwl(0 {vcm} 11.95u {vcm} 11.952u {vcm+0.2})
-VINN   sinn  0     pwl(0 {vcm} 11.95u {vcm} 11.952u {vcm-0.2})
-Xs     vdd vcm sinp sinn spor voutp voutn stagebench
-
 *----------------------------------------------------------------------
-* reference stage (r): no ripple, period 6 held for 10 us
+* stage: full-scale steps of alternating sign, two holds stretched
 *----------------------------------------------------------------------
-VSUPR  vsrcr 0     pwl(0 0 100n {vdd})
-RSUPR  vsrcr vddr  1
-CDECR  vddr  0     100p      ; on-chip supply decoupling: 1 Ohm x 100 pF = 0.1 ns, ripple passes whole
-VREFR  vrefr 0     {vcm}
-XRREFR vrefr vcmr  0     rppd w=2u l=3.8u b=0
-XCREFR vcmr  0     cap_cmim w=80u l=80u
-Xr     vddr vcmr sinp sinn spor routp routn stagebench thold=13.5u
+* +0.4 V sampled in even periods, -0.4 V in odd ones (changed in ph2),
+* so each hold phase steps the output from the ph1 clamp to +-0.8 V.
+* Reads in periods 5 to 14; the holds of periods 15 (negative) and 18
+* (positive) last 4 us longer, and their ends are the final values. The
+* same circuit gives the reads and the finals, so a mismatch sample
+* is judged against its own settled output.
+VINP   sinp  0     pulse({vcm+0.2} {vcm-0.2} 1.5u 2n 2n 1.996u 4u)
+VINN   sinn  0     pulse({vcm-0.2} {vcm+0.2} 1.5u 2n 2n 1.996u 4u)
+VHALF  half  0     {vdd/2}
+Xs     vdd vcm sinp sinn spor voutp voutn stagebench tst1=31.5u tst2=37.5u tslen=4u
 
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* reads 800 ns after ph2 rises in periods 6 to 10; final value 5 ns
-* before the end of the 10 us hold; output devices' Vds - Vdsat at each read
+* reads 800 ns after ph2 rises at the stage's pin (half the supply) in
+* periods 5 to 14, against the final value of the same sign: the
+* stretched holds' outputs 20 ns before ph2 falls; the largest error of
+* each sign and of all ten; output devices' Vds - Vdsat at each read
 .control
 set num_threads=1
-save v(voutp) v(voutn) v(routp) v(routn) v(vdd)
+save v(voutp) v(voutn) v(vdd) v(half) v(xs.ph2)
 save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp) v(xs.xdut.xota.href) v(xs.xdut.xota.tp)
 save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl]
 save @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijd] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[ijs] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igidl] @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[igisl]
@@ -70,46 +75,66 @@ save @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[
 save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
 +    @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
 * steps of at most 5 ns: the error reads move by 0.006 mV from a 2 ns run (0.016 with 10 ns)
-tran 5n 23.5u 0 5n
+tran 5n 41.96u 0 5n
 
-let vod  = v(voutp) - v(voutn)
-let rod  = v(routp) - v(routn)
-meas tran final find rod at=23.495u
-let final_v = final
-echo "final_v = $&final_v"
+let vod = v(voutp) - v(voutn)
+meas tran final_neg find vod at=35.95u
+meas tran final_pos find vod at=41.95u
+meas tran final_neg_early find vod at=34.95u
+meas tran final_pos_early find vod at=40.95u
+let final_neg_v = final_neg
+let final_pos_v = final_pos
+let final_drift_uv = 1e6*max(abs(final_neg - final_neg_early), abs(final_pos - final_pos_early))
+echo "final_neg_v = $&final_neg_v"
+echo "final_pos_v = $&final_pos_v"
+echo "final_drift_uv = $&final_drift_uv"
 
-let err_mv   = 0
+let err_mv     = 0
+let err_pos_mv = 0
+let err_neg_mv = 0
 let m_p_hi   = 1e3
 let m_p_lo   = 1e3
 let m_n_hi   = 1e3
 let m_n_lo   = 1e3
-let errs = vector(5)
+let errs = vector(10)
 let k = 0
-foreach tread 13.8u 15.8u 17.8u 19.8u 21.8u
-  meas tran vread find vod at=$tread
-  meas tran mp5 find @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] at=$tread
-  meas tran mp8 find @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat] at=$tread
-  meas tran mqp find @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] at=$tread
-  meas tran mqn find @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat] at=$tread
-  let e = 1000*abs(vread - final)
+foreach period 5 6 7 8 9 10 11 12 13 14
+  let td = 2e-6*$period + 0.9e-6
+  meas tran trise when v(xs.ph2)=v(half) rise=1 td=$&td
+  let tread = trise + 800e-9
+  meas tran vread find vod at=$&tread
+  meas tran mp5 find @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] at=$&tread
+  meas tran mp8 find @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat] at=$&tread
+  meas tran mqp find @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] at=$&tread
+  meas tran mqn find @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat] at=$&tread
+  let sg = 1 - 2*($period - 2*floor($period/2))
+  if sg > 0
+    let e = 1000*(vread - final_pos)
+    let err_pos_mv = max(err_pos_mv, abs(e))
+  else
+    let e = 1000*(vread - final_neg)
+    let err_neg_mv = max(err_neg_mv, abs(e))
+  end
   let errs[k] = e
   let k = k + 1
-  if e > err_mv
-    let err_mv = e
-  end
+  let err_mv = max(err_mv, abs(e))
   let m_p_hi = min(m_p_hi, 1000*mp5)
   let m_n_hi = min(m_n_hi, 1000*mqp)
   let m_p_lo = min(m_p_lo, 1000*mp8)
   let m_n_lo = min(m_n_lo, 1000*mqn)
 end
 echo "err_reads_mv = $&errs"
+echo "err_pos_mv = $&err_pos_mv"
+echo "err_neg_mv = $&err_neg_mv"
 echo "err_mv = $&err_mv"
 echo "margin_pmos_outp_mv = $&m_p_hi"
 echo "margin_nmos_outp_mv = $&m_n_hi"
 echo "margin_pmos_outn_mv = $&m_p_lo"
 echo "margin_nmos_outn_mv = $&m_n_lo"
 
-* net charge into each QFG island over period 10 (20 to 22 us)
+* net charge into each QFG island over periods 13 and 14 (26 to 30 us): with
+* alternating steps the charge alternates from period to period, so the
+* projected distance divides two periods' charge by G 2T
 * side p: net conduction current into the island qp + hp: the push
 * (PMOS) and the pull (the follower's NMOS, gate and drain on h), the preset
 * switches from h to href,
@@ -132,16 +157,16 @@ let iwp = iwp + irp
 * and channel tunnelling)
 let iwp = iwp + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[ijs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igd] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcs] + @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igcd] - @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmdp.nsg13_lv_nmos[igisl]
 let iqp = iup + ilp + iwp
-meas tran qnet_p integ iqp from=20u to=22u
-meas tran qlk_p integ iwp from=20u to=22u
-meas tran g_p find @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm] at=20.95u
-meas tran qp_min min v(xs.xdut.xota.qp) from=20u to=22u
-meas tran qp_max max v(xs.xdut.xota.qp) from=20u to=22u
-meas tran iup_max max iup from=20u to=22u
-meas tran ilp_min min ilp from=20u to=22u
-meas tran qp_read find v(xs.xdut.xota.qp) at=20.95u
-meas tran hp_read find v(xs.xdut.xota.hp) at=20.95u
-let qfg_dist_p_mv = 1000*qnet_p/(g_p*2u)
+meas tran qnet_p integ iqp from=26u to=30u
+meas tran qlk_p integ iwp from=26u to=30u
+meas tran g_p find @n.xs.xdut.xota.xmgbp.nsg13_hv_nmos[gm] at=28.95u
+meas tran qp_min min v(xs.xdut.xota.qp) from=26u to=30u
+meas tran qp_max max v(xs.xdut.xota.qp) from=26u to=30u
+meas tran iup_max max iup from=26u to=30u
+meas tran ilp_min min ilp from=26u to=30u
+meas tran qp_read find v(xs.xdut.xota.qp) at=28.95u
+meas tran hp_read find v(xs.xdut.xota.hp) at=28.95u
+let qfg_dist_p_mv = 1000*qnet_p/(g_p*4u)
 let qfg_qnet_p_ac = 1e18*qnet_p
 let qfg_leak_p_ac = 1e18*qlk_p
 let g_restore_p_ns = 1e9*g_p
@@ -183,16 +208,16 @@ let iwn = iwn + irn
 * and channel tunnelling)
 let iwn = iwn + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] + @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] - @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] - @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
 let iqn = iun + iln + iwn
-meas tran qnet_n integ iqn from=20u to=22u
-meas tran qlk_n integ iwn from=20u to=22u
-meas tran g_n find @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm] at=20.95u
-meas tran qn_min min v(xs.xdut.xota.qn) from=20u to=22u
-meas tran qn_max max v(xs.xdut.xota.qn) from=20u to=22u
-meas tran iun_max max iun from=20u to=22u
-meas tran iln_min min iln from=20u to=22u
-meas tran qn_read find v(xs.xdut.xota.qn) at=20.95u
-meas tran hn_read find v(xs.xdut.xota.hn) at=20.95u
-let qfg_dist_n_mv = 1000*qnet_n/(g_n*2u)
+meas tran qnet_n integ iqn from=26u to=30u
+meas tran qlk_n integ iwn from=26u to=30u
+meas tran g_n find @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm] at=28.95u
+meas tran qn_min min v(xs.xdut.xota.qn) from=26u to=30u
+meas tran qn_max max v(xs.xdut.xota.qn) from=26u to=30u
+meas tran iun_max max iun from=26u to=30u
+meas tran iln_min min iln from=26u to=30u
+meas tran qn_read find v(xs.xdut.xota.qn) at=28.95u
+meas tran hn_read find v(xs.xdut.xota.hn) at=28.95u
+let qfg_dist_n_mv = 1000*qnet_n/(g_n*4u)
 let qfg_qnet_n_ac = 1e18*qnet_n
 let qfg_leak_n_ac = 1e18*qlk_n
 let g_restore_n_ns = 1e9*g_n
@@ -218,14 +243,15 @@ if abs(qfg_dist_n_mv) > abs(qfg_dist_p_mv)
 end
 echo "qfg_dist_mv = $&qfg_dist_mv"
 
-* waveform for the datasheet: both outputs on a 5 ns grid from the step's
-* sampling phase to the last read, in a plot of its own
+* waveform for the datasheet: the differential output and its distance
+* from the final value from the sampling phase of period 6 (positive) to
+* its read, on a 5 ns grid, in a plot of its own
 set tranplot = $curplot
 setplot new
-let time = 11.9u + 5n*vector(2000)
+let time = 12u + 5n*vector(600)
 let vod = interpolate({$tranplot}.vod)
-let rod = interpolate({$tranplot}.rod)
+let err_mv = 1000*(vod - {$tranplot}.final_pos)
 set wr_singlescale
-wrdata settle_wave.txt vod rod
+wrdata settle_wave.txt vod err_mv
 .endc
 .end

@@ -37,8 +37,8 @@ save v(voutp) v(voutn) v(vcm) v(vdd)
 save v(xs.xdut.cmfb) v(xs.xdut.xota.ncm) v(xs.xdut.ib) v(xs.xdut.vbcm) v(xs.xdut.xota.href)
 save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
 save @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
-save @n.xs.xdut.xota.xmcp.nsg13_lv_nmos[vsat] @n.xs.xdut.xota.xmcn.nsg13_lv_nmos[vsat]
-save @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmcp.nsg13_lv_nmos[ids]
+save @n.xs.xdut.xota.xmcp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmcn.nsg13_hv_nmos[vsat]
+save @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[ids] @n.xs.xdut.xota.xmcp.nsg13_hv_nmos[ids]
 save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[ids]
 save v(xs.xdut.xota.qp) v(xs.xdut.xota.hp) v(xs.xdut.xota.href) v(xs.xdut.xota.tp)
 save @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ids] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijd] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[ijs] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igidl] @n.xs.xdut.xota.xmpup.nsg13_hv_pmos[igisl]
@@ -91,9 +91,9 @@ let m = 1e3*@n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat]
 meas tran mqp find m at=$&tr
 let m = 1e3*@n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
 meas tran mqn find m at=$&tr
-let m = 1e3*@n.xs.xdut.xota.xmcp.nsg13_lv_nmos[vsat]
+let m = 1e3*@n.xs.xdut.xota.xmcp.nsg13_hv_nmos[vsat]
 meas tran mcp find m at=$&tr
-let m = 1e3*@n.xs.xdut.xota.xmcn.nsg13_lv_nmos[vsat]
+let m = 1e3*@n.xs.xdut.xota.xmcn.nsg13_hv_nmos[vsat]
 meas tran mcn find m at=$&tr
 let out_margin_mv = min(out_margin_mv, min(min(mm5, mm8), min(min(mqp, mqn), min(mcp, mcn))))
 end
@@ -107,7 +107,7 @@ meas tran cmfb_read find v(xs.xdut.cmfb) at=43.965u
 meas tran ib_read find v(xs.xdut.ib) at=43.965u
 meas tran vbcm_read find v(xs.xdut.vbcm) at=43.965u
 meas tran iq_read find @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[ids] at=43.965u
-meas tran ic_read find @n.xs.xdut.xota.xmcp.nsg13_lv_nmos[ids] at=43.965u
+meas tran ic_read find @n.xs.xdut.xota.xmcp.nsg13_hv_nmos[ids] at=43.965u
 meas tran ip_read find @n.xs.xdut.xota.xm5.nsg13_lv_pmos[ids] at=43.965u
 let i_qfg_sink_na = 1e9*iq_read
 let i_cm_sink_na = 1e9*ic_read

@@ -76,9 +76,15 @@ XCQN   y     qn    cap_cmim w=14.1u l=14.1u
 XCAP   qp    vss   cap_cmim w=12.5u l=12.5u             ; Ca 235 fF
 XCAN   qn    vss   cap_cmim w=12.5u l=12.5u
 
-* common-mode sinks, driven by the common-mode error amplifier
-XMCP   outp  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u  ; 0.3 uA at balance, the other half
-XMCN   outn  ncm   vss   vss   sg13_lv_nmos w=1.6u l=4u
+* common-mode sinks, driven by the common-mode error amplifier. Thick oxide:
+* between the low and the high output a thin-oxide sink's current differs by
+* 30 to 55 %, a thick-oxide one's by 6 to 10 %. That difference is a
+* differential current that vanishes while the loop has cut the sinks off
+* after each slewing start, and the differential output moved 0.5 to 1 mV
+* with it until they conducted again, after the settling read (design notes,
+* settling at slow with mismatch).
+XMCP   outp  ncm   vss   vss   sg13_hv_nmos w=4u   l=2u  ; 0.3 uA at balance, the other half
+XMCN   outn  ncm   vss   vss   sg13_hv_nmos w=4u   l=2u
 
 *==============================================================================
 * QFG reference
@@ -173,8 +179,8 @@ XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=3.2u l=1u  ; tail, 0.4 of XMPREF: 3.2 uA at tt
 XME1   ed    cmfb  et    vdd   sg13_lv_pmos w=4u   l=1u  ; sense side
 XME2   ncm   ib    et    vdd   sg13_lv_pmos w=4u   l=1u  ; reference side, output
-XMEL1  ed    ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; 1.6 uA diode at tt, 10/3 of a sink
-XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output; long for gain, small on ncm for the Rz pole
+XMEL1  ed    ed    vss   vss   sg13_hv_nmos w=36u  l=2u  ng=9 ; 1.6 uA diode at tt, near the sinks' current density: ed sits near ncm
+XMEL2  ncm   ed    vss   vss   sg13_hv_nmos w=36u  l=2u  ng=9 ; output; thick oxide as the sinks, so the mirror is balanced at ncm's level
 * lead-lag: integrator on Ci, zero at 1/(Rz Ci) = 420 kHz, under the loop's
 * crossover; the pole of Rz on the sinks' gates (about 85 fF) lies near
 * 5 MHz. Each hold phase starts with a common-mode spike of some 100 mV
@@ -182,8 +188,9 @@ XMEL2  ncm   ed    vss   vss   sg13_lv_nmos w=5.3u l=4u  ; output; long for gain
 * error is what remains of that when the read comes, a tail on Rz Ci.
 * Ci 2 pF and 250 kOhm left 7.6 mV at tt; 1 pF and 250 kOhm kept 45 deg at
 * slow devices with fast passives; 1 pF and 375 kOhm keep the margin
-* (more proportional gain) and the short tail.
-XRZ    ncm   cz    vss   rhigh w=0.5u l=115.5u b=0   ; 375 kOhm at tt
+* (more proportional gain) and the short tail. With the thick-oxide sinks
+* 450 kOhm keeps the tail short at slow.
+XRZ    ncm   cz    vss   rhigh w=0.5u l=138.6u b=0   ; 450 kOhm at tt
 XCI1   cz    vss   cap_cmim w=25.8u l=25.8u             ; Ci 1 pF
 
 .ends ota

@@ -677,7 +677,7 @@ set pair_row {
     {mos dum2 sg13_lv_nmos 2.5 0.5 1 vss vss vss}
 }
 
-# mirrors, FVF shunts, common-mode amplifier load and sinks, switches
+# mirrors, FVF shunts, switches
 set nmos_row {
     {mos mref sg13_lv_nmos 4   4    2 ib   ib   vss}
     {mos mnb  sg13_lv_nmos 4   4    4 vbp  ib   vss}
@@ -685,10 +685,6 @@ set nmos_row {
     {mos mlb  sg13_lv_nmos 4   4    2 gb   ib   vss}
     {mos m2a  sg13_lv_nmos 5   0.5  2 sa   ga   vss}
     {mos m2b  sg13_lv_nmos 5   0.5  2 sb   gb   vss}
-    {mos mel1 sg13_lv_nmos 5.3 4    1 ed   ed   vss}
-    {mos mel2 sg13_lv_nmos 5.3 4    1 ncm  ed   vss}
-    {mos mcp  sg13_lv_nmos 1.6 4    1 outp ncm  vss}
-    {mos mcn  sg13_lv_nmos 1.6 4    1 outn ncm  vss}
     {mos mshn sg13_lv_nmos 1   0.13 1 x    sh   y    bot}
     {mos mipn sg13_lv_nmos 0.3 0.13 1 porb por  vss  bot}
     {mos mpnp sg13_lv_nmos 0.15 0.5  1 qp  por  hp}
@@ -699,8 +695,13 @@ set nmos_row {
     {mos mdn  sg13_lv_nmos 2   0.5  1 hn   vss  hn}
 }
 
-# thick-oxide NMOS: QFG sinks and their restoring transconductors
+# thick-oxide NMOS: common-mode amplifier load and sinks at the far end,
+# QFG sinks and their restoring transconductors
 set nmos_hv_row {
+    {mos mel1 sg13_hv_nmos 4   2    9 ed   ed   vss}
+    {mos mel2 sg13_hv_nmos 4   2    9 ncm  ed   vss}
+    {mos mcp  sg13_hv_nmos 4   2    1 outp ncm  vss}
+    {mos mcn  sg13_hv_nmos 4   2    1 outn ncm  vss}
     {mos mt1  sg13_hv_nmos 0.3 10   1 t1   href vss}
     {mos mt4  sg13_hv_nmos 3   1    1 t2   t2   vss}
     {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
@@ -755,7 +756,7 @@ set pmos_hv_row {
 set res_row [concat \
     [interleave [series r1 rppd 0.5 48 10 x z] [series r2 rppd 0.5 48 10 y z]] \
     [interleave [series rla rppd 0.5 45 6 da ga] [series rlb rppd 0.5 45 6 db gb]] \
-    [series rz rhigh 0.5 57.75 2 ncm cz]]
+    [series rz rhigh 0.5 69.3 2 ncm cz]]
 
 set rows [list \
     [list nmos    pair   $pair_row] \

@@ -1087,8 +1087,11 @@ proc datasheet::main {argv} {
         {"Loop margin in the non-overlap gap (no row)" loop pm_gap_deg run.log deg}
         {"Common-mode loop crossover frequency" cmloop ugf_mhz run.log MHz}
         {"Output common-mode error in main" main vocm_err_mv run.log mV}
-        {"Settling error at the five reads, largest" settle err_mv run.log mV}
-        {"Final differential output of the ripple-free copy" settle final_v run.log V}
+        {"Settling error at the ten reads, largest" settle err_mv run.log mV}
+        {"Settling error, positive steps" settle err_pos_mv run.log mV}
+        {"Settling error, negative steps" settle err_neg_mv run.log mV}
+        {"Final differential output, positive step" settle final_pos_v run.log V}
+        {"Final differential output, negative step" settle final_neg_v run.log V}
         {"Island (sampled charge) noise, input-referred" noise island_uv post.log uVrms}
         {"Hold-phase noise, input-referred" noise hold_uv post.log uVrms}
         {"SAR kT/C noise, input-referred" noise sar_uv post.log uVrms}
@@ -1150,10 +1153,11 @@ proc datasheet::main {argv} {
     set docdir [file dirname $sheet]
     set plots [file join scripts datasheet_plots.py]
     set figures [list \
-        fig-settle settle.png "Figure 2. Differential output after the 0.4 V\
-            differential input step (top) and its distance from the final value\
-            of the ripple-free copy (bottom) at each corner, beside the 10 mV\
-            1.1 MHz supply ripple, with the row's limit. Extracted OTA core in\
+        fig-settle settle.png "Figure 2. Differential output in a hold phase\
+            after a +0.4 V differential input (top) and its distance from the\
+            final value of a stretched ripple-free hold of the same circuit\
+            (bottom) at each corner, beside the 10 mV 1.1 MHz supply ripple,\
+            with the row's limit. Extracted OTA core in\
             the stage, other blocks schematic. From $run, bench settle\
             (settle_wave.txt of each corner's run)." \
         fig-bode ota_bode.png "Figure 3. OTA differential gain and phase in the\

@@ -104,13 +104,12 @@ def settle(base, corners, rows, out):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=False)
     for corner in corners:
         d = run_dir(base, "settle", corner)
-        t, vod, _ = read_columns(os.path.join(d, "settle_wave.txt"), 3, 100)
+        t, vod, dist = read_columns(os.path.join(d, "settle_wave.txt"), 3, 100)
         log = os.path.join(d, "run.log")
-        final = figure(read_figures(log), "final_v", log)
         err = figure(read_figures(log), "err_mv", log)
         us = [x * 1e6 for x in t]
         top.plot(us, vod, color=COLORS.get(corner), lw=1, label=f"{corner}")
-        bottom.semilogy(us, [max(abs(v - final) * 1e3, 1e-4) for v in vod],
+        bottom.semilogy(us, [max(abs(e), 1e-4) for e in dist],
                         color=COLORS.get(corner), lw=0.8,
                         label=f"{corner}: largest read {err:.3g} mV")
     top.set_ylabel("vout diff, V")

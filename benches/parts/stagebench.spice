@@ -3,9 +3,9 @@
 *----------------------------------------------------------------------
 * sinp, sinn, spor come from ideal bench sources; they reach the stage
 * through 2 kOhm and kit buffers. Self-test inputs idle.
-.subckt stagebench vdd vcm sinp sinn spor voutp voutn thold=1
+.subckt stagebench vdd vcm sinp sinn spor voutp voutn thold=1 tst1=1 tst2=1 tslen=0
 
-Xclk   ph1 ph1e ph2 trk trkb rst rstb vdd 0 clocks thold={thold}
+Xclk   ph1 ph1e ph2 trk trkb rst rstb vdd 0 clocks thold={thold} tst1={tst1} tst2={tst2} tslen={tslen}
 XRINP  sinp  vinp  0     rppd w=1u l=7.7u b=0              ; 2 kOhm source
 XRINN  sinn  vinn  0     rppd w=1u l=7.7u b=0
 XDPOR  spor  por   vdd   0     drv
