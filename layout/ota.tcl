@@ -161,6 +161,9 @@ set p_side {x outp inp da ga sa}
 set n_side {sb gb db inn outn y}
 set island {qp hp lap tp tn lan hn qn}
 set quiet  {href vbp ib t1 vdd vss}
+# the followers' tail gate: a few nanoamps into a diode, so a step on a
+# neighbour moves every tail's current; shielded from all but quiet nets
+set tender {t2}
 
 proc net_order {nets {near ""}} {
     global p_side n_side island quiet
@@ -222,11 +225,12 @@ proc net_order {nets {near ""}} {
     }
 }
 
-# a shield between an island net and any neighbour but a quiet net or a shield
+# a shield between an island or tender net and any neighbour but a quiet net
+# or a shield
 proc needs_shield {a b} {
-    global island quiet
+    global island quiet tender
     if {$a eq "" || $b eq ""} { return 0 }
-    if {!($a in $island || $b in $island)} { return 0 }
+    if {!($a in $island || $b in $island || $a in $tender || $b in $tender)} { return 0 }
     foreach n [list $a $b] {
         if {$n in $quiet || [string match shield* $n] || [string match sspine* $n]} { return 0 }
     }
