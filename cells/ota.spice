@@ -65,7 +65,7 @@ XM8    outn  y     vdd   vdd   sg13_lv_pmos w=2.4u l=2u
 * Quasi-floating-gate sinks, coupled to the same load node as the PMOS above.
 * Thick oxide: no gate tunnelling on q (a thin-oxide sink of this size leaks
 * 9 pA at 85 C), and q sits near 0.6 V, so its slewing swing stays above vss.
-XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.3u l=2u  ; 0.19 / 0.30 / 0.44 uA at slow / tt / fast: 23 nA left to the common-mode sinks at slow
+XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.3u l=2u  ; 0.19 / 0.30 / 0.43 uA at slow / tt / fast: 43 nA left to the common-mode sinks at slow
 XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.3u l=2u
 XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF
 XCQN   y     qn    cap_cmim w=14.1u l=14.1u
@@ -77,13 +77,12 @@ XCAP   qp    vss   cap_cmim w=12.5u l=12.5u             ; Ca 235 fF
 XCAN   qn    vss   cap_cmim w=12.5u l=12.5u
 
 * common-mode sinks, driven by the common-mode error amplifier. Thick oxide:
-* between the low and the high output a thin-oxide sink's current differs by
-* 30 to 55 %, a thick-oxide one's by 6 to 10 %. That difference is a
-* differential current that vanishes while the loop has cut the sinks off
-* after each slewing start, and the differential output moved 0.5 to 1 mV
-* with it until they conducted again, after the settling read (design notes,
-* settling at slow with mismatch).
-XMCP   outp  ncm   vss   vss   sg13_hv_nmos w=4u   l=2u  ; 0.3 uA at balance, the other half
+* a thin-oxide sink's current moves far more with its drain voltage, so the
+* pair, one at the low output and one at the high, carried a differential
+* current that vanished while the loop cut them off after each slewing
+* start, and the differential output moved with it past the settling read
+* (design notes, settling at slow with device mismatch).
+XMCP   outp  ncm   vss   vss   sg13_hv_nmos w=4u   l=2u  ; the rest of the PMOS's current: 0.17 uA at tt
 XMCN   outn  ncm   vss   vss   sg13_hv_nmos w=4u   l=2u
 
 *==============================================================================
@@ -129,7 +128,7 @@ XMGAP  lap   href  tp    vss   sg13_hv_nmos w=1u   l=4u  ; pair, long: 0.4 V bet
 XMGBP  hp    hp    tp    vss   sg13_hv_nmos w=1u   l=4u  ; gate and drain on h: unity feedback
 XMLAP  lap   lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; mirror, small: its gate settles on little charge
 XMPUP  hp    lap   vdd   vdd   sg13_hv_pmos w=0.3u l=1u  ; push; l = 4 um starts too slowly at slow
-XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.45u l=8u ; It: G 1.8 / 2.8 / 4.0 nS at slow / tt / fast, tau 215 to 578 us; at 0.3 um the islands read 3.7 mV off at slow after 20 periods
+XMTP   tp    t2    vss   vss   sg13_hv_nmos w=0.45u l=8u ; It: G 1.8 / 2.8 / 4.0 nS at slow / tt / fast, tau 215 to 580 us; at 0.3 um the islands read 3.7 mV off at slow after 20 periods
 * side n
 XMSWN  qn    shb   hn    vdd   sg13_lv_pmos w=0.15u l=0.5u
 XMPPN  qn    porb  hn    vdd   sg13_lv_pmos w=0.15u l=0.5u

@@ -308,9 +308,8 @@ The last column gives the state.
        settling at slow 0.735 mV against 0.8 (0.145 before F9; 0.61 with 1.45 um sinks, which
        left the common mode 6.8 mV off at slow; 0.41 with 1.6 um, 11.6 mV off).
      - moderate
-     - none yet: the QFG sinks' share of the output current is what both rows trade
-     - ``settle`` at slow, extracted: 0.735 mV (``make test``, commit 2669c4b); met, small
-       margin
+     - F12 (the margin was the common-mode sinks', not the QFG sinks' headroom)
+     - see F12; closed
    * - F11
      - The self-test bench stopped with "timestep too small" 72 ns into the supply ramp at ss
        with bcs passives (a crossing), so no verdict was read there.
@@ -319,3 +318,10 @@ The last column gives the state.
        to 51); the verdict margins at tt, slow and fast did not move
      - ``signoff sim benches/crossings.toml selftest --corner ss_bcs``, commit ec40d46: every
        self-test row met; closed
+   * - F12
+     - Settling at slow with mismatch read 0.884 mV (sample 1): thin-oxide common-mode sinks,
+       cut off after each slewing start, differ 40 % between the outputs.
+     - serious
+     - thick-oxide common-mode sinks and mirror, Rz 450 kOhm
+     - ``settle_mc_slow``, 5 seeds: 0.194 to 0.416 mV (clean-clone CI run,
+       commit 7c2300b); closed

@@ -56,49 +56,54 @@ The blocks are kept one to a file.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 88de23d (`.ci/run` with an empty
-HOME, which runs `make test`; 22.2 minutes on 8 cores, exit 0): `signoff run signoff/ota.toml`
-gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave SIGNOFF OPEN, every failing row
-being on the pending list, with all four of its planted faults caught. `signoff run --release
-signoff/ota.toml` gave SIGNOFF PASS on commit ec40d46 (this commit changes only comments in
-its circuits); the stage's release check was not run
-on it (its noise row is open and not entered as out of reach in the locked limits, so a release
-run cannot pass). The drawn and extracted
-OTA core is in the stage; the other blocks are schematics with estimated wire loads; the model
-rows come from the model, the logic and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V,
-27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs);
-noise is read at 85 C at every corner, psr over ten fixed mismatch seeds at tt. The datasheet
-(`doc/datasheet.md`) gives the same run's rows with their definitions.
+The figures below come from the clean-clone CI run of commit 7c2300b (`.ci/run` with an empty
+HOME, which runs `make test`; 29.2 minutes on 8 cores, 194 CPU-minutes of simulation, exit 0;
+the commit after it changes only comments in its circuits and the documents):
+`signoff run signoff/ota.toml` gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave
+SIGNOFF OPEN, every failing row being on the pending list, with all four of its planted faults
+caught. `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on the same commit; the
+stage's release check was not run on it (its noise row is open and not entered as out of reach
+in the locked limits, so a release run cannot pass). The drawn and extracted OTA core is in the
+stage; the other blocks are schematics with estimated wire loads; the model rows come from the
+model, the logic and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss,
+1.08 V, -20 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at
+85 C at every corner, psr over ten fixed mismatch seeds at tt, settle_mc_slow over five at
+slow. The datasheet (`doc/datasheet.md`) gives the same run's rows with their definitions.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
-| main_tt, main | main.gain | 1.98 to 2.02 | 1.995 | 1.997 | 1.994 | met |
-| settling | settle.err_mv | at most 0.8 mV | 0.274 | 0.735 | 0.046 | met (small margin at slow) |
-| ota_gain | ota_ac.a0_db | at least 60 dB | 63.04 | 64.54 | 62.14 | met |
-| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 63.06 | 65.45 | 61.66 | met |
-| hold_pm | loop.pm_deg | at least 55 deg | 62.15 | 75.59 | 61.40 | met |
-| cmfb_pm | cmloop.pm_deg | at least 50 deg | 60.94 | 67.45 | 57.61 | met |
+| main_tt, main | main.gain | 1.98 to 2.02 | 1.997 | 1.997 | 1.997 | met |
+| settling | settle.err_mv | at most 0.8 mV | 0.112 | 0.178 | 0.091 | met |
+| settle_mc_slow (own, 5 seeds) | settle.err_mv | at most 0.8 mV | | 0.194 to 0.416 | | met |
+| ota_gain | ota_ac.a0_db | at least 60 dB | 68.73 | 69.20 | 68.00 | met |
+| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 68.77 | 69.16 | 68.20 | met |
+| hold_pm | loop.pm_deg | at least 55 deg | 61.93 | 75.39 | 61.15 | met |
+| cmfb_pm | cmloop.pm_deg | at least 50 deg | 53.93 | 59.41 | 54.94 | met |
 | startup_10ns, startup_10us | startup.iref_ratio_* | 0.95 to 1.05 | 0.9998 | 0.9996 | 0.9998 | met |
-| psr | psr.psr_db | at least 40 dB (stretch 50) | 45.52 to 49.69 over 10 seeds | | | met; stretch missed |
-| noise | noise.vin_uvrms | at most 200 uVrms | 198.7 | 192.0 | 204.1 | open (fast) |
+| psr | psr.psr_db | at least 40 dB (stretch 50) | 45.01 to 53.62 over 10 seeds | | | met; stretch missed |
+| noise | noise.vin_uvrms | at most 200 uVrms | 198.6 | 191.9 | 203.9 | open (fast) |
 | power | power.pq_uw | at most 150 uW | 63.69 | | | met |
 | selftest_pass, _fail, _verdict, _rerun | selftest.* | 1 | 1 | 1 | 1 | met |
 | selftest_mc_* (5 seeds) | selftest.* | 1 | 1 in every seed | | | met |
-| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.29 / -0.26 | +0.44 / +1.18 | -1.04 / -1.33 | met |
-| model | model.err_mv | at most 2 mV | 0.102 | 0.184 | 0.116 | met (model) |
-| model_gain (own) | model.gain | 1.98 to 2.02 | 1.994 | 1.996 | 1.995 | met (model) |
-| sfdr_stretch | model.sfdr_db | at least 70 dB | 275.3 | 194.6 | 277.3 | met (model) |
+| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.32 / -0.33 | +0.44 / +1.17 | -1.08 / -1.33 | met |
+| model | model.err_mv | at most 2 mV | 0.096 | 0.144 | 0.095 | met (model) |
+| model_gain (own) | model.gain | 1.98 to 2.02 | 1.9973 | 1.9975 | 1.9970 | met (model) |
+| sfdr_stretch | model.sfdr_db | at least 70 dB | 163.4 | 127.8 | 188.0 | met (model) |
 | logic_bench, logic_reset | logic.failures, reset.unknowns | 0 | 0, 0 | | | met |
 | flow_route | flow.violations | 0 | 0 | | | met |
 | flow_setup / hold, slow | flow.*_slow_ns | at least 0 | 918.7 / 0.729 | | | met |
 | flow_setup / hold, fast | flow.*_fast_ns | at least 0 | 919.4 / 0.247 | | | met |
-| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.026 | 1.471 | 0.009 | met |
-| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.02 | 2.23 | 0.01 | met |
-| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -1.28 | +1.47 | -0.55 | met |
-| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9947 to 1.9948 | 1.9966 to 1.9968 | 1.9941 to 1.9942 | met |
-| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | +1.24 / +0.96 | -2.45 / -2.28 | -2.16 / -2.15 | met |
-| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | +0.47 | -2.24 | -2.33 | met |
-| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -1.01 / -1.26 | +0.41 / +1.51 | +0.33 / -0.40 | met |
+| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.062 | 1.464 | 0.047 | met |
+| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.04 | 2.22 | 0.03 | met |
+| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -1.69 | +1.12 | -0.96 | met |
+| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9970 to 1.9971 | 1.9972 to 1.9974 | 1.9967 to 1.9968 | met |
+| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | -2.74 / -2.79 | -4.27 / -4.33 | -1.33 / -1.35 | met |
+| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | -2.79 | -4.23 | -1.35 | met |
+| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -1.49 / -1.66 | -0.36 / +1.15 | -0.69 / -0.84 | met |
+
+The settling row reads ten hold phases of full-scale steps of alternating sign, each against
+the final value of its own sign from a stretched ripple-free hold of the same circuit, so the
+same deck runs with mismatch samples (design notes, settling at slow with device mismatch).
 
 Planted faults, each caught by the run: the LCMFB resistors at a tenth fail ota_gain on the
 transistors and model_gain on the model; the common-mode amplifier's inputs swapped fail
@@ -108,29 +113,32 @@ its substrate ties fails the project's LU.b measure.
 ### Rows that stay unmet
 
 Each is on `signoff/pending` with its best figure; the attempts are in the design notes.
-- noise: 204.1 uVrms at fast (198.7 at tt, 192.0 at slow) against 200; four
+- noise: 203.9 uVrms at fast (198.6 at tt, 191.9 at slow) against 200; four
   attempts (design notes, input-referred noise): Cin + Cp and the OTA's excess factor meet
   revision 2's budget, the small input pair's flicker does not fit.
-- psr_stretch (a stretch row, not a failure): the worst seed reads 45.5 dB against 50;
-  it read 48.8 dB in the CI run of commit 3472ee8, before the common-mode loop's last change (design notes, the slewing spike
-  and the integrator's tail).
+- psr_stretch (a stretch row, not a failure): the worst seed reads 45.0 dB against 50.
 - The drift map's fixed points at slow lie 3.0 to 5.5 mV from the preset, over architecture
   revision 2's 5 mV on one side, because its ten periods end before the followers settle
   (pending item drift-slow).
-- Beyond the rows: the loop in the non-overlap gap keeps 11.0 / 22.9 / 9.0 deg (printed by
-  `loop`, no row; two attempts withdrawn). Settling at slow keeps 8 % of margin, the price of
-  the narrower QFG sinks that the common mode needs at slow (design review, F10).
+- With mismatch the QFG islands' fixed point moves with the restoring followers' own offset:
+  `settle` at slow prints projected distances of -11.7 to +18.0 mV over its five samples
+  (pending item qfg-mismatch).
+- Beyond the rows: the loop in the non-overlap gap keeps 13.4 / 25.3 / 11.6 deg (printed by
+  `loop`, no row; two attempts withdrawn). The steady common mode at slow keeps 0.7 mV of its
+  5 mV, and the common-mode loop 3.9 deg of its 50 deg at tt, since the common-mode sinks
+  became thick-oxide (design notes, settling at slow with device mismatch).
 
-The recorded targets: `make qfg-drift` (design notes, QFG drift map on the circuit of notes 49
-to 51: time constants 215 to 578 us, within 200 us to 2 ms; at slow its ten periods end before
-the followers settle), `make selftest-mc` (design notes, self-test over 30 mismatch seeds on
-the circuit of notes 49 to 53: no miss), `make crossings` (design notes, crossings
-on the circuit of notes 49 to 51: every row met at the five conditions, the self-test at ss
-with bcs passives after gmin 1e-15 in its deck).
+The recorded targets: `make qfg-drift` (design notes, QFG drift map on the circuit of note 55:
+time constants 215 to 580 us, within 200 us to 2 ms; at slow its ten periods end before the
+followers settle), `make crossings` (design notes, crossings of the OTA, the common-mode loop
+and the stage on the circuit of note 55: ota_ac, cmloop and main met at the five conditions,
+cmfb_pm 53.7 to 60.2 deg; startup and selftest last ran on the circuit of notes 49 to 51, every
+row met), `make selftest-mc` (design notes, self-test over 30 mismatch seeds, last run on the
+circuit of notes 49 to 53: no miss).
 
 Departure: the AC decks (`ota_ac`, `loop`, `cmloop`) hold the QFG gates and their sampled
 nodes at href instead of the values a clocked transient reached; with the clocked stage in the
-deck the fixtures found no operating point at slow. The drift map puts the fixed points 0.6 to
+deck the fixtures found no operating point at slow. The drift map puts the fixed points 0.8 to
 1.4 mV from href at tt and fast. The noise deck holds the transient's values.
 
 ## 3. Layout
@@ -141,9 +149,10 @@ resistors interdigitated segment by segment, the QFG capacitors side by side, ev
 a ring of substrate ties and every PMOS row in its own N-well with a ring of well ties, and every
 port labelled on Metal4. Tracks run in Metal3 channels between the rows, p side, shared nets
 and n side apart; Metal4 spines join them; the capacitors join the spines in Metal5. The rows
-stand flush right against the spines, and the QFG islands and their followers' nodes run on
-short tracks nearest their rows, between quiet nets or vss shields. `layout/rules/measure.py` measures LU.b and the wide-metal space rules on it
-(clean); `tests/rules.test` checks both on clean and violating cases drawn by script.
+stand flush right against the spines, and the QFG islands, their followers' nodes and their
+tail gate run on short tracks nearest their rows, between quiet nets or vss shields.
+`layout/rules/measure.py` measures LU.b and the wide-metal space rules on it (clean);
+`tests/rules.test` checks both on clean and violating cases drawn by script.
 
 ## 4. Signals
 

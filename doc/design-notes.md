@@ -752,3 +752,112 @@ and 0.56 V) judged fail in all 31 runs (selftest_mc_pass, selftest_mc_fail and
 selftest_mc_verdict 1 in every sample); no miss. The stage's output offset, which the double
 sampling cancels, spans -15.1 to +20.1 mV over the seeds (standard deviation 9.6 mV); the
 verdict margin spans 9.2 to 10.0 mV.
+
+## 55. Settling at slow with device mismatch (rows settling, settle_mc_slow)
+
+`settle` stepped one sign only, from zero input, and took its final value from a second stage
+instance, which drew its own mismatch, so the deck could not run with a mismatch sample. It is
+now one stage: full-scale steps of alternating sign from the preset, ten reads 800 ns after ph2
+rises at the stage's pin (periods 5 to 14, five ripple phases for each sign), each against the
+final value of its own sign from the same circuit. The ripple stops at 30 us (33 whole cycles)
+and the holds of periods 15 and 18 last 4 us longer; their ends are the finals, which move
+1 uV or less in their last microsecond (`final_drift_uv`). The own row settle_mc_slow reads it
+over signoff's mismatch samples 1 to 5 at slow. On the circuit of notes 49 to 51, extracted:
+0.748 mV at slow (0.740 with negative steps), 0.292 at tt, 0.115 at fast; at slow with sample 1
+0.884 mV (negative steps; 0.814 positive), with sample 2 0.824 mV (`signoff sim` on the new
+deck, and copies of its slow deck with the kit's mismatch sections). Sample 2 stopped on
+"timestep too small" in the supply ramp at the default gmin; the deck runs at gmin 1e-15, which
+left the nominal reads as they were (0.748 / 0.740 mV).
+
+Cause, from the nominal run's waveforms at slow (period 15, negative step, ripple-free):
+- While the outputs slew, the rising output's PMOS gives 17 uA (its gate at 0.12 V) and the
+  falling output's QFG sink, its gate raised 0.23 V through Cq, 2.5 uA. The common mode rises
+  113 mV in 80 ns, and the common-mode sinks, driven through the loop's integrator, pull 10 to
+  12 uA each to bring it back.
+- The integrator keeps that charge: the common mode undershoots to -31 mV at 200 ns, ncm falls
+  to 0.19 V and cuts the common-mode sinks off (5 to 9 nA), and the common mode returns on the
+  output branches' spare current alone (some 80 nA a side at slow): -13 mV at 500 ns, back near
+  1 us, when the sinks conduct again. The same happens at tt (spike 100 mV, dip -35 mV).
+- While the sinks are off the differential output stands 0.7 to 1 mV from its final value
+  (-0.7 mV at 650 ns at slow), and it returns when they conduct again. The cause is the sinks'
+  own output resistance: at one gate voltage a thin-oxide 1.6/4 um sink carries 1.42 / 1.54 /
+  1.29 times more current at the high output than at the low one (tt / slow / fast, Vds 1.0 /
+  0.94 / 1.06 V against 0.2 / 0.14 / 0.26 V; an operating-point deck of the devices alone,
+  not kept), so the pair of sinks is a differential current of some 40 % of their current,
+  40 to 60 nA at slow, which the loop holds at the final value and which vanishes while the
+  sinks are cut off: 50 nA over beta Gm of about 84 uS is 0.6 mV. Mismatch adds to it and moves the outputs toward triode
+  (sample 2: 14.8 mV above it at the read).
+
+Attempts, in copies of the sign-off decks with the extracted core's device lines edited (slow
+unless named; mV):
+1. QFG sinks wider at the same current (their replica XMHD and the tails' reference XMT1
+   widened with them), so that they slew nearer weak inversion, with less Ca for more
+   coupling: 2x 0.612 (sample 1 0.816); 4x 0.352 (0.627, samples 2 and 3 0.419, 0.546); 4x
+   with Ca 150 fF 0.273 (0.511; samples 2 to 5 0.406, 0.499, 0.197, 0.136); 6x 0.185 (0.481);
+   6x with Ca 190 fF 0.092 (0.412); 8x with Ca 150 fF 0.178 (0.386); Ca 150 fF alone 0.752
+   (0.894). Drawn (6x in three 2.6 um fingers, XMHD six 4 um fingers, Ca 190 fF) and run
+   through the sign-off: slow 0.283, but tt 0.647 and fast 0.313 mV; the drawn fingers carry
+   1.27 times the 1.3 um sink's current on the same reference (operating-point deck), so the
+   common-mode sinks ran short of range (`main` -14.4 mV of common mode at slow), and noise at
+   tt rose to 202.0 uVrms (198.7 before; the sinks' gm raises the hold loop's bandwidth). Out.
+2. The same with the fingers cut to carry the 1.3 um sink's current (2.0 um, 0.99 / 1.01 / 0.97
+   times at tt / slow / fast) and Ca 190, 235 or 300 fF: tt 0.87 / 0.87 / 0.80, slow 0.74 /
+   0.78 / 0.86, sample 1 0.93 / 1.00 / 1.12; noise at tt 200.6 / 200.2 / 199.8 uVrms. With
+   1.5 um fingers (0.75 times the current): tt 0.15, slow 1.13, sample 1 1.40. The dip and the
+   bump stay at every width; out.
+3. Thick-oxide common-mode sinks (1.04 to 1.09 times between the outputs at 8/4 um and 4/2 um),
+   with the common-mode amplifier's mirror (XMEL1, XMEL2) thick-oxide too, near the sinks'
+   current density, so that its diode sits near ncm (with the thin-oxide mirror left at
+   0.3 V against ncm at 0.6 V the loop kept +9.9 mV of common mode at slow, with a 16/1 um
+   thick-oxide mirror -9.1 mV). Sinks 8/4 um: cmfb_pm 49.6 deg at fast, out; sinks 4/2 um,
+   mirror 36/2 um in nine fingers: slow 0.163 (sample 1 0.342), tt 0.138, fast 0.101 mV, noise
+   at tt 198.6 uVrms, cmfb_pm 58.5 / 63.0 / 57.4 deg, but `steady_alt` common mode -5.7 mV at
+   slow; Rz 375 -> 450 kOhm: -4.3 / -3.0 / -1.4 mV at slow / tt / fast, cmfb_pm 56.7 / 62.2 /
+   57.5 deg (525 kOhm: -3.4 mV at slow, but 53.9 deg at tt). Kept with 450 kOhm and drawn in
+   the thick-oxide row. The drawing put the followers' tail gate t2 (a few nanoamps into a
+   diode) beside ncm (2.9 fF) and left it 3.1 fF to outn against 0.2 fF to outp, so the hold
+   phase's swings moved every tail's current: `main`'s QFG distance at tt read -2.20 mV (-1.28
+   before). The layout script now shields t2 from every swinging neighbour, as it does the
+   islands (t2 to the outputs and ncm under 0.2 fF).
+
+Result, clean-clone CI run of commit 7c2300b (extracted core): settling 0.112 / 0.178 / 0.091 mV
+at tt / slow / fast, settle_mc_slow 0.194 to 0.416 mV over samples 1 to 5 (sample 2, negative
+steps), noise 198.6 / 191.9 / 203.9 uVrms, cmfb_pm 53.9 / 59.4 / 54.9 deg (60.9 / 67.5 / 57.6
+before), hold_pm 61.9 / 75.4 / 61.2 deg, ota_gain 68.7 / 69.2 / 68.0 dB (the thick-oxide sinks
+load the outputs less), steady common mode -2.7 / -4.3 / -1.3 mV, qfg_main -1.69 / +1.12 /
+-0.96 mV, psr 45.0 to 53.6 dB over its ten samples. Every row met where it was met before;
+the common-mode loop keeps less margin.
+
+With mismatch the projected QFG distance in `settle` at slow reads -11.7 to +18.0 mV over
+samples 1 to 5 (2.4 mV nominal) in the same run: the followers' own offset moves the islands'
+fixed point, which architecture revision 2 bounds for nominal devices only. It is on the
+pending list (qfg-mismatch).
+
+## 56. Crossings of the OTA, the common-mode loop and the stage on the circuit of note 55 (recorded, `make crossings CROSS_BENCHES="ota_ac cmloop main" SIM_JOBS=3`, commit 7c2300b)
+
+The benches whose blocks note 55 changed, at the five crossing conditions, extracted core (15
+runs): `ota_ac` ota_gain 66.9 to 69.7 dB; `cmloop` cmfb_pm 60.2 (ff, 85 C, 1.08 V), 54.8 (ff,
+wcs passives), 57.4 (ss, bcs passives), 53.7 (ss, 1.2 V, -20 C), 54.9 deg (ss, 85 C, 1.32 V),
+met at all five and under architecture revision 2's 60 deg target at four; `main` gain 1.9951
+to 1.9974, qfg_main -0.49 to -1.80 mV, output common mode -5.6 to -1.3 mV: met. `startup` and
+`selftest` were not rerun at the crossings: the bias did not change, the self-test's rows hold
+at the three corners in the CI run of that commit, and note 53 holds both benches' crossings on
+the circuit of notes 49 to 51.
+
+## 57. QFG drift map on the circuit of note 55 (recorded, `make qfg-drift SIM_JOBS=5`, commit 7c2300b)
+
+As note 52, extracted core, both islands started at -20 to +20 mV from the preset, ten periods
+of each pattern, the net charge per period at period 10 against the gate's voltage:
+
+| corner | pattern | fixed point from the preset p / n, mV | G p / n, nS | tau p / n, us | projected, run / fit, p; n |
+|---|---|---|---|---|---|
+| tt | alt | +0.77 / +0.87 | 2.594 / 2.599 | 341 / 347 | -1.12 / -1.04; -0.73 / -0.65 |
+| tt | one | +0.86 / +0.85 | 2.593 / 2.596 | 341 / 347 | -1.05 / -0.96; -0.73 / -0.63 |
+| slow | alt | +3.27 / +4.58 | 1.643 / 1.657 | 575 / 580 | +1.29 / +1.54; +2.54 / +2.80 |
+| slow | one | +4.29 / +5.75 | 1.647 / 1.662 | 574 / 578 | +2.21 / +2.50; +3.66 / +3.93 |
+| fast | alt | +1.30 / +1.32 | 3.870 / 3.871 | 215 / 219 | -0.85 / -0.79; -0.40 / -0.34 |
+| fast | one | +1.40 / +1.31 | 3.869 / 3.868 | 215 / 219 | -0.76 / -0.70; -0.39 / -0.32 |
+
+Within 0.3 mV of note 52's map. The time constants lie within 200 us to 2 ms; at slow the map's
+period 10 still comes before the followers settle, and side n with one-sign steps reads 5.75 mV
+from the preset (pending item drift-slow).
