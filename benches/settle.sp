@@ -74,8 +74,8 @@ save @n.xs.xdut.xota.xmgbn.nsg13_hv_nmos[gm]
 save @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[ijs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcs] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igcd] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igidl] @n.xs.xdut.xota.xmdn.nsg13_lv_nmos[igisl]
 save @n.xs.xdut.xota.xm5.nsg13_lv_pmos[vsat] @n.xs.xdut.xota.xm8.nsg13_lv_pmos[vsat]
 +    @n.xs.xdut.xota.xmqp.nsg13_hv_nmos[vsat] @n.xs.xdut.xota.xmqn.nsg13_hv_nmos[vsat]
-* steps of at most 10 ns: a third less run time than 5 ns, whose reads differed by
-* 0.016 mV at most on the earlier deck (design notes, CI time)
+* steps of at most 10 ns: the reads moved by 3 uV at most against 5 ns steps
+* (design notes, settling at slow with device mismatch)
 tran 10n 41.96u 0 10n
 
 let vod = v(voutp) - v(voutn)

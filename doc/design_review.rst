@@ -323,5 +323,5 @@ The last column gives the state.
        cut off after each slewing start, differ 40 % between the outputs.
      - serious
      - thick-oxide common-mode sinks and mirror, Rz 450 kOhm
-     - ``settle_mc_slow``, 5 seeds: 0.194 to 0.416 mV (clean-clone CI run,
-       commit 7c2300b); closed
+     - ``settle_mc_slow``, 5 seeds: 0.195 to 0.419 mV (clean-clone CI run,
+       commit 5f99646); closed

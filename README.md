@@ -56,15 +56,15 @@ The blocks are kept one to a file.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 7c2300b (`.ci/run` with an empty
-HOME, which runs `make test`; 29.2 minutes on 8 cores, 194 CPU-minutes of simulation, exit 0;
-the commit after it changes only comments in its circuits and the documents):
+The figures below come from the clean-clone CI run of commit 5f99646 (`.ci/run` with an empty
+HOME, which runs `make test`; 28.2 minutes on 8 cores, 189 CPU-minutes of simulation, exit 0;
+the commit after it changes only a comment in a bench and the documents):
 `signoff run signoff/ota.toml` gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave
 SIGNOFF OPEN, every failing row being on the pending list, with all four of its planted faults
-caught. `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on the same commit; the
-stage's release check was not run on it (its noise row is open and not entered as out of reach
-in the locked limits, so a release run cannot pass). The drawn and extracted OTA core is in the
-stage; the other blocks are schematics with estimated wire loads; the model rows come from the
+caught. `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on commit 7c2300b, whose
+circuits and layout are the same; the stage's release check was not run on it (its noise row
+is open and not entered as out of reach in the locked limits, so a release run cannot pass).
+The drawn and extracted OTA core is in the stage; the other blocks are schematics with estimated wire loads; the model rows come from the
 model, the logic and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at
 85 C at every corner, psr over ten fixed mismatch seeds at tt, settle_mc_slow over five at
@@ -73,8 +73,8 @@ slow. The datasheet (`doc/datasheet.md`) gives the same run's rows with their de
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
 | main_tt, main | main.gain | 1.98 to 2.02 | 1.997 | 1.997 | 1.997 | met |
-| settling | settle.err_mv | at most 0.8 mV | 0.112 | 0.178 | 0.091 | met |
-| settle_mc_slow (own, 5 seeds) | settle.err_mv | at most 0.8 mV | | 0.194 to 0.416 | | met |
+| settling | settle.err_mv | at most 0.8 mV | 0.113 | 0.179 | 0.091 | met |
+| settle_mc_slow (own, 5 seeds) | settle.err_mv | at most 0.8 mV | | 0.195 to 0.419 | | met |
 | ota_gain | ota_ac.a0_db | at least 60 dB | 68.73 | 69.20 | 68.00 | met |
 | ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 68.77 | 69.16 | 68.20 | met |
 | hold_pm | loop.pm_deg | at least 55 deg | 61.93 | 75.39 | 61.15 | met |

@@ -828,6 +828,12 @@ load the outputs less), steady common mode -2.7 / -4.3 / -1.3 mV, qfg_main -1.69
 -0.96 mV, psr 45.0 to 53.6 dB over its ten samples. Every row met where it was met before;
 the common-mode loop keeps less margin.
 
+`settle` then stepped at 10 ns at most in place of 5 ns: its eight runs had taken 23 of the
+run's 194 CPU-minutes of simulation (212 in a second clean-clone run of the same circuits). In
+the clean-clone CI run of commit 5f99646 its reads moved by 3 uV at most (settling 0.113 /
+0.179 / 0.091 mV, settle_mc_slow 0.195 to 0.419 mV), every other figure was the same, and the
+run's simulation took 189 CPU-minutes.
+
 With mismatch the projected QFG distance in `settle` at slow reads -11.7 to +18.0 mV over
 samples 1 to 5 (2.4 mV nominal) in the same run: the followers' own offset moves the islands'
 fixed point, which architecture revision 2 bounds for nominal devices only. It is on the
