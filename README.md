@@ -64,11 +64,12 @@ SIGNOFF OPEN, every failing row being on the pending list, with all four of its 
 caught. `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on commit 7c2300b, whose
 circuits and layout are the same; the stage's release check was not run on it (its noise row
 is open and not entered as out of reach in the locked limits, so a release run cannot pass).
-The drawn and extracted OTA core is in the stage; the other blocks are schematics with estimated wire loads; the model rows come from the
-model, the logic and flow rows from Icarus and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss,
-1.08 V, -20 C, resistors and capacitors wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at
-85 C at every corner, psr over ten fixed mismatch seeds at tt, settle_mc_slow over five at
-slow. The datasheet (`doc/datasheet.md`) gives the same run's rows with their definitions.
+The drawn and extracted OTA core is in the stage; the other blocks are schematics with
+estimated wire loads; the model rows come from the model, the logic and flow rows from Icarus
+and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
+wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at 85 C at every corner, psr over ten fixed
+mismatch seeds at tt, settle_mc_slow over five at slow. The datasheet (`doc/datasheet.md`)
+gives the same run's rows with their definitions.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
