@@ -11,7 +11,7 @@ LAYOUT  := build/layout/ota.gds
 NAMED   := build/extracted/ota_named.spice
 
 .PHONY: all rtl layout layout-rules layout-plot extract sim unit signoff pending test clean \
-        selftest-mc crossings qfg-drift datasheet logic reset flow
+        selftest-mc crossings loop-grid qfg-drift datasheet logic reset flow
 
 all: rtl layout
 
@@ -120,6 +120,23 @@ crossings: rtl
 	   echo "$$0 $$1 exit $$?" > build/crossings/$$0.$$1.txt; \
 	   grep -E "^$$0 $$1:|^row " build/crossings/$$0.$$1.log >> build/crossings/$$0.$$1.txt; true'
 	cat build/crossings/*.txt
+
+# recorded, not CI: the hold loop and the common-mode loop at every crossing of
+# the supply (1.08, 1.32 V) and temperature (-20, 85 C) ends with tt, ss and ff
+# devices, each with its corner's passives (benches/crossings.toml), and at the
+# three sign-off corners; the bench's figure line for each in a .txt
+GRID_CORNERS := tt_1v08_cold tt_1v08_hot tt_1v32_cold tt_1v32_hot \
+                ss_1v08_hot ss_1v32_cold ss_1v32_hot \
+                ff_1v08_cold ff_1v08_hot ff_1v32_cold tt slow fast
+loop-grid:
+	rm -rf build/loop-grid && mkdir -p build/loop-grid
+	for b in loop cmloop; do for c in $(GRID_CORNERS); do \
+	  echo $$b $$c; done; done | xargs -P $(SIM_JOBS) -n 2 sh -c \
+	  '$(SIGNOFF) sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
+	      --out build/loop-grid/$$0.$$1 > build/loop-grid/$$0.$$1.log 2>&1; \
+	   echo "$$0 $$1 exit $$?" > build/loop-grid/$$0.$$1.txt; \
+	   grep -E "^$$0 $$1:" build/loop-grid/$$0.$$1.log >> build/loop-grid/$$0.$$1.txt; true'
+	cat build/loop-grid/*.txt
 
 # QFG drift map (recorded, not CI): both islands started at five offsets
 # from the preset, ten periods each, both input patterns, three corners;

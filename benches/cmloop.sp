@@ -25,21 +25,22 @@ VIHB   hb    hsp   dc 0 ac 0.5 180
 VHC    hci   hco   dc 0 ac 1
 
 *----------------------------------------------------------------------
-* DC operating point only (open above 1 mHz)
+* DC operating point only: 1 Ohm at DC, 1e15 Ohm in the AC sweep (ac=), so
+* a transient operating point, should the DC iteration stop, keeps them too
 *----------------------------------------------------------------------
 * summing nodes at vcm plus the differential output; common mode held as
 * the SC CMFB holds it; QFG gates and their sampled copies at href
 EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
 EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
-LDHP   dhp   hsp   1e12
-LDHN   dhn   hsn   1e12
+RDHP   dhp   hsp   1 ac=1e15
+RDHN   dhn   hsn   1 ac=1e15
 ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
-LCMH   cmh   hco   1e12
+RCMH   cmh   hco   1 ac=1e15
 EQH    qh    0     vol='v(xh.xota.href)'
-LQHP   qh    xh.xota.qp 1e12
-LQHN   qh    xh.xota.qn 1e12
-LHHP   qh    xh.xota.hp 1e12
-LHHN   qh    xh.xota.hn 1e12
+RQHP   qh    xh.xota.qp 1 ac=1e15
+RQHN   qh    xh.xota.qn 1 ac=1e15
+RHHP   qh    xh.xota.hp 1 ac=1e15
+RHHN   qh    xh.xota.hn 1 ac=1e15
 .nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
 .nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
 .nodeset v(xh.xota.z)={vdd-0.45} v(hco)=0.3 v(hci)=0.3

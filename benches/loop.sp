@@ -26,10 +26,10 @@ Jamsa loop: phase margin of the differential loop in the hold phase and the gap
 .options method=gear reltol=1e-4
 
 *----------------------------------------------------------------------
-* the two fixtures, each with its own supply, solved one at a time
+* the two fixtures, each with its own supply, solved together
 *----------------------------------------------------------------------
 VDDF   vddf  0     {vdd}               ; hold fixture Xh
-VDDG   vddg  0     {vdd}               ; gap fixture Xg
+VDDG   vddg  0     {vdd}               ; gap fixture Xg, solved with Xh
 VCMF   vcmf  0     {vcm}
 Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
 +      0 vddf 0 vddf vddf 0 vddf 0 holdfix
@@ -45,7 +45,8 @@ VIGB   gb    gsp   dc 0 ac 0.5 180
 VGC    gci   gco   dc 0
 
 *----------------------------------------------------------------------
-* DC operating point only (open above 1 mHz)
+* DC operating point only: 1 Ohm at DC, 1e15 Ohm in the AC sweep (ac=), so
+* a transient operating point, should the DC iteration stop, keeps them too
 *----------------------------------------------------------------------
 * floating summing nodes at vcm plus half the differential output (the
 * stage's own DC loop, inputs crossed); common mode held as the SC CMFB
@@ -53,35 +54,35 @@ VGC    gci   gco   dc 0
 * held where the phase before left them
 EDHP   dhp   0     vol='v(vcmf) + (v(hop)-v(hon))/2'
 EDHN   dhn   0     vol='v(vcmf) - (v(hop)-v(hon))/2'
-LDHP   dhp   hsp   1e12
-LDHN   dhn   hsn   1e12
+RDHP   dhp   hsp   1 ac=1e15
+RDHN   dhn   hsn   1 ac=1e15
 ECMH   cmh   0     vol='v(xh.vbcm) + (v(hop)+v(hon))/2 - v(vcmf)'
-LCMH   cmh   hco   1e12
+RCMH   cmh   hco   1 ac=1e15
 EQH    qh    0     vol='v(xh.xota.href)'
-LQHP   qh    xh.xota.qp 1e12
-LQHN   qh    xh.xota.qn 1e12
-LHHP   qh    xh.xota.hp 1e12
-LHHN   qh    xh.xota.hn 1e12
+RQHP   qh    xh.xota.qp 1 ac=1e15
+RQHN   qh    xh.xota.qn 1 ac=1e15
+RHHP   qh    xh.xota.hp 1 ac=1e15
+RHHN   qh    xh.xota.hn 1 ac=1e15
 
 EDGP   dgp   0     vol='v(vcmf) + (v(gop)-v(gon))/2'
 EDGN   dgn   0     vol='v(vcmf) - (v(gop)-v(gon))/2'
-LDGP   dgp   gsp   1e12
-LDGN   dgn   gsn   1e12
+RDGP   dgp   gsp   1 ac=1e15
+RDGN   dgn   gsn   1 ac=1e15
 ECMG   cmg   0     vol='v(xg.vbcm) + (v(gop)+v(gon))/2 - v(vcmf)'
-LCMG   cmg   gco   1e12
+RCMG   cmg   gco   1 ac=1e15
 EQG    qg    0     vol='v(xg.xota.href)'
-LQGP   qg    xg.xota.qp 1e12
-LQGN   qg    xg.xota.qn 1e12
-LHGP   qg    xg.xota.hp 1e12
-LHGN   qg    xg.xota.hn 1e12
-LGBP   vcmf  xg.xnet.bsp    1e12
-LGBN   vcmf  xg.xnet.bsn    1e12
-LGSP   vcmf  xg.xsar.sampp  1e12
-LGSN   vcmf  xg.xsar.sampn  1e12
-LGRTP  vcmf  xg.xcmfb.rtp   1e12
-LGRTN  vcmf  xg.xcmfb.rtn   1e12
-LGRBP  xg.vbcm xg.xcmfb.rbp 1e12
-LGRBN  xg.vbcm xg.xcmfb.rbn 1e12
+RQGP   qg    xg.xota.qp 1 ac=1e15
+RQGN   qg    xg.xota.qn 1 ac=1e15
+RHGP   qg    xg.xota.hp 1 ac=1e15
+RHGN   qg    xg.xota.hn 1 ac=1e15
+RGBP   vcmf  xg.xnet.bsp    1 ac=1e15
+RGBN   vcmf  xg.xnet.bsn    1 ac=1e15
+RGSP   vcmf  xg.xsar.sampp  1 ac=1e15
+RGSN   vcmf  xg.xsar.sampn  1 ac=1e15
+RGRTP  vcmf  xg.xcmfb.rtp   1 ac=1e15
+RGRTN  vcmf  xg.xcmfb.rtn   1 ac=1e15
+RGRBP  xg.vbcm xg.xcmfb.rbp 1 ac=1e15
+RGRBN  xg.vbcm xg.xcmfb.rbn 1 ac=1e15
 
 .nodeset v(hop)={vcm} v(hon)={vcm} v(hsp)={vcm} v(hsn)={vcm} v(ha)={vcm} v(hb)={vcm}
 .nodeset v(xh.xota.sa)={vcm/2} v(xh.xota.sb)={vcm/2} v(xh.xota.x)={vdd-0.45} v(xh.xota.y)={vdd-0.45}
@@ -100,25 +101,32 @@ LGRBN  xg.vbcm xg.xcmfb.rbn 1e12
 *----------------------------------------------------------------------
 * measures
 *----------------------------------------------------------------------
-* A failed operating point falls back to a transient one, which ignores
-* the holds: a fixture prints its margin only if its outputs sit within
-* 20 mV of vcm and q at href.
+* A fixture prints its margin only if its outputs sit within 20 mV of vcm
+* and q at href, as the holds set them.
 .control
 set num_threads=1
 save all
 
-* hold phase: its fixture alone
-alter vddg dc = 0
+* both fixtures at once: the DC solution of each alone, the other
+* unpowered with its held nodes forward-biasing its wells, stopped at some
+* supply and temperature crossings
 op
-let vsup = v(vddf)
-set vsup_s = "$&vsup"
 let hold_cm_mv = 1000*((v(hop) + v(hon))/2 - v(vcmf))
 let hold_q_mv = 1000*(v(xh.xota.qp) - v(xh.xota.href))
+let gap_cm_mv = 1000*((v(gop) + v(gon))/2 - v(vcmf))
+let gap_q_mv = 1000*(v(xg.xota.qp) - v(xg.xota.href))
 echo "hold_out_cm_mv = $&hold_cm_mv"
+echo "gap_out_cm_mv = $&gap_cm_mv"
 set hold_ok = 0
 if abs(hold_cm_mv) < 20
   if abs(hold_q_mv) < 1
     set hold_ok = 1
+  end
+end
+set gap_ok = 0
+if abs(gap_cm_mv) < 20
+  if abs(gap_q_mv) < 1
+    set gap_ok = 1
   end
 end
 ac dec 20 1k 1g
@@ -143,20 +151,6 @@ else
   echo "hold fixture: operating point failed"
 end
 
-* gap: its fixture alone, the hold fixture unpowered
-alter vddf dc = 0
-alter vddg dc = $vsup_s
-op
-let gap_cm_mv = 1000*((v(gop) + v(gon))/2 - v(vcmf))
-let gap_q_mv = 1000*(v(xg.xota.qp) - v(xg.xota.href))
-echo "gap_out_cm_mv = $&gap_cm_mv"
-set gap_ok = 0
-if abs(gap_cm_mv) < 20
-  if abs(gap_q_mv) < 1
-    set gap_ok = 1
-  end
-end
-ac dec 20 1k 1g
 let tg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
 let tgdb = db(tg)
 let tgph = 180/pi*cph(tg)
