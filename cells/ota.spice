@@ -47,8 +47,8 @@ XM2    y     inn   sb    vss   sg13_lv_nmos w=5u   l=0.5u
 *==============================================================================
 XM6    x     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ng=4 ; 10 uA load, ro 1.5 MOhm
 XM7    y     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ng=4
-XR1    x     z     vss   rppd  w=0.5u l=480u b=0     ; 250 kOhm: gain at x with the short pair
-XR2    y     z     vss   rppd  w=0.5u l=480u b=0
+XR1    x     z     vss   rppd  w=0.5u l=384u b=0     ; 200 kOhm: gain at x with the short pair, and the load node's pole above the hold loop's crossover with cold fast devices at 1.32 V
+XR2    y     z     vss   rppd  w=0.5u l=384u b=0
 
 * In ph1 the OTA runs open loop with both inputs at vcm: shorting the load
 * nodes keeps them at balance instead of at the gain times the offset.
@@ -59,14 +59,14 @@ XMSHP  x     shb   y     vdd   sg13_lv_pmos w=2u   l=0.13u
 * Output stage
 *==============================================================================
 * PMOS mirrors of the load; x drives outp, y drives outn
-XM5    outp  x     vdd   vdd   sg13_lv_pmos w=2.4u l=2u  ; 0.6 uA, 2 um: ro sets the gain at true DC
-XM8    outn  y     vdd   vdd   sg13_lv_pmos w=2.4u l=2u
+XM5    outp  x     vdd   vdd   sg13_lv_pmos w=2.6u l=2u  ; 0.6 uA, 2 um: ro sets the gain at true DC; width: spare current for the common-mode sinks at slow
+XM8    outn  y     vdd   vdd   sg13_lv_pmos w=2.6u l=2u
 
 * Quasi-floating-gate sinks, coupled to the same load node as the PMOS above.
 * Thick oxide: no gate tunnelling on q (a thin-oxide sink of this size leaks
 * 9 pA at 85 C), and q sits near 0.6 V, so its slewing swing stays above vss.
-XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.3u l=2u  ; 0.19 / 0.30 / 0.43 uA at slow / tt / fast: 43 nA left to the common-mode sinks at slow
-XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.3u l=2u
+XMQP   outp  qp    vss   vss   sg13_hv_nmos w=1.2u l=2u  ; takes most of the PMOS's current, and leaves the common-mode sinks theirs: least at slow, where they recover the common mode after each slewing start
+XMQN   outn  qn    vss   vss   sg13_hv_nmos w=1.2u l=2u
 XCQP   x     qp    cap_cmim w=14.1u l=14.1u             ; 300 fF
 XCQN   y     qn    cap_cmim w=14.1u l=14.1u
 * Cq against Ca passes 0.55 of the load node's swing: x slews from about
@@ -178,18 +178,19 @@ XMIPN  porb  por   vss   vss   sg13_lv_nmos w=0.3u l=0.13u
 XMET   et    vbp   vdd   vdd   sg13_lv_pmos w=3.2u l=1u  ; tail, 0.4 of XMPREF: 3.2 uA at tt
 XME1   ed    cmfb  et    vdd   sg13_lv_pmos w=4u   l=1u  ; sense side
 XME2   ncm   ib    et    vdd   sg13_lv_pmos w=4u   l=1u  ; reference side, output
-XMEL1  ed    ed    vss   vss   sg13_hv_nmos w=36u  l=2u  ng=9 ; 1.6 uA diode at tt, near the sinks' current density: ed sits near ncm
-XMEL2  ncm   ed    vss   vss   sg13_hv_nmos w=36u  l=2u  ng=9 ; output; thick oxide as the sinks, so the mirror is balanced at ncm's level
-* lead-lag: integrator on Ci, zero at 1/(Rz Ci) = 420 kHz, under the loop's
-* crossover; the pole of Rz on the sinks' gates (about 85 fF) lies near
-* 5 MHz. Each hold phase starts with a common-mode spike of some 100 mV
-* while the outputs slew, which the integrator takes in; the hold-end
-* error is what remains of that when the read comes, a tail on Rz Ci.
-* Ci 2 pF and 250 kOhm left 7.6 mV at tt; 1 pF and 250 kOhm kept 45 deg at
-* slow devices with fast passives; 1 pF and 375 kOhm keep the margin
-* (more proportional gain) and the short tail. With the thick-oxide sinks
-* 450 kOhm keeps the tail short at slow.
-XRZ    ncm   cz    vss   rhigh w=0.5u l=138.6u b=0   ; 450 kOhm at tt
-XCI1   cz    vss   cap_cmim w=25.8u l=25.8u             ; Ci 1 pF
+XMEL1  ed    ed    vss   vss   sg13_hv_nmos w=18u  l=1u  ng=9 ; 1.6 uA diode at tt, near the sinks' current density: ed sits near ncm
+XMEL2  ncm   ed    vss   vss   sg13_hv_nmos w=18u  l=1u  ng=9 ; output; thick oxide as the sinks, so the mirror is balanced at ncm's level; short, for little capacitance on ncm
+* lead-lag: integrator on Ci, zero at 1/(2 pi Rz Ci), about 500 kHz, under
+* the loop's crossover. Above it the loop gain is Rz times the sinks' gm,
+* which follows their current, a remainder of the PMOS's: three times more
+* with cold fast devices at 1.32 V than at slow. The loop crosses highest
+* there, near the pole of Rz on ncm (the sinks' gates, the mirror's drain
+* and their wiring), and Rz is rhigh, 11 % over its 27 C value at -20 C; Rz
+* is sized for margin there. Each hold phase starts with a common-mode
+* spike of some 100 mV while the outputs slew, which the integrator takes
+* in; the hold-end error at slow is what remains of it when the read comes,
+* a tail on Rz Ci that the small Ci keeps short.
+XRZ    ncm   cz    vss   rhigh w=0.5u l=123.2u b=0   ; 400 kOhm at tt
+XCI1   cz    vss   cap_cmim w=23.1u l=23.1u             ; Ci 0.8 pF
 
 .ends ota

@@ -702,15 +702,15 @@ set nmos_row {
 # thick-oxide NMOS: common-mode amplifier load and sinks at the far end,
 # QFG sinks and their restoring transconductors
 set nmos_hv_row {
-    {mos mel1 sg13_hv_nmos 4   2    9 ed   ed   vss}
-    {mos mel2 sg13_hv_nmos 4   2    9 ncm  ed   vss}
+    {mos mel1 sg13_hv_nmos 2   1    9 ed   ed   vss}
+    {mos mel2 sg13_hv_nmos 2   1    9 ncm  ed   vss}
     {mos mcp  sg13_hv_nmos 4   2    1 outp ncm  vss}
     {mos mcn  sg13_hv_nmos 4   2    1 outn ncm  vss}
     {mos mt1  sg13_hv_nmos 0.3 10   1 t1   href vss}
     {mos mt4  sg13_hv_nmos 3   1    1 t2   t2   vss}
     {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
-    {mos mqp  sg13_hv_nmos 1.3 2    1 outp qp   vss}
-    {mos mqn  sg13_hv_nmos 1.3 2    1 outn qn   vss}
+    {mos mqp  sg13_hv_nmos 1.2 2    1 outp qp   vss}
+    {mos mqn  sg13_hv_nmos 1.2 2    1 outn qn   vss}
     {mos mtp  sg13_hv_nmos 0.45 8   1 tp   t2   vss}
     {mos mtn  sg13_hv_nmos 0.45 8   1 tn   t2   vss}
     {mos mgbp sg13_hv_nmos 1   4    1 hp   hp   tp}
@@ -726,8 +726,8 @@ set pmos_row {
     {mos mpb   sg13_lv_pmos 4   1    3 db   vbp  vdd}
     {mos m6    sg13_lv_pmos 5   1    4 x    z    vdd}
     {mos m7    sg13_lv_pmos 5   1    4 y    z    vdd}
-    {mos m5    sg13_lv_pmos 2.4 2    1 outp x    vdd}
-    {mos m8    sg13_lv_pmos 2.4 2    1 outn y    vdd}
+    {mos m5    sg13_lv_pmos 2.6 2    1 outp x    vdd}
+    {mos m8    sg13_lv_pmos 2.6 2    1 outn y    vdd}
     {mos mhp   sg13_lv_pmos 1.6 1    1 href vbp  vdd}
     {mos met   sg13_lv_pmos 3.2 1    1 et   vbp  vdd}
     {mos me1   sg13_lv_pmos 4   1    1 ed   cmfb et}
@@ -758,9 +758,9 @@ set pmos_hv_row {
 
 # LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
 set res_row [concat \
-    [interleave [series r1 rppd 0.5 48 10 x z] [series r2 rppd 0.5 48 10 y z]] \
+    [interleave [series r1 rppd 0.5 38.4 10 x z] [series r2 rppd 0.5 38.4 10 y z]] \
     [interleave [series rla rppd 0.5 45 6 da ga] [series rlb rppd 0.5 45 6 db gb]] \
-    [series rz rhigh 0.5 69.3 2 ncm cz]]
+    [series rz rhigh 0.5 61.6 2 ncm cz]]
 
 set rows [list \
     [list nmos    pair   $pair_row] \
@@ -780,7 +780,7 @@ set caps {
     {chn 11.5 11.5 hn vss}
     {cla 8.2  8.2  da ga}
     {clb 8.2  8.2  db gb}
-    {ci1 25.8 25.8 cz vss}
+    {ci1 23.1 23.1 cz vss}
 }
 
 set ports {inp inn outp outn cmfb ib por sh shb vdd vss}

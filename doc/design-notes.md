@@ -867,3 +867,67 @@ of each pattern, the net charge per period at period 10 against the gate's volta
 Within 0.3 mV of note 52's map. The time constants lie within 200 us to 2 ms; at slow the map's
 period 10 still comes before the followers settle, and side n with one-sign steps reads 5.75 mV
 from the preset (pending item drift-slow).
+
+## 58. Both loops cold at 1.32 V (rows hold_pm_ff_cold, cmfb_pm_ff_cold, hold_pm_tt_cold, cmfb_pm_tt_cold; recorded `make loop-grid`)
+
+The locked corners pair fast devices with 85 C only, and the crossings of note 56 never took
+fast devices cold. `make loop-grid` runs `loop` and `cmloop` at every crossing of the supply
+(1.08, 1.32 V) and temperature (-20, 85 C) ends with tt, ss and ff devices, each with its
+corner's passives, and at the three corners (extracted core). On the circuit of note 55 it
+gave hold_pm 54.3 deg at ff, 1.32 V, -20 C (crossing 5.27 MHz) and 56.0 at tt there, and
+cmfb_pm 45.8 (tt), 46.2 (ss) and 48.7 deg (ff) at 1.32 V, -20 C; every other crossing met.
+
+The fixtures: their DC solution stopped ("timestep too small" at the bias) at tt and ss at
+1.32 V, -20 C, and which crossings stopped moved with each small change of the circuit; rshunt,
+more gmin or source steps, a larger iteration limit and fewer nodesets each moved the failures
+around. Two causes: in `loop` the fixture not being solved was unpowered while its held nodes
+sat at vcm, forward-biasing its wells, and the 1e12 H holds could not hold anything in the
+transient operating point that ngspice falls back to. The holds are now 1 Ohm resistors that
+are 1e15 Ohm in the AC sweep (ac=), and `loop` solves both fixtures together: direct iteration
+at all 18 conditions, on the old circuit (its figures unchanged, 61.925 deg at tt) and on
+every variant below.
+
+Cause, from the fixtures' operating points (copies of the run decks, extracted core):
+- The input pair carries 5.2 uA at tt, 1.08 V, -20 C and 7.5 uA at 1.32 V: the followers'
+  sources (XMPA, 1 um) give 17 % more, and the pair 27 % more than its follower, since its
+  drain sits a VSG below vdd and the follower's at a fixed level (0.59 against 0.34 V of Vds,
+  DIBL at 0.5 um). gm/ID is 21.7 against 19.1 at 27 C. With fast devices the hold loop
+  crosses at 5.3 MHz, where the load node (R1 on Cq in series with Ca) adds 41 deg of lag.
+- The common-mode loop's gain above its zero is gm_e Rz times the sinks' gm, and their
+  current is what the output PMOS gives beyond the QFG sink: 83 nA at slow, 263 nA at tt and
+  365 nA at ff at 1.32 V, -20 C. Rz (rhigh) is 11 % over its 27 C value at -20 C, and its pole
+  on ncm (about 90 fF, 59 fF of it wiring) lay near 4 MHz.
+- The hold-end common mode at slow (`steady_*_cm`, -4.33 mV against 5) is the recovery from
+  the integrator's undershoot after each slewing start, at the sinks' spare current; every
+  change that lowers the common-mode loop's gain or the ncm pole's capacitance moves it.
+
+Fix: R1 and R2 200 kOhm (250): the load node's pole rises and the hold loop crosses lower,
++3.5 deg at ff cold. The common-mode mirror's fingers 2 / 1 um (4 / 2, the same W/L), Rz
+400 kOhm (450), Ci 0.8 pF (1; zero 500 kHz), and for the spare current at slow the output
+PMOS 2.6 um wide (2.4) and the QFG sinks 1.2 um (1.3). Layout redrawn (the same rows, the new
+sizes), DRC and LVS clean (`signoff run signoff/ota.toml`: PASS), own LU.b and wide-metal
+measures clean. `make loop-grid` on it: hold_pm 56.6 deg (ff, 1.32 V, -20 C) to 78.2 (slow),
+58.4 at tt there; cmfb_pm 51.5 (tt and ss at 1.32 V, -20 C), 54.5 (ff there) to 61.5 (slow).
+`signoff sim` on it: steady_alt cm -4.20 / -2.35 / -0.59 mV at slow / tt / fast, steady_one
+-4.28 and steady_kick -4.26 mV at slow; settling at slow 0.200 mV, settle_mc_slow 0.146 to
+0.381 mV. The figures of the whole run are in the README and the datasheet.
+
+Attempts on the common-mode loop (copies of the slow `steady_alt` deck and of the `cmloop`
+fixtures, their extracted netlists edited; schematic values as below):
+1. Mirror 2 / 1 um, Rz 350 kOhm, Ci 1.29 pF (the zero kept): cmfb_pm 58.6 deg or more over the
+   grid on a drawn core, but steady_alt cm at slow -7.87 mV against 5 (with R1 at 200 kOhm;
+   R1 alone leaves it at -4.33). Withdrawn.
+2. Mirror 2 / 1 um alone: 50.9 deg at tt, 1.32 V, -20 C and -5.59 mV at slow; with 2 / 2 um,
+   3 / 1.5 um, Rz 500 kOhm or Ci 0.9 pF, 49.1 to 51.7 deg and -4.81 to -5.46 mV. Withdrawn.
+   Less wiring on ncm (its 26 fF to vss and 15 fF to ed cut to 5 and 3 fF in the netlist) gave
+   +7 deg at -4.72 mV; the mirror and sinks moved next to the spines took 6 fF off and added
+   9 fF to each island net, so that layout was not kept.
+3. The output PMOS 2.8 to 3.4 um wide buys the common mode at slow (-2.2 to -4.3 mV with
+   the mirror, Rz and Ci above) but raises the hold loop's crossover: 53.7 deg at ff cold
+   with 3.0 um. Withdrawn. The kept mix (2.6 um, QFG sinks 1.2 um, Ci 0.8 pF) came after:
+   the smaller Ci shortens the integrator's tail (-1 mV at slow for 1.3 deg), and narrower
+   QFG sinks give the sinks spare current and the hold loop less gm.
+
+The margins are thin: 1.5 deg on the common-mode loop cold at 1.32 V and 0.8 mV on the hold-end
+common mode at slow. Not rerun on this circuit: `make qfg-drift`, `make crossings` and
+`make selftest-mc`.
