@@ -325,3 +325,9 @@ The last column gives the state.
      - thick-oxide common-mode sinks and mirror, Rz 450 kOhm
      - ``settle_mc_slow``, 5 seeds: 0.195 to 0.419 mV (clean-clone CI run,
        commit 5f99646); closed
+   * - F13
+     - Cold at 1.32 V: hold loop 54.3 deg, common-mode loop 45.8 deg.
+     - moderate
+     - R1, R2 200 kOhm; smaller mirror, Rz, Ci; wider output PMOS (design notes, both loops
+       cold at 1.32 V)
+     - own cold rows; closed

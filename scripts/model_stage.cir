@@ -40,8 +40,9 @@ Xs     vdd vcm sinp sinn spor voutp voutn stagebench thold=13.5u
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vcm)
-* steps of at most 2 ns: the settling tail is read over some 100 ns
-tran 1n 16u 0 2n
+* steps of at most 1.5 ns: the settling tail is read over some 100 ns (at
+* 2 ns the slow run stopped on "timestep too small" 0.46 us after por fell)
+tran 1n 16u 0 1.5n
 let vod = v(voutp) - v(voutn)
 meas tran v_zero find vod at=11.965u
 meas tran v_mid find vod at=13.965u

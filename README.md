@@ -203,6 +203,7 @@ The make targets are these.
     make qfg-drift     # recorded: the QFG drift map (30 runs, SIM_JOBS at a time)
     make selftest-mc   # recorded: 30 mismatch seeds of the stage in self-test
     make crossings     # recorded: each block's shortest bench at five crossing conditions
+    make loop-grid     # recorded: both loops at every supply and temperature crossing
     make datasheet     # doc/datasheet.md and its plots from the last sign-off run and the
                        # drift map (SIGNOFF_OUT, DRIFT_OUT); installs matplotlib under build/
 

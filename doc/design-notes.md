@@ -912,6 +912,26 @@ measures clean. `make loop-grid` on it: hold_pm 56.6 deg (ff, 1.32 V, -20 C) to 
 -4.28 and steady_kick -4.26 mV at slow; settling at slow 0.200 mV, settle_mc_slow 0.146 to
 0.381 mV. The figures of the whole run are in the README and the datasheet.
 
+Extracted core, before the fix (commit 83d6819, the circuit of note 55 with the new fixtures:
+`signoff sim benches/crossings.toml BENCH --corner C` at each condition, as the target runs it)
+and after it (`make loop-grid SIM_JOBS=6` on the circuit of commit a8edc5e):
+
+| condition | hold_pm before / after, deg | cmfb_pm before / after, deg |
+|---|---|---|
+| tt, 1.08 V, -20 C | 63.9 / 66.7 | 55.6 / 58.6 |
+| tt, 1.08 V, 85 C | 67.6 / 70.0 | 57.7 / 58.2 |
+| tt, 1.32 V, -20 C | 56.0 / 58.4 | 45.8 / 51.5 |
+| tt, 1.32 V, 85 C | 62.7 / 64.9 | 53.9 / 56.9 |
+| ss, 1.08 V, 85 C, wcs | 70.5 / 72.9 | 58.5 / 58.9 |
+| ss, 1.32 V, -20 C, wcs | 57.8 / 60.5 | 46.2 / 51.5 |
+| ss, 1.32 V, 85 C, wcs | 64.0 / 66.4 | 54.5 / 57.1 |
+| ff, 1.08 V, -20 C, bcs | 60.0 / 62.6 | 56.8 / 60.2 |
+| ff, 1.08 V, 85 C, bcs | 65.5 / 67.8 | 57.2 / 58.0 |
+| ff, 1.32 V, -20 C, bcs | 54.3 / 56.6 | 48.7 / 54.5 |
+| tt, 1.2 V, 27 C (corner tt) | 61.9 / 64.4 | 53.9 / 57.1 |
+| ss, 1.08 V, -20 C, wcs (corner slow) | 75.4 / 78.2 | 59.4 / 61.5 |
+| ff, 1.32 V, 85 C, bcs (corner fast) | 61.2 / 63.2 | 54.9 / 57.5 |
+
 Attempts on the common-mode loop (copies of the slow `steady_alt` deck and of the `cmloop`
 fixtures, their extracted netlists edited; schematic values as below):
 1. Mirror 2 / 1 um, Rz 350 kOhm, Ci 1.29 pF (the zero kept): cmfb_pm 58.6 deg or more over the
@@ -931,3 +951,13 @@ fixtures, their extracted netlists edited; schematic values as below):
 The margins are thin: 1.5 deg on the common-mode loop cold at 1.32 V and 0.8 mV on the hold-end
 common mode at slow. Not rerun on this circuit: `make qfg-drift`, `make crossings` and
 `make selftest-mc`.
+
+## 59. The model bench's stage run stopped at slow (rows model, model_gain; fault lcmfb_tenth_model)
+
+On the circuit of note 58 the clean-clone CI run of commit a8edc5e stopped the model bench's
+whole-stage transient at slow on "timestep too small" at 2.959 us, 0.46 us after por fell
+(trouble at vdd), so model and model_gain had no slow figure and the planted fault
+lcmfb_tenth_model could catch nothing. The same deck ran through with 1.5 ns or 1 ns steps at
+most, with por falling at 2.4 us, or with the trapezoidal method, and stopped at the same
+point with gmin 1e-15 (copies of that run's deck): a step-size accident, not the circuit. The
+deck's steps are now 1.5 ns at most (2 before); its final read moved 10 uV at slow.
