@@ -841,6 +841,18 @@ proc datasheet::run_commit {report_path forced} {
 
 # figures printed by a bench's runs: {label bench figure file unit
 # ?corners?}; a bench that runs at fewer corners names them
+# the run of a bench at a corner: its own folder, or else the one run at
+# other conditions (noise at 85 C); rows' extra conditions run beside it
+proc datasheet::corner_run {rundir bench corner} {
+    set own [file join $rundir spec $bench $corner]
+    if {[file isdirectory $own]} { return $own }
+    set dirs [glob -nocomplain -type d [file join $rundir spec $bench ${corner}_temp_*]]
+    if {[llength $dirs] != 1} {
+        error "datasheet::printed_table: no single run of $bench at $corner in $rundir"
+    }
+    return [lindex $dirs 0]
+}
+
 proc datasheet::printed_table {rundir specs corners} {
     set header [list Figure Bench]
     foreach corner $corners {
@@ -856,12 +868,7 @@ proc datasheet::printed_table {rundir specs corners} {
                 lappend line "not run"
                 continue
             }
-            set dirs [glob -nocomplain -type d [file join $rundir spec $bench $corner] \
-                [file join $rundir spec $bench ${corner}_temp_*]]
-            if {[llength $dirs] != 1} {
-                error "datasheet::printed_table: no single run of $bench at $corner in $rundir"
-            }
-            set figures [read_figures [file join [lindex $dirs 0] $file]]
+            set figures [read_figures [file join [corner_run $rundir $bench $corner] $file]]
             if {![dict exists $figures $figure]} {
                 error "datasheet::printed_table: $bench at $corner printed no $figure"
             }

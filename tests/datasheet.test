@@ -229,4 +229,31 @@ test datasheet-2.7 {netlist of a row from its runs' cells} -body {
     datasheet::row_netlist [case datasheet_run] $j
 } -result {ota extracted, other blocks schematic}
 
+# a run folder made here: spec/BENCH/<folder> for each folder named
+proc runs {name folders} {
+    set root [tcltest::makeDirectory $name]
+    foreach d $folders { file mkdir [file join $root spec loop $d] }
+    return $root
+}
+
+test datasheet-4.0 {the corner's own run, beside a row's run at other conditions} -body {
+    set r [runs ds40 {tt tt_temp_-20_vcm_0.66_vdd_1.32}]
+    file tail [datasheet::corner_run $r loop tt]
+} -result tt
+
+test datasheet-4.1 {the one run at other conditions where the corner has none} -body {
+    set r [runs ds41 {tt_temp_85 slow_temp_85}]
+    file tail [datasheet::corner_run $r loop tt]
+} -result tt_temp_85
+
+test datasheet-4.2 {two runs at other conditions and none of the corner's own} -body {
+    set r [runs ds42 {fast_temp_85 fast_temp_-20}]
+    datasheet::corner_run $r loop fast
+} -returnCodes error -match glob -result {datasheet::printed_table: no single run of loop at fast*}
+
+test datasheet-4.3 {no run at the corner} -body {
+    set r [runs ds43 {slow}]
+    datasheet::corner_run $r loop tt
+} -returnCodes error -match glob -result {datasheet::printed_table: no single run of loop at tt*}
+
 tcltest::cleanupTests

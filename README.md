@@ -56,51 +56,56 @@ The blocks are kept one to a file.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 5f99646 (`.ci/run` with an empty
-HOME, which runs `make test`; 28.2 minutes on 8 cores, 189 CPU-minutes of simulation, exit 0;
-the commit after it changes only a comment in a bench and the documents):
+The figures below come from the clean-clone CI run of commit 52b72c8 (`.ci/run` with an empty
+HOME, which runs `make test`; 35.9 minutes on 8 cores and 235 CPU-minutes of simulation by the
+hook's measure, over the 200 of the CI budget, with the longest run, a self-test run, at
+9.2 minutes against 8; exit 0; the commit after it changes the documents and the datasheet
+generator's choice of a corner's run, with its tests, which pass in `make unit`):
 `signoff run signoff/ota.toml` gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave
 SIGNOFF OPEN, every failing row being on the pending list, with all four of its planted faults
-caught. `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on commit 7c2300b, whose
-circuits and layout are the same; the stage's release check was not run on it (its noise row
+caught. `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on the same circuits and
+layout; the stage's release check was not run (its noise row
 is open and not entered as out of reach in the locked limits, so a release run cannot pass).
 The drawn and extracted OTA core is in the stage; the other blocks are schematics with
 estimated wire loads; the model rows come from the model, the logic and flow rows from Icarus
 and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
 wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at 85 C at every corner, psr over ten fixed
-mismatch seeds at tt, settle_mc_slow over five at slow. The datasheet (`doc/datasheet.md`)
+mismatch seeds at tt, settle_mc_slow over five at slow; the own rows hold_pm_*_cold and
+cmfb_pm_*_cold take tt and ff devices (ff with bcs passives) at 1.32 V, -20 C. The datasheet (`doc/datasheet.md`)
 gives the same run's rows with their definitions.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
 | main_tt, main | main.gain | 1.98 to 2.02 | 1.997 | 1.997 | 1.997 | met |
-| settling | settle.err_mv | at most 0.8 mV | 0.113 | 0.179 | 0.091 | met |
-| settle_mc_slow (own, 5 seeds) | settle.err_mv | at most 0.8 mV | | 0.195 to 0.419 | | met |
-| ota_gain | ota_ac.a0_db | at least 60 dB | 68.73 | 69.20 | 68.00 | met |
-| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 68.77 | 69.16 | 68.20 | met |
-| hold_pm | loop.pm_deg | at least 55 deg | 61.93 | 75.39 | 61.15 | met |
-| cmfb_pm | cmloop.pm_deg | at least 50 deg | 53.93 | 59.41 | 54.94 | met |
+| settling | settle.err_mv | at most 0.8 mV | 0.129 | 0.200 | 0.083 | met |
+| settle_mc_slow (own, 5 seeds) | settle.err_mv | at most 0.8 mV | | 0.146 to 0.381 | | met |
+| ota_gain | ota_ac.a0_db | at least 60 dB | 67.92 | 68.25 | 67.30 | met |
+| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 67.95 | 68.25 | 67.46 | met |
+| hold_pm | loop.pm_deg | at least 55 deg | 64.41 | 78.22 | 63.25 | met |
+| cmfb_pm | cmloop.pm_deg | at least 50 deg | 57.13 | 61.52 | 57.50 | met |
+| hold_pm_tt_cold, _ff_cold (own: tt / ff at 1.32 V, -20 C) | loop.pm_deg | at least 55 deg | 58.44 | | 56.57 | met |
+| cmfb_pm_tt_cold, _ff_cold (own: tt / ff at 1.32 V, -20 C) | cmloop.pm_deg | at least 50 deg | 51.53 | | 54.47 | met |
 | startup_10ns, startup_10us | startup.iref_ratio_* | 0.95 to 1.05 | 0.9998 | 0.9996 | 0.9998 | met |
-| psr | psr.psr_db | at least 40 dB (stretch 50) | 45.01 to 53.62 over 10 seeds | | | met; stretch missed |
-| noise | noise.vin_uvrms | at most 200 uVrms | 198.6 | 191.9 | 203.9 | open (fast) |
-| power | power.pq_uw | at most 150 uW | 63.69 | | | met |
+| psr | psr.psr_db | at least 40 dB (stretch 50) | 45.59 to 51.23 over 10 seeds | | | met; stretch missed |
+| noise | noise.vin_uvrms | at most 200 uVrms | 198.1 | 191.4 | 203.4 | open (fast) |
+| power | power.pq_uw | at most 150 uW | 63.79 | | | met |
 | selftest_pass, _fail, _verdict, _rerun | selftest.* | 1 | 1 | 1 | 1 | met |
 | selftest_mc_* (5 seeds) | selftest.* | 1 | 1 in every seed | | | met |
-| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.32 / -0.33 | +0.44 / +1.17 | -1.08 / -1.33 | met |
-| model | model.err_mv | at most 2 mV | 0.096 | 0.144 | 0.095 | met (model) |
-| model_gain (own) | model.gain | 1.98 to 2.02 | 1.9973 | 1.9975 | 1.9970 | met (model) |
-| sfdr_stretch | model.sfdr_db | at least 70 dB | 163.4 | 127.8 | 188.0 | met (model) |
+| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.24 / -0.33 | +0.37 / +1.17 | -1.00 / -1.33 | met |
+| model | model.err_mv | at most 2 mV | 0.109 | 0.156 | 0.109 | met (model) |
+| model_gain (own) | model.gain | 1.98 to 2.02 | 1.9970 | 1.9972 | 1.9967 | met (model) |
+| sfdr_stretch | model.sfdr_db | at least 70 dB | 164.8 | 144.6 | 162.6 | met (model) |
 | logic_bench, logic_reset | logic.failures, reset.unknowns | 0 | 0, 0 | | | met |
 | flow_route | flow.violations | 0 | 0 | | | met |
 | flow_setup / hold, slow | flow.*_slow_ns | at least 0 | 918.7 / 0.729 | | | met |
 | flow_setup / hold, fast | flow.*_fast_ns | at least 0 | 919.4 / 0.247 | | | met |
-| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.062 | 1.464 | 0.047 | met |
-| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.04 | 2.22 | 0.03 | met |
-| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -1.69 | +1.12 | -0.96 | met |
-| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9970 to 1.9971 | 1.9972 to 1.9974 | 1.9967 to 1.9968 | met |
-| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | -2.74 / -2.79 | -4.27 / -4.33 | -1.33 / -1.35 | met |
-| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | -2.79 | -4.23 | -1.35 | met |
-| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -1.49 / -1.66 | -0.36 / +1.15 | -0.69 / -0.84 | met |
+| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.064 | 1.443 | 0.030 | met |
+| qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.05 | 2.18 | 0.03 | met |
+| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -1.67 | +1.07 | -0.94 | met |
+| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9967 to 1.9968 | 1.9968 to 1.9970 | 1.9964 to 1.9965 | met |
+| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | -2.35 / -2.37 | -4.20 / -4.28 | -0.59 / -0.59 | met |
+| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | -2.39 | -4.26 | -0.60 | met |
+| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -1.47 / -1.64 | +0.36 / +1.11 | -0.67 / -0.82 | met |
 
 The settling row reads ten hold phases of full-scale steps of alternating sign, each against
 the final value of its own sign from a stretched ripple-free hold of the same circuit, so the
@@ -114,28 +119,31 @@ its substrate ties fails the project's LU.b measure.
 ### Rows that stay unmet
 
 Each is on `signoff/pending` with its best figure; the attempts are in the design notes.
-- noise: 203.9 uVrms at fast (198.6 at tt, 191.9 at slow) against 200; four
+- noise: 203.4 uVrms at fast (198.1 at tt, 191.4 at slow) against 200; four
   attempts (design notes, input-referred noise): Cin + Cp and the OTA's excess factor meet
   revision 2's budget, the small input pair's flicker does not fit.
-- psr_stretch (a stretch row, not a failure): the worst seed reads 45.0 dB against 50.
-- The drift map's fixed points at slow lie 3.0 to 5.5 mV from the preset, over architecture
+- psr_stretch (a stretch row, not a failure): the worst seed reads 45.6 dB against 50.
+- The drift map's fixed points at slow lie 3.7 to 5.7 mV from the preset, over architecture
   revision 2's 5 mV on one side, because its ten periods end before the followers settle
   (pending item drift-slow).
 - With mismatch the QFG islands' fixed point moves with the restoring followers' own offset:
-  `settle` at slow prints projected distances of -11.7 to +18.0 mV over its five samples
+  `settle` at slow prints projected distances of -10.4 to +23.0 mV over its five samples
   (pending item qfg-mismatch).
-- Beyond the rows: the loop in the non-overlap gap keeps 13.4 / 25.3 / 11.6 deg (printed by
-  `loop`, no row; two attempts withdrawn). The steady common mode at slow keeps 0.7 mV of its
-  5 mV, and the common-mode loop 3.9 deg of its 50 deg at tt, since the common-mode sinks
-  became thick-oxide (design notes, settling at slow with device mismatch).
+- Beyond the rows: the loop in the non-overlap gap keeps 14.5 / 26.8 / 12.5 deg (printed by
+  `loop`, no row; two attempts withdrawn). The steady common mode at slow keeps 0.8 mV of its
+  5 mV, and the common-mode loop 1.5 deg of its 50 deg cold at 1.32 V (design notes, both
+  loops cold at 1.32 V).
 
-The recorded targets: `make qfg-drift` (design notes, QFG drift map on the circuit of note 55:
-time constants 215 to 580 us, within 200 us to 2 ms; at slow its ten periods end before the
+The recorded targets: `make qfg-drift` (design notes, QFG drift map on the circuit of note 58:
+time constants 215 to 579 us, within 200 us to 2 ms; at slow its ten periods end before the
 followers settle), `make crossings` (design notes, crossings of the OTA, the common-mode loop
 and the stage on the circuit of note 55: ota_ac, cmloop and main met at the five conditions,
 cmfb_pm 53.7 to 60.2 deg; startup and selftest last ran on the circuit of notes 49 to 51, every
-row met), `make selftest-mc` (design notes, self-test over 30 mismatch seeds, last run on the
-circuit of notes 49 to 53: no miss).
+row met), `make loop-grid` (design notes, both loops cold at 1.32 V: hold_pm 56.6 to 78.2 deg
+and cmfb_pm 51.5 to 61.5 deg at the ten supply and temperature crossings of tt, ss and ff and
+the three corners, on the circuit of that note), `make selftest-mc` (design notes, self-test
+over 30 mismatch seeds, last run on the circuit of notes 49 to 53: no miss). The crossings were
+not rerun on the circuit of note 58.
 
 Departure: the AC decks (`ota_ac`, `loop`, `cmloop`) hold the QFG gates and their sampled
 nodes at href instead of the values a clocked transient reached; with the clocked stage in the

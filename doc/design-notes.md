@@ -959,5 +959,31 @@ whole-stage transient at slow on "timestep too small" at 2.959 us, 0.46 us after
 (trouble at vdd), so model and model_gain had no slow figure and the planted fault
 lcmfb_tenth_model could catch nothing. The same deck ran through with 1.5 ns or 1 ns steps at
 most, with por falling at 2.4 us, or with the trapezoidal method, and stopped at the same
-point with gmin 1e-15 (copies of that run's deck): a step-size accident, not the circuit. The
-deck's steps are now 1.5 ns at most (2 before); its final read moved 10 uV at slow.
+point with gmin 1e-15 (copies of that run's deck): the stop follows the step sequence. The
+deck's steps are now 1.5 ns at most (2 before); at slow its final read lies 4 uV from that of
+a 1 ns run (0.798707 against 0.798711 V). In the same CI run the settle deck's operating point
+at t = 0, with every supply at 0, came from ngspice's transient fallback in slow mismatch
+samples 1 and 3 (signoff notes it); the supplies ramp from 0, so those runs start unpowered
+either way.
+
+## 60. CI time over its budget (recorded)
+
+The clean-clone CI runs of this circuit took 38.3 minutes and 269 CPU-minutes of simulation
+(commit a8edc5e) and 35.9 minutes and 235 CPU-minutes (commit 52b72c8, the longest run a
+self-test run at 9.2 minutes), by the hook's measure, against 189 CPU-minutes for commit
+5f99646 and a budget of 200 with no run over 8 minutes. Every bench took longer by about the
+same share (self-test 51.8 to 65.8, psr 29.5 to 36.9, power 1.7 to 2.3 CPU-minutes). The power
+bench at tt, run four at a time on an otherwise idle machine, took 142 s on the circuit of
+5f99646 and 136 s on this one (134 and 137 s with only its common-mode or only its R1 and R2
+changes), so the change does not slow the benches; the same bench took 110 to 127 s alone
+here, against some 100 s in the run of 5f99646. Open (pending item ci-time): the budget holds
+no margin for the machine's speed, and the self-test runs (eight of some 8 minutes each) are
+the first to shorten.
+
+## 61. QFG drift map on the circuit of note 58 (recorded, `make qfg-drift SIM_JOBS=8`, the circuits of commit 52b72c8)
+
+As note 57, extracted core: fixed points from the preset +0.76 to +1.40 mV at tt and fast and
++3.70 to +5.69 mV at slow (side n with one-sign steps), G 1.645 to 3.871 nS, tau 215 to 579 us;
+within 0.45 mV of note 57's map at every entry. At slow the map's period 10 still comes before
+the followers settle (pending item drift-slow). `make crossings` and `make selftest-mc` were not
+rerun on this circuit.
