@@ -182,7 +182,7 @@ XMEL1  ed    ed    vss   vss   sg13_hv_nmos w=18u  l=1u  ng=9 ; 1.6 uA diode at 
 XMEL2  ncm   ed    vss   vss   sg13_hv_nmos w=18u  l=1u  ng=9 ; output; thick oxide as the sinks, so the mirror is balanced at ncm's level; short, for little capacitance on ncm
 * lead-lag: integrator on Ci, zero at 1/(2 pi Rz Ci), about 500 kHz, under
 * the loop's crossover. Above it the loop gain is Rz times the sinks' gm,
-* which follows their current, a remainder of the PMOS's: three times more
+* which follows their current, a remainder of the PMOS's: several times more
 * with cold fast devices at 1.32 V than at slow. The loop crosses highest
 * there, near the pole of Rz on ncm (the sinks' gates, the mirror's drain
 * and their wiring), and Rz is rhigh, 11 % over its 27 C value at -20 C; Rz
