@@ -176,7 +176,8 @@ The stage's ports are listed below.
 | por | in | power-on reset, high during the supply ramp and 2 us after |
 | tst_en, thr_sel, smp, cmp_clk | in | self-test controls from bist_seq |
 | cmp_q | out | comparator verdict to bist_seq |
-| tstp, tstn, thlp, thln, thhp, thhn | in | self-test levels and the two thresholds |
+| tstp, tstn | in | self-test levels, tstp - tstn = 0.5 V centred on vcm for a healthy check |
+| thlp, thln, thhp, thhn | in | self-test window edges on the test output, each equal to its pair's difference: thlp - thln = 0.45 V, thhp - thhn = 0.55 V, each pair centred on vcm |
 | vdd, vss | supply | 1.2 V |
 
 ## 5. Views
