@@ -18,11 +18,16 @@ VDDF   vddf  0     {vdd}
 VCMF   vcmf  0     {vcm}
 Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf 0 vddf 0 vddf vddf 0 vddf 0 holdfix
 
-* voltage injection at the OTA inputs (differential) and at its cmfb pin;
-* the two loops are orthogonal in the symmetric stage
-VIHA   ha    hsn   dc 0 ac 0.5
-VIHB   hb    hsp   dc 0 ac 0.5 180
+* the break at the OTA's cmfb pin: a voltage in series with it in the
+* first sweep, a current into the OTA's side in the second, with the series
+* source at 0 V (double injection, scripts/loopgain.tcl). A voltage
+* injected there alone reads high: the CMFB's sense capacitors behind the
+* break are no low impedance against the amplifier's gate and its wiring.
+* The differential loop is closed through 0 V at the OTA inputs.
+VIHA   ha    hsn   dc 0
+VIHB   hb    hsp   dc 0
 VHC    hci   hco   dc 0 ac 1
+IHC    0     hci   dc 0 ac 0
 
 *----------------------------------------------------------------------
 * DC operating point only: 1 Ohm at DC, 1e15 Ohm in the AC sweep (ac=), so
@@ -63,17 +68,20 @@ let href_v = v(xh.xota.href)
 echo "href_v = $&href_v"
 echo "qfg_held_p_mv = $&qfg_held_p_mv"
 echo "qfg_held_n_mv = $&qfg_held_n_mv"
-ac dec 20 1k 1g
-let th = -v(hco)/v(hci)
-let thdb = db(th)
-let thph = 180/pi*cph(th)
-meas ac t0_db find thdb at=1k
-meas ac ugf_hz when thdb=0
-meas ac ph_u find thph when thdb=0
-let pm_deg = 180 + ph_u
-let ugf_mhz = ugf_hz/1e6
-echo "t0_db = $&t0_db"
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
+* first sweep: voltage injection, Tv = -v(CMFB side) / v(OTA side)
+ac dec 40 1 1g
+set vplot = $curplot
+let tv = -v(hco)/v(hci)
+* second sweep: 1 A into the OTA's side; what flows back through the
+* series source over what enters the OTA
+alter @vhc[acmag]=0
+alter @ihc[acmag]=1
+ac dec 40 1 1g
+let iy = i(vhc)
+let ti = iy/(1 - iy)
+let tv = {$vplot}.tv
+* rows: frequency, Tv, Ti (real and imaginary parts), for the post script
+set wr_singlescale
+wrdata cmloop.txt tv ti
 .endc
 .end

@@ -2,21 +2,19 @@ Jamsa loop: phase margin of the differential loop in the hold phase and the gap
 *----------------------------------------------------------------------
 * loop.sp  Hold-phase and gap differential loop gain, QFG gates held at href
 *----------------------------------------------------------------------
-* hold: Cs on vcm, SAR tracking (beta about 0.26). Gap between ph1 and
+* hold: Cs on vcm, SAR tracking (beta about 0.25). Gap between ph1 and
 * ph2: Cs floating, SAR off, so only Ct, the OTA input and the wiring
-* load the summing node (beta about 0.53) and the loop crosses far
+* load the summing node (beta about 0.47) and the loop crosses far
 * higher; the OTA is closed-loop there for 30 ns at every period.
 * The gap's margin is printed, held to no limit: its second pole is the
-* load node's (about 5 MHz: the LCMFB resistors on Cq in series with Ca),
-* under the gap's crossover (12 to 19 MHz, drawn core). Tried: 1.25 pF
-* between the outputs gave 49 / 53 / 50 deg at tt / slow / fast
-* (schematic), hold 75 deg, settling at slow 0.106 mV, but the slower
-* differential steps left the output common mode 2.2 mV lower at the hold's
-* end (steady_alt -4.9 mV at tt, against 5 mV); 2.5 pF a side to vss gave
-* the same margins (drawn core) and loads the common-mode loop too.
-* The injection sits between the summing node and the OTA gate, so its
-* source drives the gate: beta_hold and beta_gap leave Cin out, and the
-* crossovers read high by Cin over the rest of the summing node.
+* load node's (the LCMFB resistors on Cq in series with Ca), under the
+* gap's crossover (10 to 21 MHz, drawn core). The remedies tried are in
+* the design notes (the loop in the non-overlap gap).
+* The break lies between the summing node and the OTA gate. A voltage
+* injected there alone reads high by Cin over the rest of the summing
+* node, so a current injection at the same break joins it (double
+* injection): pm_deg, the crossovers and beta_hold, beta_gap (|T| over
+* the OTA's own gain at 10 kHz, Cin included) are the loop's own.
 * No clocked stage: as in ota_ac, the restoring elements hold each QFG
 * gate and its sampled copy h at href (steady_alt and steady_one print the
 * fixed points within about 2 mV of it). With the clocked stage in the
@@ -36,12 +34,19 @@ Xh     ha hb hsp hsn hop hon hci hco vcmf vcmf vcmf
 Xg     ga gb gsp gsn gop gon gci gco vcmf vcmf vcmf
 +      0 vddg 0 vddg 0 vddg vddg 0 holdfix
 
-* voltage injection at the OTA inputs (differential) and at the cmfb pins
+* the break at the OTA inputs (differential): a voltage in series with it
+* in the first sweep, a current into the OTA's side in the second, with
+* the series sources at 0 V (double injection, scripts/loopgain.tcl); the
+* cmfb pins closed through 0 V
 VIHA   ha    hsn   dc 0 ac 0.5
 VIHB   hb    hsp   dc 0 ac 0.5 180
+IIHA   0     ha    dc 0 ac 0
+IIHB   0     hb    dc 0 ac 0 180
 VHC    hci   hco   dc 0
 VIGA   ga    gsn   dc 0 ac 0.5
 VIGB   gb    gsp   dc 0 ac 0.5 180
+IIGA   0     ga    dc 0 ac 0
+IIGB   0     gb    dc 0 ac 0 180
 VGC    gci   gco   dc 0
 
 *----------------------------------------------------------------------
@@ -91,6 +96,14 @@ RGRBN  xg.vbcm xg.xcmfb.rbn 1 ac=1e15
 .nodeset v(xg.xota.sa)={vcm/2} v(xg.xota.sb)={vcm/2} v(xg.xota.x)={vdd-0.45} v(xg.xota.y)={vdd-0.45}
 .nodeset v(xg.xota.z)={vdd-0.45} v(gco)=0.3 v(gci)=0.3
 
+* the OTAs' inner nodes near their working levels: from the nodesets
+* above alone, Newton stopped at tt, 1.32 V, -20 C, and the transient
+* fallback left the gap fixture off its DC solution
+.nodeset v(xh.xota.ncm)=0.65 v(xh.xota.cz)=0.65 v(xh.xota.ed)=0.62 v(xh.xota.et)={vdd-0.52}
+.nodeset v(xh.xota.ga)=0.33 v(xh.xota.gb)=0.33 v(xh.xota.da)={vdd-0.69} v(xh.xota.db)={vdd-0.69}
+.nodeset v(xg.xota.ncm)=0.65 v(xg.xota.cz)=0.65 v(xg.xota.ed)=0.62 v(xg.xota.et)={vdd-0.52}
+.nodeset v(xg.xota.ga)=0.33 v(xg.xota.gb)=0.33 v(xg.xota.da)={vdd-0.69} v(xg.xota.db)={vdd-0.69}
+
 * the fixtures' constant-gm cores at their intended state, not the
 * zero-current one
 .nodeset v(xh.xbias.vn)=0.35 v(xh.xbias.vc)=0.7 v(xh.xbias.vp)={vdd-0.55}
@@ -129,42 +142,43 @@ if abs(gap_cm_mv) < 20
     set gap_ok = 1
   end
 end
-ac dec 20 1k 1g
-let th = -(v(hsn) - v(hsp))/(v(ha) - v(hb))
-let thdb = db(th)
-let thph = 180/pi*cph(th)
-meas ac t0_db find thdb at=1k
-meas ac ugf_hz when thdb=0
-meas ac ph_u find thph when thdb=0
-* feedback factor: loop gain over the OTA's own gain, at 10 kHz
-let aota = (v(hop) - v(hon))/(v(hb) - v(ha))
-let bh = abs(th/aota)
-meas ac beta_hold find bh at=10k
-let pm_deg = 180 + ph_u
-let ugf_mhz = ugf_hz/1e6
+* first sweep: voltage injection. Tv = -v(summing side) / v(OTA side);
+* the OTA's own gain from its inputs, to refer the loop gain by
+ac dec 40 1 1g
+set vplot = $curplot
+let tvh = -(v(hsn) - v(hsp))/(v(ha) - v(hb))
+let aoh = (v(hop) - v(hon))/(v(hb) - v(ha))
+let tvg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
+let aog = (v(gop) - v(gon))/(v(gb) - v(ga))
+* second sweep: 1 A of differential current into the OTA's side; what
+* flows back through the series sources over what enters the OTA
+alter @viha[acmag]=0
+alter @vihb[acmag]=0
+alter @iiha[acmag]=0.5
+alter @iihb[acmag]=0.5
+alter @viga[acmag]=0
+alter @vigb[acmag]=0
+alter @iiga[acmag]=0.5
+alter @iigb[acmag]=0.5
+ac dec 40 1 1g
+let iyh = i(viha) - i(vihb)
+let tih = iyh/(1 - iyh)
+let iyg = i(viga) - i(vigb)
+let tig = iyg/(1 - iyg)
+let tvh = {$vplot}.tvh
+let aoh = {$vplot}.aoh
+let tvg = {$vplot}.tvg
+let aog = {$vplot}.aog
+* rows: frequency, Tv, Ti, A (real and imaginary parts), for the post
+* script; a fixture off its operating point writes none
+set wr_singlescale
 if $hold_ok > 0
-  echo "t0_db = $&t0_db"
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "beta_hold = $&beta_hold"
+  wrdata loop_hold.txt tvh tih aoh
 else
   echo "hold fixture: operating point failed"
 end
-
-let tg = -(v(gsn) - v(gsp))/(v(ga) - v(gb))
-let tgdb = db(tg)
-let tgph = 180/pi*cph(tg)
-meas ac ugf_gap_hz when tgdb=0
-meas ac ph_gap find tgph when tgdb=0
-let agap = (v(gop) - v(gon))/(v(gb) - v(ga))
-let bg = abs(tg/agap)
-meas ac beta_gap find bg at=10k
-let pm_gap_deg = 180 + ph_gap
-let ugf_gap_mhz = ugf_gap_hz/1e6
 if $gap_ok > 0
-  echo "pm_gap_deg = $&pm_gap_deg"
-  echo "ugf_gap_mhz = $&ugf_gap_mhz"
-  echo "beta_gap = $&beta_gap"
+  wrdata loop_gap.txt tvg tig aog
 else
   echo "gap fixture: operating point failed"
 end

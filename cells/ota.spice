@@ -47,12 +47,12 @@ XM2    y     inn   sb    vss   sg13_lv_nmos w=5u   l=0.5u
 *==============================================================================
 XM6    x     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ng=4 ; 10 uA load, ro 1.5 MOhm
 XM7    y     z     vdd   vdd   sg13_lv_pmos w=20u  l=1u  ng=4
-XR1    x     z     vss   rppd  w=0.5u l=384u b=0     ; 200 kOhm: gain at x with the short pair, and the load node's pole above the hold loop's crossover with cold fast devices at 1.32 V
-XR2    y     z     vss   rppd  w=0.5u l=384u b=0
+XR1    x     z     vss   rppd  w=0.5u l=326.4u b=0   ; 170 kOhm: gain at x with the short pair, and the load node's pole (R1 on Cq in series with Ca) far enough above the hold loop's crossover with cold fast devices at 1.32 V
+XR2    y     z     vss   rppd  w=0.5u l=326.4u b=0
 
 * In ph1 the OTA runs open loop with both inputs at vcm: shorting the load
 * nodes keeps them at balance instead of at the gain times the offset.
-XMSHN  x     sh    y     vss   sg13_lv_nmos w=1u   l=0.13u ; 5 kOhm against 200 kOhm at x
+XMSHN  x     sh    y     vss   sg13_lv_nmos w=1u   l=0.13u ; 5 kOhm against 170 kOhm at x
 XMSHP  x     shb   y     vdd   sg13_lv_pmos w=2u   l=0.13u
 
 *==============================================================================
@@ -82,8 +82,8 @@ XCAN   qn    vss   cap_cmim w=12.5u l=12.5u
 * current that vanished while the loop cut them off after each slewing
 * start, and the differential output moved with it past the settling read
 * (design notes, settling at slow with device mismatch).
-XMCP   outp  ncm   vss   vss   sg13_hv_nmos w=4u   l=2u  ; the rest of the PMOS's current: 0.17 uA at tt
-XMCN   outn  ncm   vss   vss   sg13_hv_nmos w=4u   l=2u
+XMCP   outp  ncm   vss   vss   sg13_hv_nmos w=2u   l=1u  ; the rest of the PMOS's current; W/L 2 for the mirror's current density, short for a small gate on ncm, whose pole on Rz lies near the common-mode loop's crossover
+XMCN   outn  ncm   vss   vss   sg13_hv_nmos w=2u   l=1u
 
 *==============================================================================
 * QFG reference

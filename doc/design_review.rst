@@ -331,3 +331,9 @@ The last column gives the state.
      - R1, R2 200 kOhm; smaller mirror, Rz, Ci; wider output PMOS (design notes, both loops
        cold at 1.32 V)
      - own cold rows; closed
+   * - F14
+     - Cold at 1.32 V, read by double injection: hold loop 54.6 deg, common-mode loop
+       49.0 deg.
+     - moderate
+     - double injection; R1, R2 170 kOhm; sinks 2 / 1 um
+     - own cold rows; closed

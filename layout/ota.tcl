@@ -704,8 +704,8 @@ set nmos_row {
 set nmos_hv_row {
     {mos mel1 sg13_hv_nmos 2   1    9 ed   ed   vss}
     {mos mel2 sg13_hv_nmos 2   1    9 ncm  ed   vss}
-    {mos mcp  sg13_hv_nmos 4   2    1 outp ncm  vss}
-    {mos mcn  sg13_hv_nmos 4   2    1 outn ncm  vss}
+    {mos mcp  sg13_hv_nmos 2   1    1 outp ncm  vss}
+    {mos mcn  sg13_hv_nmos 2   1    1 outn ncm  vss}
     {mos mt1  sg13_hv_nmos 0.3 10   1 t1   href vss}
     {mos mt4  sg13_hv_nmos 3   1    1 t2   t2   vss}
     {mos mhd  sg13_hv_nmos 4   1    1 href href vss}
@@ -758,7 +758,7 @@ set pmos_hv_row {
 
 # LCMFB resistors interdigitated, level shifts interdigitated, zero resistor
 set res_row [concat \
-    [interleave [series r1 rppd 0.5 38.4 10 x z] [series r2 rppd 0.5 38.4 10 y z]] \
+    [interleave [series r1 rppd 0.5 32.64 10 x z] [series r2 rppd 0.5 32.64 10 y z]] \
     [interleave [series rla rppd 0.5 45 6 da ga] [series rlb rppd 0.5 45 6 db gb]] \
     [series rz rhigh 0.5 61.6 2 ncm cz]]
 

@@ -987,3 +987,84 @@ As note 57, extracted core: fixed points from the preset +0.76 to +1.40 mV at tt
 within 0.45 mV of note 57's map at every entry. At slow the map's period 10 still comes before
 the followers settle (pending item drift-slow). `make crossings` and `make selftest-mc` were not
 rerun on this circuit.
+
+## 62. Loop margins read by double injection; both loops cold at 1.32 V mended again (rows hold_pm_ff_cold, cmfb_pm_ff_cold, hold_pm_tt_cold, cmfb_pm_tt_cold, cmfb_pm_ss_cold; recorded `make loop-grid`)
+
+Fault in the measurement: `loop` and `cmloop` injected a voltage in series with their breaks
+and read Tv = -v(return side) / v(forward side). With Zs the impedance behind the return side
+and Zl the forward side's, Tv = T (1 + Zs/Zl) + Zs/Zl: it is the loop gain only where Zs is far
+below Zl. At the cmfb pin the CMFB's sense capacitors stand against the amplifier's gate and
+its wiring (Tv levels off near 0.08 above the crossover instead of falling with T), and at the
+OTA inputs the summing node's capacitance against Cin. Both benches read 2 to 3.5 deg more
+margin than the loops have, and note 58's mend was judged on those readings. `cmloop` also had
+its differential injection on during the common-mode sweep.
+
+The measurement now: each deck runs a second AC sweep with a current into the OTA's side of
+the same break and the series source at 0 V, Ti = i(back through the source) / i(into the
+OTA's side), and `scripts/loopgain.tcl` combines T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook,
+Measurement of loop gain in feedback systems), taking the least margin over every unity
+crossing. It refuses a loop whose phase where |T| peaks lies more than 45 deg from 0 (reversed
+sense), a sweep that ends above unity, and a missing, garbled, short or unordered table. The
+sweeps start at 1 Hz; below some 100 Hz the switches' off resistance on the floating nodes lets
+|T| fall with a leading phase. Its tests (`tests/loopgain.test`): two- and three-pole tables
+with exact margins, three crossings with the least margin first or last, a passive loop run
+through ngspice and broken as the benches break theirs (48.07 deg, as the quadratic gives;
+voltage injection alone reads 56.9 deg there), and bad tables. `cmloop`'s differential
+injection is off.
+
+Read this way, the circuit of note 58 (the circuits of commit 1551788, extracted core,
+`make loop-grid SIM_JOBS=8`) kept hold_pm 54.6 deg at ff, 1.32 V, -20 C (voltage injection
+56.6) and cmfb_pm 49.0 / 49.2 deg at tt / ss at 1.32 V, -20 C (51.9 / 51.8): three crossings
+missed. Cause: the margins of note 58 (the load node's pole near the hold loop's crossover;
+the pole of Rz on ncm near the common-mode loop's). In a copy of the `cmloop` deck at tt, 1.32 V,
+-20 C, ncm over the amplifier's input lags an ideal lead-lag (a pole near 35 kHz, the zero at
+1/(2 pi Rz Ci)) by 22 deg at 1.78 MHz and 40 deg at 3.16 MHz: one pole near 4 MHz, Rz (444 kOhm
+at -20 C) on some 90 fF. The sinks' gates carry 33 fF of it (16.6 fF each, by `op` there).
+
+Attempts, each judged by double injection (copies of the `make loop-grid` decks with the
+extracted netlist edited; the hold-end common mode from `steady_alt` at slow, -4.20 mV on the
+circuit of note 58 against 5):
+1. Common-mode sinks 2 / 2 um (4 / 2): cmfb_pm 57.8 / 55.5 deg at tt / ss cold, but the
+   common mode at slow -8.28 mV (-8.75 with the mirror's fingers halved as well): with W/L
+   halved the sinks recover the slewing start's undershoot more slowly. Withdrawn.
+2. Rz 350 kOhm: 51.2 / 51.7 deg, -4.88 mV; Rz 300 kOhm: 52.8 / 53.7 deg, -5.86 mV; Rz 350 kOhm
+   with Ci 0.7 pF: 50.1 / 50.7 deg, -4.39 mV; Ci 0.7 pF alone: 48.2 / 48.5 deg, -3.76 mV. The
+   zero's lead at the crossover and the length of the integrator's tail trade one for the
+   other. Withdrawn. (ncm's wiring to vss halved in the netlist gave +1.9 deg; not drawn.)
+3. Kept: common-mode sinks 2 / 1 um, the same W/L, a quarter of the gate on ncm; and R1, R2
+   170 kOhm (200), so the load node's pole rises (180 kOhm gave 56.3 deg at ff cold, 170 kOhm
+   57.3). On the edited netlist: cmfb_pm 53.3 / 52.9 / 57.0 deg at tt / ss / ff cold, common
+   mode at slow -3.45 mV, settling at slow 0.297 mV (0.200 before: the shorter sinks' current
+   moves more with the drain), noise at fast 202.5 uVrms (203.4 before).
+
+Drawn: mcp and mcn 2 / 1 um, the r1 and r2 segments 32.64 um; `signoff run signoff/ota.toml`
+PASS (DRC, LVS, own LU.b and wide-metal measures). On the drawn core `loop`'s fixtures found
+no DC solution at tt, 1.32 V, -20 C: Newton and both gmin steppings stopped, and the transient
+fallback left the gap fixture 119 mV off in common mode, over 8 minutes a run. Nodesets on the
+OTAs' inner nodes (ncm, cz, ed, et, ga, gb, da, db) let true gmin stepping finish there in
+9 s; no run of the grid below falls back to a transient.
+
+Extracted core, double injection: the circuit of note 58 (before) and this one (after), `make
+loop-grid SIM_JOBS=8`, and the gap loop (printed, no row):
+
+| condition | hold_pm before / after, deg | cmfb_pm before / after, deg | gap before / after, deg |
+|---|---|---|---|
+| tt, 1.08 V, -20 C | 64.2 / 66.9 | 55.6 / 60.3 | 15.8 / 17.5 |
+| tt, 1.08 V, 85 C | 67.4 / 69.7 | 54.9 / 59.6 | 17.7 / 19.5 |
+| tt, 1.32 V, -20 C | 56.5 / 59.2 | 49.0 / 53.3 | 9.4 / 10.8 |
+| tt, 1.32 V, 85 C | 62.6 / 64.9 | 53.9 / 59.0 | 13.4 / 14.9 |
+| ss, 1.08 V, 85 C, wcs | 70.3 / 72.5 | 55.8 / 59.3 | 21.1 / 23.0 |
+| ss, 1.32 V, -20 C, wcs | 58.6 / 61.4 | 49.2 / 52.9 | 11.8 / 13.3 |
+| ss, 1.32 V, 85 C, wcs | 64.2 / 66.6 | 54.5 / 58.6 | 15.2 / 16.8 |
+| ff, 1.08 V, -20 C, bcs | 60.2 / 62.9 | 56.7 / 63.1 | 11.7 / 13.3 |
+| ff, 1.08 V, 85 C, bcs | 65.1 / 67.4 | 54.2 / 60.6 | 15.2 / 16.9 |
+| ff, 1.32 V, -20 C, bcs | 54.6 / 57.1 | 51.5 / 57.0 | 7.2 / 8.6 |
+| tt, 1.2 V, 27 C (corner tt) | 62.2 / 64.7 | 54.2 / 59.2 | 13.5 / 15.0 |
+| ss, 1.08 V, -20 C, wcs (corner slow) | 74.8 / 77.2 | 58.7 / 62.5 | 24.5 / 26.2 |
+| ff, 1.32 V, 85 C, bcs (corner fast) | 60.9 / 63.2 | 54.0 / 60.3 | 11.5 / 12.9 |
+
+`signoff sim signoff/jamsa.toml BENCH --corner C` on the drawn core: ota_gain 64.8 / 64.0 dB at
+tt / fast (67.9 / 67.3 before: the shorter sinks' output resistance and R1); at slow
+steady_alt, steady_one and steady_kick cm -3.49, -3.55 and -3.52 mV, qfg 0.54 and 1.09 mV. The
+whole run's figures are in the README and the datasheet. Not rerun on this circuit:
+`make qfg-drift`, `make crossings` and `make selftest-mc`.
