@@ -34,8 +34,8 @@ namespace eval loopgain {
     }
     variable t0_hz   1e3
     variable beta_hz 1e4
-    # where |T| peaks its phase must say negative feedback: within this of
-    # 0 deg (a loop of reversed sense reads near 180)
+    # where |T| peaks its phase must lie within this of 0 deg (negative
+    # feedback) or of 180 deg (reversed sense)
     variable peak_phase_tol 45.0
 }
 
@@ -154,7 +154,8 @@ proc loopgain::at {freqs values f} {
 #----------------------------------------------------------------------
 # margin: the least phase margin over every unity crossing of |T|
 #----------------------------------------------------------------------
-# Returns {pm_deg ugf_hz crossings}. Magnitude in dB and phase are taken
+# Returns {pm_deg ugf_hz crossings sense}, sense 1 for negative feedback
+# where |T| peaks and -1 for reversed. Magnitude in dB and phase are taken
 # linear in log f between the two points around each crossing.
 proc loopgain::margin {freqs ts} {
     variable peak_phase_tol
@@ -180,18 +181,26 @@ proc loopgain::margin {freqs ts} {
         error [format "loopgain::margin: |T| peaks at %.3g dB: no loop gain to cross"\
             [lindex $db $peak]]
     }
+    # the continuous phase, on the branch where the peak's phase lies near
+    # 0 (negative feedback) or near -180 deg (reversed sense: the loop is
+    # already at the point of instability there, and its margin comes out
+    # at or under 0)
     set ph [phases $ts]
-    set turns [expr {360.0 * round([lindex $ph $peak] / 360.0)}]
-    set shifted {}
-    foreach p $ph {
-        lappend shifted [expr {$p - $turns}]
-    }
-    set ph $shifted
-    if {abs([lindex $ph $peak]) > $peak_phase_tol} {
+    set p [lindex $ph $peak]
+    set p0 [expr {$p - 360.0 * round($p / 360.0)}]
+    if {abs($p0) <= $peak_phase_tol} {
+        set sense 1
+        set target $p0
+    } elseif {abs($p0) >= 180.0 - $peak_phase_tol} {
+        set sense -1
+        set target [expr {$p0 > 0 ? $p0 - 360.0 : $p0}]
+    } else {
         error [format "loopgain::margin: T's phase is %.1f deg where |T| peaks,\
-            at %.6g Hz: not a negative-feedback loop" [lindex $ph $peak]\
+            at %.6g Hz: neither negative nor reversed feedback" $p0\
             [lindex $freqs $peak]]
     }
+    set shift [expr {$target - $p}]
+    set ph [lmap q $ph {expr {$q + $shift}}]
     if {[lindex $db end] >= 0} {
         error [format "loopgain::margin: |T| is %.3g dB at the highest frequency,\
             %.6g Hz: the sweep ends above unity" [lindex $db end] [lindex $freqs end]]
@@ -214,7 +223,7 @@ proc loopgain::margin {freqs ts} {
             set best [list $pm $f]
         }
     }
-    list {*}$best $count
+    list {*}$best $count $sense
 }
 
 #----------------------------------------------------------------------
@@ -227,12 +236,12 @@ proc loopgain::figures {path ncols} {
     if {[catch {margin $freqs $ts} m]} {
         error "loopgain::figures: $path: $m"
     }
-    lassign $m pm ugf count
+    lassign $m pm ugf count sense
     set mags {}
     foreach t $ts {
         lappend mags [cabs $t]
     }
-    set out [dict create pm $pm ugf [expr {$ugf / 1e6}] crossings $count]
+    set out [dict create pm $pm ugf [expr {$ugf / 1e6}] crossings $count sense $sense]
     if {[catch {at $freqs $mags $t0_hz} t0]} {
         error "loopgain::figures: $path: $t0"
     }
@@ -257,8 +266,11 @@ proc loopgain::figures {path ncols} {
 # main: a bench's figures, from its tables in a folder
 #----------------------------------------------------------------------
 # Arguments: the bench's name, and the folder (default $SIGNOFF_DIR).
-# Every table is read; a missing or unreadable one fails the run after
-# the others' figures are printed.
+# Every table is read. A table whose loop has no margin to read (no loop
+# gain, no unity crossing, a sweep that ends above unity, a phase of
+# neither sense) prints why and none of its figures, so its rows have no
+# value; a missing or unreadable table fails the run after the others'
+# figures are printed.
 proc loopgain::main {argv} {
     variable benches
     if {[llength $argv] == 2} {
@@ -276,8 +288,15 @@ proc loopgain::main {argv} {
     foreach {table names} [dict get $benches $bench] {
         set ncols [expr {[dict exists $names beta] ? 7 : 5}]
         if {[catch {figures [file join $dir $table] $ncols} figures]} {
-            lappend failed $figures
+            if {[string match "loopgain::figures: *loopgain::margin: *" $figures]} {
+                puts "$table: no phase margin, no figures: [regsub {^.*loopgain::margin: } $figures {}]"
+            } else {
+                lappend failed $figures
+            }
             continue
+        }
+        if {[dict get $figures sense] < 0} {
+            puts "$table: reversed sense: T is negative where |T| peaks, its phase counted from -180 deg"
         }
         foreach {key name} $names {
             set value [dict get $figures $key]

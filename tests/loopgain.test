@@ -159,9 +159,23 @@ test loopgain-2.3 {three crossings: the least margin, either order} -body {
         [expr {abs([dict get $b ugf] - 0.345) < 0.01}] [expr {[dict get $b pm] < 40}]
 } -result {3 3 1 1 1 1}
 
-test loopgain-2.4 {reversed sense: fails} -body {
-    loopgain::figures [table reversed.txt [rows {poles -100 1e4 3e6} 0.3]] 5
-} -returnCodes error -match glob -result {*T's phase is * deg where |T| peaks*not a negative-feedback loop}
+# reversed sense, -T: the phase is counted from -180 deg where |T| peaks,
+# so the margin is the loop's own less 180 deg (negative)
+test loopgain-2.4 {reversed sense: margin 180 deg under the loop's own} -body {
+    lassign [two_pole_margin 100 1e4 3e6] pm fu
+    set f [loopgain::figures [table reversed.txt [rows {poles -100 1e4 3e6} 0.3]] 5]
+    list [expr {abs([dict get $f pm] - ($pm - 180)) < 0.02}] [dict get $f sense] \
+        [near [dict get $f ugf] [expr {$fu / 1e6}] 2e-3]
+} -result {1 -1 1}
+
+# j T: 84.3 deg where |T| peaks (90 less the 10 kHz pole at 1 kHz), neither sense
+proc quadrature {f} {
+    set t [poles 100 1e4 3e6 $f]
+    list [expr {-[lindex $t 1]}] [lindex $t 0]
+}
+test loopgain-2.4.1 {phase of neither sense where |T| peaks: fails} -body {
+    loopgain::figures [table quadrature.txt [rows quadrature 0.3]] 5
+} -returnCodes error -match glob -result {*T's phase is 84.3 deg where |T| peaks*neither negative nor reversed feedback}
 
 test loopgain-2.5 {sweep ending above unity: fails} -body {
     loopgain::figures [table above.txt [rows {poles 1e6 1e4} 0.3]] 5
@@ -257,5 +271,20 @@ test loopgain-5.1 {loop bench without its gap table: hold printed, exit 1} -body
 test loopgain-5.2 {unknown bench: fails} -body {
     run_script noloop $bench_dir
 } -match glob -result {1 {loopgain::main: no bench "noloop"*}}
+
+# a table with no margin to read: why, and no figures, exit 0 (the rows
+# have no value); reversed sense: said, and the negative margin printed
+test loopgain-5.3 {cmloop bench with no loop gain: said, no figures, exit 0} -body {
+    file copy -force [table cm_under.txt [rows {poles 0.5 1e4} 0.3]] [file join $bench_dir cmloop.txt]
+    lassign [run_script cmloop $bench_dir] status out
+    list $status [regexp {cmloop.txt: no phase margin, no figures: \|T\| peaks at -6} $out] \
+        [regexp { = } $out]
+} -result {0 1 0}
+
+test loopgain-5.4 {cmloop bench of reversed sense: said, negative margin} -body {
+    file copy -force [table cm_rev.txt [rows {poles -100 1e4 3e6} 0.3]] [file join $bench_dir cmloop.txt]
+    lassign [run_script cmloop $bench_dir] status out
+    list $status [regexp {cmloop.txt: reversed sense} $out] [regexp -lineanchor {^pm_deg = -[0-9]} $out]
+} -result {0 1 1}
 
 tcltest::cleanupTests

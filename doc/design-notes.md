@@ -1065,6 +1065,28 @@ loop-grid SIM_JOBS=8`, and the gap loop (printed, no row):
 
 `signoff sim signoff/jamsa.toml BENCH --corner C` on the drawn core: ota_gain 64.8 / 64.0 dB at
 tt / fast (67.9 / 67.3 before: the shorter sinks' output resistance and R1); at slow
-steady_alt, steady_one and steady_kick cm -3.49, -3.55 and -3.52 mV, qfg 0.54 and 1.09 mV. The
-whole run's figures are in the README and the datasheet. Not rerun on this circuit:
+steady_alt, steady_one and steady_kick cm -3.49, -3.55 and -3.52 mV, qfg 0.54 and 1.09 mV;
+settling 0.298 mV, settle_mc_slow 0.202 to 0.478 mV over its five samples, and a projected QFG
+distance of -10.3 to +32.6 mV over them (-10.4 to +23.0 on the circuit of note 58, pending item
+qfg-mismatch). The redrawn core's extracted netlist lists its devices in another order, so each
+seed draws other mismatch: on that netlist with both sizes set back, samples 2 and 3 read 32.5
+and 26.8 mV (32.6 and 27.0 with the new sizes), so the sizes move the figure by under 0.2 mV;
+sample 3's settling reads 0.27 mV with the old sinks and 0.48 mV with the new. The whole run's
+figures are in the README and the datasheet. Not rerun on this circuit:
 `make qfg-drift`, `make crossings` and `make selftest-mc`.
+
+The clean-clone CI run of commit 19491b1 (40.2 minutes, exit 2) met every row but noise, as
+before, and missed two planted faults. reversed_cmfb: with the common-mode amplifier's inputs
+swapped, `cmloop`'s fixture latches at tt and slow (|T| peaks at -124 and -61 dB) and feeds
+back positively at fast (T's phase 179.8 deg where |T| peaks), and the post script stopped on
+each, which signoff counts as an error of the row, not a fail. A loop with no margin to read
+now prints why and none of its figures (so its rows have no value), and a loop of reversed
+sense is counted from -180 deg where |T| peaks, so its margin comes out 180 deg under that of
+the loop with the right sense (-117.4 deg on the fault at fast; the deck before read -125.8
+there). lcmfb_tenth_model: with R1 and R2 at a tenth of 170 kOhm, the transistor stage at
+slow settles too slowly (3 tau of 337 ns ends after the read) for the model bench to fit its
+step, so that run stops there and the row is an error, though tt and fast read a model gain of
+1.963 and 1.979 against 1.98. The model bench's refusal stands; the fault stays a listed miss
+(pending item lcmfb_tenth_model). The same run took 268 CPU-minutes of simulation and its
+slowest run, the self-test at slow, 11.5 minutes (235 and 9.2 in that of commit 52b72c8);
+the two circuits were not timed side by side.
