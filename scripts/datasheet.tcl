@@ -84,12 +84,11 @@ proc datasheet::toml_value {text index} {
             if {[string index $text $index] eq "\}"} {
                 return [list $table [expr {$index + 1}]]
             }
-            if {![regexp -start $index -indices {\A[A-Za-z0-9_-]+} \
-                    [string range $text $index end] range]} {
+            if {![regexp -start $index -indices {\A[A-Za-z0-9_-]+} $text range]} {
                 error "inline table: no key at '[string range $text $index end]'"
             }
-            set key [string range $text $index [expr {$index + [lindex $range 1]}]]
-            set index [toml_space $text [expr {$index + [lindex $range 1] + 1}]]
+            set key [string range $text {*}$range]
+            set index [toml_space $text [expr {[lindex $range 1] + 1}]]
             if {[string index $text $index] ne "="} {
                 error "inline table: no '=' after $key"
             }
@@ -1089,10 +1088,10 @@ proc datasheet::main {argv} {
         {"OTA gain above the QFG corner (plateau)" ota_ac a_plateau_db run.log dB}
         {"OTA unity-gain frequency" ota_ac ota_ugf_mhz run.log MHz}
         {"Least Vds - Vdsat in the FVF input stage" ota_ac fvf_margin_min_mv run.log mV}
-        {"Hold-loop crossover frequency" loop ugf_mhz run.log MHz}
-        {"Feedback factor in the hold phase" loop beta_hold run.log ""}
-        {"Loop margin in the non-overlap gap (no row)" loop pm_gap_deg run.log deg}
-        {"Common-mode loop crossover frequency" cmloop ugf_mhz run.log MHz}
+        {"Hold-loop crossover frequency" loop ugf_mhz post.log MHz}
+        {"Feedback factor in the hold phase" loop beta_hold post.log ""}
+        {"Loop margin in the non-overlap gap (no row)" loop pm_gap_deg post.log deg}
+        {"Common-mode loop crossover frequency" cmloop ugf_mhz post.log MHz}
         {"Output common-mode error in main" main vocm_err_mv run.log mV}
         {"Settling error at the ten reads, largest" settle err_mv run.log mV}
         {"Settling error, positive steps" settle err_pos_mv run.log mV}

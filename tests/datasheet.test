@@ -76,6 +76,14 @@ test datasheet-1.4 {a line that is no key = value fails} -body {
     datasheet::read_toml [case datasheet_bad_line.toml]
 } -returnCodes error -match glob -result {datasheet::read_toml:*:2: not a key = value line*}
 
+# inline tables: keys found wherever they start (the second key of a
+# short table lies past the length of the text after it)
+test datasheet-1.4.1 {inline tables of two and three keys} -body {
+    list [lindex [datasheet::toml_value "{vdd = 1.32, vcm = 0.66}" 0] 0] \
+        [lindex [datasheet::toml_value "{temp = -20, vdd = 1.32, vcm = 0.66}" 0] 0] \
+        [lindex [datasheet::toml_value "{temp = -20}" 0] 0]
+} -result {{vdd 1.32 vcm 0.66} {temp -20 vdd 1.32 vcm 0.66} {temp -20}}
+
 test datasheet-1.5 {missing configuration fails} -body {
     datasheet::read_toml [case datasheet_none.toml]
 } -returnCodes error -match glob -result {datasheet::read_toml:*}

@@ -56,94 +56,102 @@ The blocks are kept one to a file.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of commit 52b72c8 (`.ci/run` with an empty
-HOME, which runs `make test`; 35.9 minutes on 8 cores and 235 CPU-minutes of simulation by the
+The figures below come from the clean-clone CI run of commit 7d275ad (`.ci/run` with an empty
+HOME, which runs `make test`; 40.4 minutes on 8 cores and 272 CPU-minutes of simulation by the
 hook's measure, over the 200 of the CI budget, with the longest run, a self-test run, at
-9.2 minutes against 8; exit 0; the commit after it changes the documents and the datasheet
-generator's choice of a corner's run, with its tests, which pass in `make unit`):
+10.7 minutes against 8; exit 0; the commit after it changes the documents, the datasheet
+generator's reading of inline tables and of the loop benches' post logs, with their tests,
+which pass in `make unit`):
 `signoff run signoff/ota.toml` gave SIGNOFF PASS, and `signoff run signoff/jamsa.toml` gave
-SIGNOFF OPEN, every failing row being on the pending list, with all four of its planted faults
-caught. `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on the same circuits and
-layout; the stage's release check was not run (its noise row
+SIGNOFF OPEN, every failing row and the one planted fault of four that it does not catch being
+on the pending list (below). `signoff run --release signoff/ota.toml` gave SIGNOFF PASS on the same
+circuits and layout; the stage's release check was not run (its noise row
 is open and not entered as out of reach in the locked limits, so a release run cannot pass).
 The drawn and extracted OTA core is in the stage; the other blocks are schematics with
 estimated wire loads; the model rows come from the model, the logic and flow rows from Icarus
 and OpenROAD. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
 wcs), fast (ff, 1.32 V, 85 C, bcs); noise is read at 85 C at every corner, psr over ten fixed
 mismatch seeds at tt, settle_mc_slow over five at slow; the own rows hold_pm_*_cold and
-cmfb_pm_*_cold take tt and ff devices (ff with bcs passives) at 1.32 V, -20 C. The datasheet (`doc/datasheet.md`)
+cmfb_pm_*_cold take tt and ff devices, and cmfb_pm_ss_cold ss devices (ss with wcs, ff with bcs
+passives), at 1.32 V, -20 C. Every phase margin is read on the loop gain itself, by double
+injection at the loop's break (`scripts/loopgain.tcl`). The datasheet (`doc/datasheet.md`)
 gives the same run's rows with their definitions.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
-| main_tt, main | main.gain | 1.98 to 2.02 | 1.997 | 1.997 | 1.997 | met |
-| settling | settle.err_mv | at most 0.8 mV | 0.129 | 0.200 | 0.083 | met |
-| settle_mc_slow (own, 5 seeds) | settle.err_mv | at most 0.8 mV | | 0.146 to 0.381 | | met |
-| ota_gain | ota_ac.a0_db | at least 60 dB | 67.92 | 68.25 | 67.30 | met |
-| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 67.95 | 68.25 | 67.46 | met |
-| hold_pm | loop.pm_deg | at least 55 deg | 64.41 | 78.22 | 63.25 | met |
-| cmfb_pm | cmloop.pm_deg | at least 50 deg | 57.13 | 61.52 | 57.50 | met |
-| hold_pm_tt_cold, _ff_cold (own: tt / ff at 1.32 V, -20 C) | loop.pm_deg | at least 55 deg | 58.44 | | 56.57 | met |
-| cmfb_pm_tt_cold, _ff_cold (own: tt / ff at 1.32 V, -20 C) | cmloop.pm_deg | at least 50 deg | 51.53 | | 54.47 | met |
+| main_tt, main | main.gain | 1.98 to 2.02 | 1.996 | 1.996 | 1.995 | met |
+| settling | settle.err_mv | at most 0.8 mV | 0.198 | 0.298 | 0.144 | met |
+| settle_mc_slow (own, 5 seeds) | settle.err_mv | at most 0.8 mV | | 0.202 to 0.478 | | met |
+| ota_gain | ota_ac.a0_db | at least 60 dB | 64.80 | 65.53 | 63.99 | met |
+| ota_core_gain (`signoff/ota.toml`) | ota_ac.a0_db | at least 60 dB | 64.82 | 65.90 | 63.79 | met |
+| hold_pm | loop.pm_deg | at least 55 deg | 64.70 | 77.16 | 63.18 | met |
+| cmfb_pm | cmloop.pm_deg | at least 50 deg | 59.18 | 62.50 | 60.26 | met |
+| hold_pm_tt_cold, _ff_cold (own: tt / ff at 1.32 V, -20 C) | loop.pm_deg | at least 55 deg | 59.20 | | 57.14 | met |
+| cmfb_pm_tt_cold, _ss_cold, _ff_cold (own: tt / ss / ff at 1.32 V, -20 C) | cmloop.pm_deg | at least 50 deg | 53.31 | 52.91 | 56.98 | met |
 | startup_10ns, startup_10us | startup.iref_ratio_* | 0.95 to 1.05 | 0.9998 | 0.9996 | 0.9998 | met |
-| psr | psr.psr_db | at least 40 dB (stretch 50) | 45.59 to 51.23 over 10 seeds | | | met; stretch missed |
-| noise | noise.vin_uvrms | at most 200 uVrms | 198.1 | 191.4 | 203.4 | open (fast) |
+| psr | psr.psr_db | at least 40 dB (stretch 50) | 47.65 to 54.94 over 10 seeds | | | met; stretch missed |
+| noise | noise.vin_uvrms | at most 200 uVrms | 197.2 | 190.6 | 202.5 | open (fast) |
 | power | power.pq_uw | at most 150 uW | 63.79 | | | met |
 | selftest_pass, _fail, _verdict, _rerun | selftest.* | 1 | 1 | 1 | 1 | met |
 | selftest_mc_* (5 seeds) | selftest.* | 1 | 1 in every seed | | | met |
-| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.24 / -0.33 | +0.37 / +1.17 | -1.00 / -1.33 | met |
-| model | model.err_mv | at most 2 mV | 0.109 | 0.156 | 0.109 | met (model) |
-| model_gain (own) | model.gain | 1.98 to 2.02 | 1.9970 | 1.9972 | 1.9967 | met (model) |
-| sfdr_stretch | model.sfdr_db | at least 70 dB | 164.8 | 144.6 | 162.6 | met (model) |
+| selftest_flip_lo / _hi (own) | flip distance, mV | -2 to 2 | -0.20 / -0.33 | +0.19 / +1.17 | -1.11 / -1.33 | met |
+| model | model.err_mv | at most 2 mV | 0.129 | 0.194 | 0.137 | met (model) |
+| model_gain (own) | model.gain | 1.98 to 2.02 | 1.9959 | 1.9964 | 1.9954 | met (model) |
+| sfdr_stretch | model.sfdr_db | at least 70 dB | 145.8 | 187.0 | 161.7 | met (model) |
 | logic_bench, logic_reset | logic.failures, reset.unknowns | 0 | 0, 0 | | | met |
 | flow_route | flow.violations | 0 | 0 | | | met |
 | flow_setup / hold, slow | flow.*_slow_ns | at least 0 | 918.7 / 0.729 | | | met |
 | flow_setup / hold, fast | flow.*_fast_ns | at least 0 | 919.4 / 0.247 | | | met |
-| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.064 | 1.443 | 0.030 | met |
+| qfg_ramp (own) | startup.qfg_ramp_diff_mv | at most 5 mV | 0.062 | 1.444 | 0.028 | met |
 | qfg_por_timing_a, _b (own) | porsweep_*.qfg_dev_mv | at most 2.5 mV | 0.05 | 2.18 | 0.03 | met |
-| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -1.67 | +1.07 | -0.94 | met |
-| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9967 to 1.9968 | 1.9968 to 1.9970 | 1.9964 to 1.9965 | met |
-| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | -2.35 / -2.37 | -4.20 / -4.28 | -0.59 / -0.59 | met |
-| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | -2.39 | -4.26 | -0.60 | met |
-| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -1.47 / -1.64 | +0.36 / +1.11 | -0.67 / -0.82 | met |
+| qfg_main (own) | main.qfg_dist_mv | -2 to 2 mV | -1.67 | +1.05 | -0.94 | met |
+| steady_alt_gain, _one_gain, _kick_gain (own) | steady_*.gain | 1.98 to 2.02 | 1.9956 to 1.9957 | 1.9960 to 1.9962 | 1.9950 to 1.9951 | met |
+| steady_alt_cm / _one_cm (own) | steady_*.cm_err_mv | -5 to 5 mV | -1.68 / -1.71 | -3.49 / -3.55 | +0.81 / +0.73 | met |
+| steady_kick_cm (own) | steady_kick.cm_err_mv | -10 to 10 mV | -1.72 | -3.52 | +0.80 | met |
+| steady_alt_qfg / _one_qfg (own) | steady_*.qfg_dist_mv | -2 to 2 mV | -1.48 / -1.65 | +0.54 / +1.09 | -0.67 / -0.83 | met |
 
 The settling row reads ten hold phases of full-scale steps of alternating sign, each against
 the final value of its own sign from a stretched ripple-free hold of the same circuit, so the
 same deck runs with mismatch samples (design notes, settling at slow with device mismatch).
 
-Planted faults, each caught by the run: the LCMFB resistors at a tenth fail ota_gain on the
-transistors and model_gain on the model; the common-mode amplifier's inputs swapped fail
-cmfb_pm; the sequencer's pass as the OR of its checks fails logic_bench; the drawn core without
-its substrate ties fails the project's LU.b measure.
+Planted faults: the LCMFB resistors at a tenth fail ota_gain on the transistors; the
+common-mode amplifier's inputs swapped fail cmfb_pm; the sequencer's pass as the OR of its
+checks fails logic_bench; the drawn core without its substrate ties fails the project's LU.b
+measure. Not caught, and listed in `signoff/pending`: the same resistors at a tenth against
+model_gain. The transistor stage at slow then settles too slowly for the model bench to fit its
+step, so that run stops and the row is an error there, not a fail, though tt and fast read a
+model gain of 1.963 and 1.979 against 1.98.
 
 ### Rows that stay unmet
 
 Each is on `signoff/pending` with its best figure; the attempts are in the design notes.
-- noise: 203.4 uVrms at fast (198.1 at tt, 191.4 at slow) against 200; four
+- noise: 202.5 uVrms at fast (197.2 at tt, 190.6 at slow) against 200; four
   attempts (design notes, input-referred noise): Cin + Cp and the OTA's excess factor meet
   revision 2's budget, the small input pair's flicker does not fit.
-- psr_stretch (a stretch row, not a failure): the worst seed reads 45.6 dB against 50.
-- The drift map's fixed points at slow lie 3.7 to 5.7 mV from the preset, over architecture
+- psr_stretch (a stretch row, not a failure): the worst seed reads 47.6 dB against 50.
+- The drift map's fixed points at slow lie 3.9 to 5.7 mV from the preset, over architecture
   revision 2's 5 mV on one side, because its ten periods end before the followers settle
   (pending item drift-slow).
 - With mismatch the QFG islands' fixed point moves with the restoring followers' own offset:
-  `settle` at slow prints projected distances of -10.4 to +23.0 mV over its five samples
-  (pending item qfg-mismatch).
-- Beyond the rows: the loop in the non-overlap gap keeps 14.5 / 26.8 / 12.5 deg (printed by
-  `loop`, no row; two attempts withdrawn). The steady common mode at slow keeps 0.8 mV of its
-  5 mV, and the common-mode loop 1.5 deg of its 50 deg cold at 1.32 V (design notes, both
-  loops cold at 1.32 V).
+  `settle` at slow prints projected distances of -10.3 to +32.6 mV over its five samples
+  (pending item qfg-mismatch; the redrawn core's netlist draws other mismatch for the same
+  seeds, and the new sizes move these by under 0.2 mV).
+- The planted fault lcmfb_tenth_model is not caught (above; pending item lcmfb_tenth_model).
+- Beyond the rows: the loop in the non-overlap gap keeps 15.0 / 26.2 / 12.9 deg (printed by
+  `loop`, no row; two attempts withdrawn). The steady common mode at slow keeps 1.5 mV of its
+  5 mV, and the loops cold at 1.32 V keep 2.1 deg (hold, ff) and 2.9 deg (common mode, ss) over
+  their 55 and 50 deg (design notes, loop margins by double injection).
 
-The recorded targets: `make qfg-drift` (design notes, QFG drift map on the circuit of note 58:
-time constants 215 to 579 us, within 200 us to 2 ms; at slow its ten periods end before the
+The recorded targets: `make qfg-drift` (design notes, loop margins by double injection: time
+constants 215 to 579 us, within 200 us to 2 ms; at slow its ten periods end before the
 followers settle), `make crossings` (design notes, crossings of the OTA, the common-mode loop
 and the stage on the circuit of note 55: ota_ac, cmloop and main met at the five conditions,
-cmfb_pm 53.7 to 60.2 deg; startup and selftest last ran on the circuit of notes 49 to 51, every
-row met), `make loop-grid` (design notes, both loops cold at 1.32 V: hold_pm 56.6 to 78.2 deg
-and cmfb_pm 51.5 to 61.5 deg at the ten supply and temperature crossings of tt, ss and ff and
-the three corners, on the circuit of that note), `make selftest-mc` (design notes, self-test
-over 30 mismatch seeds, last run on the circuit of notes 49 to 53: no miss). The crossings were
-not rerun on the circuit of note 58.
+cmfb_pm 53.7 to 60.2 deg, read then by voltage injection; startup and selftest last ran on the
+circuit of notes 49 to 51, every row met), `make loop-grid` (design notes, loop margins by
+double injection: hold_pm 57.1 to 77.2 deg and cmfb_pm 52.9 to 63.1 deg at the ten supply and
+temperature crossings of tt, ss and ff and the three corners, on the circuit of that note),
+`make selftest-mc` (design notes, self-test over 30 mismatch seeds, last run on the circuit of
+notes 49 to 53: no miss). The crossings were not rerun on the circuits of notes 58 and 62.
 
 Departure: the AC decks (`ota_ac`, `loop`, `cmloop`) hold the QFG gates and their sampled
 nodes at href instead of the values a clocked transient reached; with the clocked stage in the

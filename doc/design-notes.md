@@ -1072,8 +1072,11 @@ qfg-mismatch). The redrawn core's extracted netlist lists its devices in another
 seed draws other mismatch: on that netlist with both sizes set back, samples 2 and 3 read 32.5
 and 26.8 mV (32.6 and 27.0 with the new sizes), so the sizes move the figure by under 0.2 mV;
 sample 3's settling reads 0.27 mV with the old sinks and 0.48 mV with the new. The whole run's
-figures are in the README and the datasheet. Not rerun on this circuit:
-`make qfg-drift`, `make crossings` and `make selftest-mc`.
+figures are in the README and the datasheet. `make qfg-drift SIM_JOBS=8` on this circuit (as
+note 61): fixed points from the preset +0.76 to +1.40 mV at tt and fast and +3.89 to +5.67 mV
+at slow (side n with one-sign steps), G 1.646 to 3.871 nS, tau 215 to 579 us; within 0.2 mV of
+note 61's map at every entry. Not rerun on this circuit: `make crossings` and
+`make selftest-mc`.
 
 The clean-clone CI run of commit 19491b1 (40.2 minutes, exit 2) met every row but noise, as
 before, and missed two planted faults. reversed_cmfb: with the common-mode amplifier's inputs
@@ -1089,4 +1092,8 @@ step, so that run stops there and the row is an error, though tt and fast read a
 1.963 and 1.979 against 1.98. The model bench's refusal stands; the fault stays a listed miss
 (pending item lcmfb_tenth_model). The same run took 268 CPU-minutes of simulation and its
 slowest run, the self-test at slow, 11.5 minutes (235 and 9.2 in that of commit 52b72c8);
-the two circuits were not timed side by side.
+the two circuits were not timed side by side. The clean-clone CI run of commit 7d275ad, with
+these changes and the same circuits, passed (exit 0, 40.4 minutes): SIGNOFF OPEN with noise
+and lcmfb_tenth_model open, every other row met with the figures of the run before,
+reversed_cmfb caught (-117.4 deg at fast, no value at tt and slow); 272 CPU-minutes, the
+slowest run, selftest_flip at slow, 10.7 minutes.
